@@ -1,0 +1,75 @@
+# drive-compass build and test
+
+ROOT := $(abspath .)
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+DESIGN := design/driver_2g4
+BUILD := build
+
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: run test setup netlist layout check-layout test-tcl test-python signoff pending clean
+
+# Print the pair's operating point at tt
+run: netlist
+	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
+
+# Build everything, run every suite and the whole sign-off
+test: setup netlist layout test-tcl test-python signoff pending
+
+# Install what the tests import when it is missing
+setup:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import klayout.db' || { echo "setup: $(PYTHON) has no klayout module"; exit 1; }
+
+# Netlist the schematics with xschem
+netlist: $(BUILD)/netlist/cascode_pair.spice
+
+# xschem can exit 0 without a netlist, so the rule checks for the subcircuit.
+# It runs with a home folder of its own, because xschem needs HOME/.xschem.
+$(BUILD)/netlist/%.spice: $(DESIGN)/%.sch $(DESIGN)/sizes.tcl $(DESIGN)/xschemrc
+	@mkdir -p $(dir $@) $(BUILD)/xschem_home/.xschem
+	@echo "netlist: $<"
+	@rm -f $@
+	cd $(dir $@) && HOME=$(ROOT)/$(BUILD)/xschem_home $(XSCHEM) -o $(ROOT)/$(dir $@) -N $(notdir $@) $(ROOT)/$< > $(notdir $@).log 2>&1
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist: no .subckt $* in $@"; exit 1; }
+
+# Draw the layouts with Magic
+layout: $(BUILD)/gds/cascode_pair.gds
+
+$(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl
+	@mkdir -p $(dir $@) $(BUILD)/magic/$*
+	@echo "layout: $<"
+	@rm -f $@
+	cd $(BUILD)/magic/$* && PROJECT_ROOT=$(ROOT) GDS_OUT=$(ROOT)/$@ \
+		$(MAGIC) $(ROOT)/$< > layout.log 2>&1 || { tail -20 layout.log; exit 1; }
+	@test -s $@ || { echo "layout: Magic wrote no $@"; exit 1; }
+
+# Run the project's own layout rules
+check-layout: layout
+	$(PYTHON) checks/layout_rules.py $(BUILD)/gds/cascode_pair.gds --cell cascode_pair
+
+# Run the Tcl suites
+test-tcl: netlist
+	tclsh tests/all.tcl
+
+# Run the Python suites
+test-python: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole sign-off
+signoff: netlist layout
+	signoff run signoff/driver_2g4.toml
+
+# Print the open items
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,266 @@
+driver_2g4 design review record
+===============================
+
+This record keeps the findings of the plan's design review and of the
+second review's cases, with what the project did about each, and the hand
+calculations behind the sizes in ``design/driver_2g4/sizes.tcl``. The
+findings come from "Design review of the drive-compass plan", section
+Findings. The cases come from the issue "Cases from a second review of the
+plan". A row whose test or run does not exist yet names its row in
+``signoff/pending``.
+
+Cascode pair sizing
+-------------------
+
+The pair is sized by hand calculation from the plan's budget ("drive-compass
+architecture", section Budget) and the npn13G2 model card of the kit. Every
+unit is the kit's npn13G2 cell with Nx = 1, so each emitter is 0.07 x 0.90
+um and the emitter length of a group is its unit count times 0.90 um
+(finding R9).
+
+.. list-table:: Inputs
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - source
+   * - tail current per side, tt, 27 C, mid code
+     - 3.2 mA
+     - budget
+   * - thermal voltage at 27 C
+     - 25.86 mV
+     - kT/q at 300.15 K
+   * - intrinsic emitter resistance of a side, re = VT / I
+     - 8.08 ohm
+     - the two rows above
+   * - half the degeneration resistor, RE/2
+     - 10 ohm, 9 to 11 ohm over the rppd corners
+     - budget, with rppd sheet resistance 234, 260 and 286 ohm/sq
+   * - emitter resistance of one unit, VBIC RE = 7.13 ohm x 4 / Nx
+     - 28.5 ohm at hbt typ, 36.2 ohm at wcs, 20.8 ohm at bcs
+     - model card, corner factors 1.27 and 0.73
+   * - temperature factor of RE, (T / 300.15 K) ^ -0.42
+     - 1.040 at 0 C, 0.929 at 85 C
+     - model card, XRE = -0.42
+
+Finding R2 asks that rex stay under 10 percent of the emitter impedance
+RE/2 + re + rex, so that the plus or minus 27 percent of VBIC's RE between
+hbt corners moves the gain little. With the PTAT tail, re holds its value
+over temperature. The worst case is the crossing of res bcs and hbt wcs at
+0 C, where RE/2 is smallest and rex largest.
+
+.. list-table:: rex of one CE side against the emitter impedance
+   :header-rows: 1
+
+   * - units per side
+     - rex at tt, 27 C
+     - share at tt, 27 C
+     - rex at hbt wcs, 0 C
+     - share at res bcs, hbt wcs, 0 C
+   * - 20
+     - 1.43 ohm
+     - 7.3 percent
+     - 1.88 ohm
+     - 9.9 percent
+   * - 24
+     - 1.19 ohm
+     - 6.2 percent
+     - 1.57 ohm
+     - 8.4 percent
+
+Twenty units per side would meet the rule with no margin at the crossing,
+so each CE side takes 24 units, 21.6 um of emitter in all, in four rows of
+six units. Each unit then carries 0.133 mA. The ``make run`` operating point
+at tt, 27 C gives 0.1332 mA and a VCE of 0.935 V for every CE unit.
+
+The CB side needs no low emitter resistance, since its rex only adds to the
+low impedance at the CE collectors. It takes 4 units per side at 0.8 mA
+each, so that the capacitance that the CB collectors add to the load node
+stays small. From the ``.op`` of one CB unit at tt, 27 C, cbc + cbep + cbco
++ cbcp is about 2.8 fF, so 4 units add about 11 fF to each output. The
+operating point gives 0.798 mA and a VCE of 1.207 V for every CB unit, with
+the CB bases at 2.35 V.
+
+Rows of common centroid need whole ABBA groups, so each row holds a
+multiple of four units. Each row carries one tied dummy unit at each end.
+
+.. list-table:: The pair
+   :header-rows: 1
+
+   * - group
+     - units
+     - rows
+     - current per unit
+   * - CE, each side
+     - 24
+     - 4, ABBA and BAAB in turn
+     - 0.133 mA
+   * - CB, each side
+     - 4
+     - 1, ABBA
+     - 0.8 mA
+   * - dummies
+     - 10
+     - one at each end of each row
+     - none
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The plan's RL of 156 ohm gives 17.3 dB by formula, but the
+       simulated sizing with followers and pull-down gates gave 14.86 dB at
+       tt, 27 C, code 8. The pull-down gate puts a pole on the collector.
+     - high
+     - RL is set from a simulated Sdd21 at 2.4 GHz, and the collector
+       node's loads are part of the budget. The pull-down is added only
+       where P1dB needs it.
+     - The sp bench at tt, 85 C with the code forced to 15, and the
+       untrimmed-gain table. Pending as ``brief:bench:sp`` and
+       ``brief:table:untrimmed_gain``.
+   * - R2
+     - The code moves only re, so the trim spans plus 0.6 and minus 1.0
+       dB, not plus or minus 1.2 dB. A resistor-referenced tail loses 1.2
+       dB from 0 to 85 C, which the trim can't cover within 22 mA.
+     - high
+     - The tail is PTAT over rppd, so re tracks RE. CE multiplicity keeps
+       rex under 10 percent of the emitter impedance, which the pair now
+       does with 24 units per side (section Cascode pair sizing). The trim
+       span is set from the untrimmed-gain table.
+     - ``make crossings`` and the stretch row trim_margin. Pending as
+       ``brief:bench:crossings`` and ``brief:spec:trim_margin``.
+   * - R3
+     - Flipping the sign of the Cmu term in h_re moves MSG_e by 4 to 11
+       dB, but the proof only lists misses and the low-frequency claim is
+       blind to h_re, so no gating test fails.
+     - high
+     - A gating test holds equations 1 to 4 against a nodal solution of
+       Fig. 1(a) within 0.01 dB and 0.1 degree, with a sign case on
+       Re(h_re) at 5 GHz.
+     - That test and its fault. Pending as ``brief:compass:hbt_model``
+       and ``brief:fault:flipped_cmu_sign``.
+   * - R4
+     - A calibration that stops on code 15 returns the nearest code, 0.05
+       dB inside the window, and prints nothing about the rail.
+     - medium
+     - The calibration prints the code and trim_margin_codes. A search
+       that can't reach the window is an error of the bench.
+     - A calibration test on a saturating stand-in curve. Pending as
+       ``brief:compass:calibrate``.
+   * - R5
+     - An Idd printed as -16.4 mA passes a lone maximum of 22 mA.
+     - medium
+     - The sp bench prints Idd as a positive current drawn from VCC, held
+       against a hand sum of the branch currents.
+     - For the pair, the tcltest ``op-supply-sign`` holds the supply
+       current of ``make run`` positive and equal to the CB collector
+       currents. The sp bench test is pending as ``brief:bench:sp``.
+   * - R6
+     - The .op gives cbc = 0.369 fF, while -Im(Y12)/w is 1.808 fF, so a
+       hybrid-pi with cbc alone misses CE MSG by about 7 dB.
+     - high
+     - C_mu = cbc + cbcx + cbep + cbco, scaled by Nx.
+     - An extraction test at 1 mA within 5 percent. Pending as
+       ``brief:compass:extract``.
+   * - R7
+     - VBIC's go is -2.46 uS at 1 mA, so 1/ro is negative and equation 21
+       fails.
+     - high
+     - g_o = -go and gm = gm + go, checked against a terminal finite
+       difference. A negative g_o is refused.
+     - A tcltest and a hand calculation of equation 21. Pending as
+       ``brief:compass:extract``.
+   * - R8
+     - Equation 16 is MSG/(2k), not G_MA. At k = 1 a curve built from it
+       steps by 3.0 dB, which bisection can take for a crossing.
+     - medium
+     - G_MA is the exact expression where k >= 1 and the absolute value of
+       delta is below 1. Equation 16 is printed beside it.
+     - A case at k = 1.1 against scikit-rf. Pending as
+       ``brief:compass:invariants``.
+   * - R9
+     - npn13G2 scales with Nx alone, so a search over le has a flat axis
+       and returns lengths that the layout can't draw.
+     - medium
+     - Emitter length is Nx x 0.90 um, multiplicity is a count of repeated
+       devices, and no deck sets le or we.
+     - The pair's netlist holds only Nx = 1 units with no le, we or m
+       (tcltests ``netlist-no-multiplier`` and ``netlist-no-length``), and
+       LVS of the 66-unit pair passes in ``signoff run``. The sizing deck
+       test is pending as ``brief:compass:size``.
+   * - R10
+     - signoff judges every printed "name = number" line, so a trial run
+       of the trim search at 15.45 dB fails gain_window although the
+       chosen code gives 16.05 dB.
+     - high
+     - Trial runs write to files in $SIGNOFF_DIR, and each figure is
+       printed once from the final run.
+     - ``signoff sim`` of the sp bench showing one gain_db. Pending as
+       ``brief:bench:sp``.
+
+Cases of the second review
+--------------------------
+
+Each case held for the plan. None of the parts that they concern is built
+in this release, so each stands as a rule for that part and as a row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - case
+     - what holds
+     - rule for the part
+     - status
+   * - 1
+     - The plan searches the trim again at every temperature, so the gain
+       drift of a part trimmed once is never judged. A part has no sensor
+       to change its code later.
+     - Both benches search the code at 27 C for the corner or mismatch
+       sample, then hold that code at 0 and 85 C for every figure. The
+       datasheet publishes one trim procedure at 27 C. The PTAT tail must
+       then keep the held gain inside the window.
+     - Not built yet. Pending as ``brief:compass:calibrate``,
+       ``brief:bench:sp`` and ``brief:bench:lsig``.
+   * - 2
+     - A delta-Vbe reference has a zero-current state, and every planned
+       bench starts from an operating point, so a missing start-up circuit
+       passes every row.
+     - A gating transient ramps VCC from 0 V with all nodes discharged, at
+       every corner and temperature, and the supply current must settle to
+       its .op value. A planted fault removes the start-up circuit.
+     - Not built yet. Pending as ``brief:bench:startup`` and
+       ``brief:fault:no_startup``.
+   * - 3
+     - N units at N times the current scale every Y-parameter by N, so
+       MSG, k and G_MA can't choose the multiplicity. A 1 mA stage can't
+       swing 0 dBm into 100 ohm.
+     - Sizing takes source and load impedance and the output power as
+       inputs, sizes on transducer gain between them with a current and
+       swing limit, and keeps MSG and G_MA for comparing configurations.
+     - Not built yet. Pending as ``brief:compass:size``.
+   * - 4
+     - The comparison computes only CE and CB, so the tool can't answer
+       "cascode", the configuration of its own proving block.
+     - The comparison builds the cascode two-port from the CE and CB
+       matrices, and a selection rule weighs supply headroom and the VCE
+       limit. One test case for each of the three answers.
+     - Not built yet. Pending as ``brief:compass:compare``.
+   * - 5
+     - Both CB bases share one bias node, which is a virtual ground only
+       for differential signals, so a common-mode oscillation passes
+       differential k and mu.
+     - The sp bench also gates on common-mode stability from the same
+       4-port data, and a transient with supply and ground inductance
+       must damp a common-mode kick at every corner and temperature.
+     - Not built yet. Pending as ``brief:bench:common_mode``.
