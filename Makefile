@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run test setup netlist layout check-layout test-tcl test-python signoff pending clean
+.PHONY: run test setup netlist layout check-layout study-vcb test-tcl test-python signoff pending clean
 
 # Print the pair's operating point at tt
 run: netlist
@@ -53,6 +53,10 @@ $(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl
 # Run the project's own layout rules
 check-layout: layout
 	$(PYTHON) checks/layout_rules.py $(BUILD)/gds/cascode_pair.gds --cell cascode_pair
+
+# Study the common-mode impedance into the CB base node
+study-vcb: netlist
+	tclsh benches/vcb_common_mode.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/vcb_common_mode
 
 # Run the Tcl suites
 test-tcl: netlist

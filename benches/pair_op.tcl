@@ -8,6 +8,8 @@
 # tail, 190 ohm loads to 3.3 V, inputs at 1.35 V and the CB bases at 2.35 V.
 # Any missing or unparsed value is an error.
 
+source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+
 namespace eval ::pair_op {
     variable supply 3.3
     variable load_ohm 190
@@ -85,25 +87,6 @@ proc ::pair_op::voltage {net} {
     return "v(x1.$net)"
 }
 
-# Run ngspice with one thread beside the kit's .spiceinit
-proc ::pair_op::simulate {deck} {
-    set folder [file dirname $deck]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set log [file join $folder pair_op.log]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b pair_op.sp > pair_op.log 2>&1"} message]} {
-        error "pair_op: ngspice failed ($message), see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
-        error "pair_op: ngspice reported '$line', see $log"
-    }
-    return $text
-}
-
 # Parse the printed lines into a dictionary
 proc ::pair_op::parse {text units} {
     set result [dict create]
@@ -156,7 +139,7 @@ proc ::pair_op::main {netlist folder} {
     set units [read_units $netlist]
     set deck [write_deck $netlist $folder $units]
     puts "pair_op: running ngspice on $deck"
-    set result [parse [simulate $deck] $units]
+    set result [parse [::bench::run_ngspice $deck] $units]
 
     puts ""
     puts "cascode_pair operating point at tt, 27 C"

@@ -76,13 +76,23 @@ at tt, 27 C gives 0.1332 mA and a VCE of 0.935 V for every CE unit.
 The CB side needs no low emitter resistance, since its rex only adds to the
 low impedance at the CE collectors. It takes 4 units per side at 0.8 mA
 each, so that the capacitance that the CB collectors add to the load node
-stays small. From the ``.op`` of one CB unit at tt, 27 C, cbc + cbep + cbco
-+ cbcp is about 2.8 fF, so 4 units add about 11 fF to each output. The
-operating point gives 0.798 mA and a VCE of 1.207 V for every CB unit, with
+stays small. At zero bias the model card gives a unit cjc of 0.38 fF, cjep
+of 0.89 fF, cbco of 0.59 fF and cjcp of 1.50 fF, about 3.4 fF in all, so 4
+units add about 13.5 fF at most to each output. The ``make run`` operating
+point gives 0.798 mA and a VCE of 1.207 V for every CB unit, with
 the CB bases at 2.35 V.
 
 Rows of common centroid need whole ABBA groups, so each row holds a
 multiple of four units. Each row carries one tied dummy unit at each end.
+
+In the layout, horizontal Metal3 buses run in the channels between the
+rows, and Metal4 straps join them at both ends. Metal4 spines between the
+CE units mesh the emitter and base buses, alternating EP and EN with INP
+and INN, so that each side's wiring is the mirror of the other's and the
+wiring in series with the emitters stays short. The CB row sits half a
+pitch off the CE columns, so that its strips never share a column with
+the CE collector strips. The post-layout sp bench will judge what this
+wiring costs in gain.
 
 .. list-table:: The pair
    :header-rows: 1
@@ -259,8 +269,43 @@ in this release, so each stands as a rule for that part and as a row in
    * - 5
      - Both CB bases share one bias node, which is a virtual ground only
        for differential signals, so a common-mode oscillation passes
-       differential k and mu.
+       differential k and mu. The study below shows a negative resistance
+       into that node over most of the band.
      - The sp bench also gates on common-mode stability from the same
        4-port data, and a transient with supply and ground inductance
-       must damp a common-mode kick at every corner and temperature.
+       must damp a common-mode kick at every corner and temperature. The
+       VCB decoupling path carries enough series resistance that its loop
+       with the node's capacitance has a positive total resistance at
+       resonance.
      - Not built yet. Pending as ``brief:bench:common_mode``.
+
+Common-mode study of the CB base node
+-------------------------------------
+
+For case 5, ``make study-vcb`` drives a test current into VCB, where both
+CB bases meet, so it sees the pair in common mode. It runs on the
+schematic netlist at tt, 27 C, with the tails ideal and the bias of the
+``make run`` operating point. A 1 H inductor holds VCB at 2.35 V and keeps
+the bias source out of the measurement.
+
+.. list-table:: Impedance into VCB, from ``make study-vcb``
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - band of negative real part
+     - 0.232 to 76.5 GHz
+   * - least real part
+     - -1005 ohm at 1.41 GHz
+   * - impedance at 1.4 GHz, AC analysis
+     - -1005 - 7566j ohm
+   * - impedance at 1.4 GHz, transient over 28 periods
+     - -1008 - 7559j ohm
+
+The reactance is capacitive, about 15 fF at 1.4 GHz. Any inductance
+between VCB and its decoupling capacitor therefore forms a series loop
+with this node, and the loop oscillates in common mode unless its series
+resistance exceeds the negative resistance at its resonance. The tcltest
+``study-ac-against-transient`` holds the AC point against the transient
+within 1 percent. The study leaves out the real tails, whose capacitance
+changes the CE collector impedance, and the supply and ground inductance.

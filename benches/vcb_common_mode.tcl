@@ -1,0 +1,50 @@
+# Common-mode impedance study of the CB base node
+
+# Usage: tclsh benches/vcb_common_mode.tcl NETLIST RUN_FOLDER
+#
+# Runs benches/vcb_common_mode.sp on the cascode_pair netlist at tt, 27 C
+# and prints the band where the real part of the impedance into VCB is
+# negative, with one point taken both from AC and from a transient.
+
+source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+
+namespace eval ::vcb_study {
+    variable here [file dirname [file normalize [info script]]]
+    variable names {r_min_ohm f_r_min_hz f_negative_from_hz f_negative_to_hz
+        ac_r_ohm ac_x_ohm tran_r_ohm tran_x_ohm}
+}
+
+# Run the study and return its values
+proc ::vcb_study::main {netlist folder} {
+    variable names
+    variable here
+
+    # Copy the deck and the netlist into the run folder
+    file mkdir $folder
+    file copy -force [file join $here vcb_common_mode.sp] $folder
+    file copy -force $netlist [file join $folder cascode_pair.spice]
+
+    puts "vcb_common_mode: running ngspice in $folder"
+    set result [::bench::values [::bench::run_ngspice [file join $folder vcb_common_mode.sp]] $names]
+
+    puts ""
+    puts "Common-mode impedance into VCB, cascode_pair at tt, 27 C, ideal tails"
+    puts [format "negative real part from %.3g GHz to %.3g GHz" \
+        [expr {[dict get $result f_negative_from_hz] / 1e9}] [expr {[dict get $result f_negative_to_hz] / 1e9}]]
+    puts [format "least real part %.0f ohm at %.3g GHz" \
+        [dict get $result r_min_ohm] [expr {[dict get $result f_r_min_hz] / 1e9}]]
+    puts [format "at 1.4 GHz, AC:        %.0f %+.0fj ohm" [dict get $result ac_r_ohm] [dict get $result ac_x_ohm]]
+    puts [format "at 1.4 GHz, transient: %.0f %+.0fj ohm" [dict get $result tran_r_ohm] [dict get $result tran_x_ohm]]
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh benches/vcb_common_mode.tcl NETLIST RUN_FOLDER"
+        exit 2
+    }
+    if {[catch {::vcb_study::main {*}$argv} message]} {
+        puts stderr "vcb_common_mode: $message"
+        exit 1
+    }
+}

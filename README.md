@@ -13,7 +13,7 @@ You need two commands.
 | `make run` | netlists `cascode_pair` and prints the collector current and collector-emitter voltage of every HBT at tt, 27 C |
 | `make test` | builds every netlist and layout from source, runs the Tcl and Python tests, runs `signoff run` whole and prints `signoff/pending` |
 
-Both commands install what they are missing (pytest for `$PYTHON_EXE`). CI runs `.ci/run`, which calls `make test`.
+`make test` installs pytest for `$PYTHON_EXE` when it is missing. CI runs `.ci/run`, which calls `make test`.
 
 ## What the machine must have
 
@@ -59,6 +59,7 @@ Each row alternates ABBA groups, and the CE rows swap A and B from one row to th
 | `design/driver_2g4/xschemrc` | xschem start-up that loads the kit and the size table |
 | `benches/pair_op.tcl` | the operating point that `make run` prints |
 | `benches/pair_dc.sp` | the sign-off bench of the pair's largest VCE |
+| `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
 | `checks/layout_rules.py` | the project's own layout rules (guard ring) |
 | `signoff/driver_2g4.toml` | the sign-off configuration |
 | `signoff/driver_2g4.limits.toml` | the locked specification, an exact copy |
@@ -81,6 +82,7 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make netlist` | xschem netlists into `build/netlist/` |
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
+| `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make signoff` | runs `signoff run signoff/driver_2g4.toml` |
 
 While you work, `signoff run signoff/driver_2g4.toml --only drc,lvs,pex` judges the layout alone, and `signoff sim signoff/driver_2g4.toml pair --corner tt` prints what the pair bench measures.
