@@ -20,7 +20,7 @@ run: netlist
 	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
 
 # Build everything, run every suite and the whole sign-off
-test: setup netlist layout test-tcl test-python signoff pending
+test: setup netlist layout check-layout test-tcl test-python signoff pending
 
 # Install what the tests import when it is missing
 setup:

@@ -78,7 +78,11 @@ proc ::pair::floorplan {} {
     set ce_per_row [expr {2 * $::sizes::ce_units_per_side / $::sizes::ce_rows}]
     set cb_per_row [expr {2 * $::sizes::cb_units_per_side / $::sizes::cb_rows}]
 
-    # Refuse rows that hold no whole ABBA groups
+    # Refuse what the floorplan can't draw: more than one CB row, or a row
+    # without whole ABBA groups
+    if {$::sizes::cb_rows != 1} {
+        error "cascode_pair: the floorplan draws one CB row, sizes.tcl asks for $::sizes::cb_rows"
+    }
     foreach {kind units row_count} [list CE $::sizes::ce_units_per_side $::sizes::ce_rows CB $::sizes::cb_units_per_side $::sizes::cb_rows] {
         if {(2 * $units) % ($row_count * 4) != 0} {
             error "cascode_pair: $units $kind units a side in $row_count rows leave a row without whole ABBA groups"

@@ -11,7 +11,7 @@ You need two commands.
 | command | what it does |
 | --- | --- |
 | `make run` | netlists `cascode_pair` and prints the collector current and collector-emitter voltage of every HBT at tt, 27 C |
-| `make test` | builds every netlist and layout from source, runs the Tcl and Python tests, runs `signoff run` whole and prints `signoff/pending` |
+| `make test` | builds every netlist and layout from source, runs the project's layout rules, the Tcl and Python tests and `signoff run` whole, and prints `signoff/pending` |
 
 `make test` installs pytest for `$PYTHON_EXE` when it is missing. CI runs `.ci/run`, which calls `make test`.
 
