@@ -13,10 +13,14 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run test setup netlist layout check-layout study-vcb test-tcl test-python signoff pending clean
+.PHONY: run test setup kit netlist layout check-layout study-vcb test-tcl test-python signoff pending clean
+
+# Remove a target whose recipe failed, so that a broken netlist or GDS
+# never looks up to date on the next run
+.DELETE_ON_ERROR:
 
 # Print the pair's operating point at tt
-run: netlist
+run: netlist | kit
 	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
 
 # Build everything, run every suite and the whole sign-off
@@ -27,22 +31,30 @@ setup:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	@$(PYTHON) -c 'import klayout.db' || { echo "setup: $(PYTHON) has no klayout module"; exit 1; }
 
+# Stop before any tool when the kit is missing
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "kit: PDK_ROOT is unset, so the ihp-sg13g2 kit can't be found"; exit 1; }
+	@test -d "$(KIT)" || { echo "kit: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2"; exit 1; }
+
 # Netlist the schematics with xschem
 netlist: $(BUILD)/netlist/cascode_pair.spice
 
-# xschem can exit 0 without a netlist, so the rule checks for the subcircuit.
-# It runs with a home folder of its own, because xschem needs HOME/.xschem.
-$(BUILD)/netlist/%.spice: $(DESIGN)/%.sch $(DESIGN)/sizes.tcl $(DESIGN)/xschemrc
+# xschem can exit 0 without a netlist or with a missing symbol written into
+# it, so the rule checks for both. It runs with a home folder of its own,
+# because xschem needs HOME/.xschem.
+$(BUILD)/netlist/%.spice: $(DESIGN)/%.sch $(DESIGN)/sizes.tcl $(DESIGN)/xschemrc | kit
 	@mkdir -p $(dir $@) $(BUILD)/xschem_home/.xschem
 	@echo "netlist: $<"
 	@rm -f $@
-	cd $(dir $@) && HOME=$(ROOT)/$(BUILD)/xschem_home $(XSCHEM) -o $(ROOT)/$(dir $@) -N $(notdir $@) $(ROOT)/$< > $(notdir $@).log 2>&1
+	@cd $(dir $@) && HOME=$(ROOT)/$(BUILD)/xschem_home $(XSCHEM) -o $(ROOT)/$(dir $@) -N $(notdir $@) $(ROOT)/$< > $(ROOT)/$@.log 2>&1 \
+		|| { echo "netlist: xschem failed on $<, see $@.log"; grep -s -m 3 'IS MISSING' $(ROOT)/$@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist: xschem reports a missing symbol in $@"; grep -m 3 'IS MISSING' $@; exit 1; }
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist: no .subckt $* in $@"; exit 1; }
 
 # Draw the layouts with Magic
 layout: $(BUILD)/gds/cascode_pair.gds
 
-$(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl
+$(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl | kit
 	@mkdir -p $(dir $@) $(BUILD)/magic/$*
 	@echo "layout: $<"
 	@rm -f $@
@@ -64,7 +76,7 @@ test-tcl: netlist
 
 # Run the Python suites
 test-python: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # Run the whole sign-off
 signoff: netlist layout

@@ -1,16 +1,9 @@
 # Cascode pair operating point
 
-# Usage: tclsh benches/pair_op.tcl NETLIST RUN_FOLDER
-#
-# Biases cascode_pair from ideal testbench sources at tt, 27 C, runs one
-# ngspice .op and prints the collector current and collector-emitter
-# voltage of every HBT. The bias follows the plan's budget: 3.2 mA in each
-# tail, 190 ohm loads to 3.3 V, inputs at 1.35 V and the CB bases at 2.35 V.
-# Any missing or unparsed value is an error.
-
 source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
 
 namespace eval ::pair_op {
+    # Testbench bias at tt, 27 C
     variable supply 3.3
     variable load_ohm 190
     variable tail_amp 3.2e-3
@@ -126,33 +119,37 @@ proc ::pair_op::role {name} {
     return "unknown"
 }
 
-# Run the bench and print the table
-proc ::pair_op::main {netlist folder} {
+# Format the table of a result
+proc ::pair_op::report {result units} {
     variable supply
     variable tail_amp
     variable load_ohm
     variable input_volt
     variable cascode_volt
 
+    set lines [list "" "cascode_pair operating point at tt, 27 C"]
+    lappend lines "VCC $supply V, tails [expr {$tail_amp * 1e3}] mA, loads $load_ohm ohm, inputs $input_volt V, CB bases $cascode_volt V"
+    lappend lines ""
+    lappend lines [format "%-8s %-11s %10s %9s" unit role "Ic (mA)" "VCE (V)"]
+    foreach unit $units {
+        set name [lindex $unit 0]
+        lassign [dict get $result $name] current voltage
+        lappend lines [format "%-8s %-11s %10.4f %9.3f" $name [role $name] [expr {$current * 1e3}] $voltage]
+    }
+    lappend lines ""
+    lappend lines [format "supply current from VCC: %.3f mA" [expr {[dict get $result supply] * 1e3}]]
+    return [join $lines \n]
+}
+
+# Run the bench and print the table
+proc ::pair_op::main {netlist folder} {
     file mkdir $folder
     puts "pair_op: reading $netlist"
     set units [read_units $netlist]
     set deck [write_deck $netlist $folder $units]
     puts "pair_op: running ngspice on $deck"
     set result [parse [::bench::run_ngspice $deck] $units]
-
-    puts ""
-    puts "cascode_pair operating point at tt, 27 C"
-    puts "VCC $supply V, tails [expr {$tail_amp * 1e3}] mA, loads $load_ohm ohm, inputs $input_volt V, CB bases $cascode_volt V"
-    puts ""
-    puts [format "%-8s %-11s %10s %9s" unit role "Ic (mA)" "VCE (V)"]
-    foreach unit $units {
-        set name [lindex $unit 0]
-        lassign [dict get $result $name] current voltage
-        puts [format "%-8s %-11s %10.4f %9.3f" $name [role $name] [expr {$current * 1e3}] $voltage]
-    }
-    puts ""
-    puts [format "supply current from VCC: %.3f mA" [expr {[dict get $result supply] * 1e3}]]
+    puts [report $result $units]
     return $result
 }
 

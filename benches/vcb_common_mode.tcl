@@ -1,11 +1,5 @@
 # Common-mode impedance study of the CB base node
 
-# Usage: tclsh benches/vcb_common_mode.tcl NETLIST RUN_FOLDER
-#
-# Runs benches/vcb_common_mode.sp on the cascode_pair netlist at tt, 27 C
-# and prints the band where the real part of the impedance into VCB is
-# negative, with one point taken both from AC and from a transient.
-
 source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
 
 namespace eval ::vcb_study {
@@ -26,16 +20,20 @@ proc ::vcb_study::main {netlist folder} {
 
     puts "vcb_common_mode: running ngspice in $folder"
     set result [::bench::values [::bench::run_ngspice [file join $folder vcb_common_mode.sp]] $names]
-
-    puts ""
-    puts "Common-mode impedance into VCB, cascode_pair at tt, 27 C, ideal tails"
-    puts [format "negative real part from %.3g GHz to %.3g GHz" \
-        [expr {[dict get $result f_negative_from_hz] / 1e9}] [expr {[dict get $result f_negative_to_hz] / 1e9}]]
-    puts [format "least real part %.0f ohm at %.3g GHz" \
-        [dict get $result r_min_ohm] [expr {[dict get $result f_r_min_hz] / 1e9}]]
-    puts [format "at 1.4 GHz, AC:        %.0f %+.0fj ohm" [dict get $result ac_r_ohm] [dict get $result ac_x_ohm]]
-    puts [format "at 1.4 GHz, transient: %.0f %+.0fj ohm" [dict get $result tran_r_ohm] [dict get $result tran_x_ohm]]
+    puts [report $result]
     return $result
+}
+
+# Format the figures of a result
+proc ::vcb_study::report {result} {
+    set lines [list "" "Common-mode impedance into VCB, cascode_pair at tt, 27 C, ideal tails"]
+    lappend lines [format "negative real part from %.3g GHz to %.3g GHz" \
+        [expr {[dict get $result f_negative_from_hz] / 1e9}] [expr {[dict get $result f_negative_to_hz] / 1e9}]]
+    lappend lines [format "least real part %.0f ohm at %.3g GHz" \
+        [dict get $result r_min_ohm] [expr {[dict get $result f_r_min_hz] / 1e9}]]
+    lappend lines [format "at 1.4 GHz, AC:        %.0f %+.0fj ohm" [dict get $result ac_r_ohm] [dict get $result ac_x_ohm]]
+    lappend lines [format "at 1.4 GHz, transient: %.0f %+.0fj ohm" [dict get $result tran_r_ohm] [dict get $result tran_x_ohm]]
+    return [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

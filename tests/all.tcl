@@ -1,22 +1,121 @@
 # Tcl test runner
 
-# Runs every tests/*.test file in this interpreter and exits non-zero when
-# any test failed, because tcltest's runAllTests always exits 0.
+# Each test file runs in a tclsh of its own, so that a file that stops at
+# its top level, exits early or crashes can't hide behind the counts of the
+# others. tcltest prints no count for such a file, and that is what fails it.
 
-package require tcltest 2.5
-namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set folder [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $here}]
+set verbose {start pass skip error}
 
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {start pass skip error}
+# Refuse a usage the runner can't serve
+if {[llength $argv] > 1} {
+    puts stderr "usage: tclsh tests/all.tcl ?FOLDER?"
+    exit 2
+}
+if {![file isdirectory $folder]} {
+    puts "tcltest: FAIL no test folder $folder"
+    exit 1
+}
 
-# Keep the counts of the last cleanup, which runAllTests makes over all files
-array set ::total {Total 0 Passed 0 Failed 0 Skipped 0}
-proc ::tcltest::cleanupTestsHook {} {
-    foreach key {Total Passed Failed Skipped} {
-        set ::total($key) $::tcltest::numTests($key)
+# Run one file and return its outcome as a dict
+proc run_file {file verbose} {
+    set name [file tail $file]
+    set outcome [dict create name $name started 0 summary {} error {}]
+    set previous ""
+    set trace ""
+
+    # Stream the child's lines as they come, keeping its count line aside
+    set command [list | [info nameofexecutable] $file -verbose $verbose 2>@1]
+    set channel [open $command r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^(\S+):\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $line -> \
+                file_name total passed skipped failed]} {
+            dict set outcome summary [dict create total $total passed $passed skipped $skipped failed $failed]
+            continue
+        }
+        if {[string match {---- * start} $line]} {
+            dict incr outcome started
+        }
+
+        # Keep the message above the last Tcl error trace
+        if {$line eq "    while executing"} {
+            set trace $previous
+        }
+        set previous $line
+        puts $line
+    }
+
+    # Take a non-zero exit or a crash as an error of the file
+    if {[catch {close $channel} message]} {
+        dict set outcome error [expr {$trace ne "" ? $trace : [lindex [split $message \n] 0]}]
+    }
+    return $outcome
+}
+
+# Count a noun
+proc count {number noun} {
+    return "$number $noun[expr {$number == 1 ? {} : {s}}]"
+}
+
+# Judge one outcome and return the runner's line for it
+proc judge {outcome} {
+    set name [dict get $outcome name]
+    set summary [dict get $outcome summary]
+    if {[dict get $outcome error] ne ""} {
+        return [list 0 "FAIL $name stopped with an error after [count [dict get $outcome started] test] started: [dict get $outcome error]"]
+    }
+    if {$summary eq ""} {
+        return [list 0 "FAIL $name printed no test count, so it stopped after [count [dict get $outcome started] test] started"]
+    }
+    dict with summary {
+        set counts "[count $total test], $passed passed, $failed failed, $skipped skipped"
+        if {$total == 0} {
+            return [list 0 "FAIL $name ran no test"]
+        }
+        if {$failed > 0 || $skipped > 0} {
+            return [list 0 "FAIL $name ran $counts"]
+        }
+        return [list 1 "PASS $name ran $counts"]
     }
 }
 
-runAllTests
+# Run every test file in name order
+set files [lsort [glob -nocomplain -directory $folder -types f *.test]]
+if {[llength $files] == 0} {
+    puts "tcltest: FAIL no *.test file in $folder"
+    exit 1
+}
+set lines {}
+set failed_files {}
+array set total {tests 0 passed 0 failed 0 skipped 0}
+foreach file $files {
+    puts "tcltest: running [file tail $file]"
+    set outcome [run_file $file $verbose]
+    lassign [judge $outcome] passed line
+    puts "tcltest: $line"
+    lappend lines $line
+    if {!$passed} {
+        lappend failed_files [file tail $file]
+    }
+    set summary [dict get $outcome summary]
+    if {$summary ne ""} {
+        incr total(tests) [dict get $summary total]
+        incr total(passed) [dict get $summary passed]
+        incr total(failed) [dict get $summary failed]
+        incr total(skipped) [dict get $summary skipped]
+    }
+}
 
-puts "tcltest: $::total(Total) tests, $::total(Passed) passed, $::total(Failed) failed, $::total(Skipped) skipped"
-exit [expr {$::total(Failed) > 0 || $::total(Total) == 0}]
+# Repeat the file lines, then the verdict
+puts ""
+foreach line $lines {
+    puts "tcltest: $line"
+}
+set closing "tcltest: [count [llength $files] file], [count $total(tests) test] counted, $total(passed) passed, $total(failed) failed, $total(skipped) skipped"
+if {[llength $failed_files] > 0} {
+    puts "$closing; failing files: [join $failed_files {, }]"
+    exit 1
+}
+puts $closing
+exit 0

@@ -84,7 +84,7 @@ def ring_contacts(inner, width):
 
 
 def build(name, hbts=HBT_CENTRES, kit_rings=True, contacts=True, label="VSS", label_layer=METAL1_TEXT,
-          gap_layers=(), nwell=False):
+          gap_layers=(), nwell=False, ring_inners=(RING_INNER,)):
     # Draw the guard ring around HBT stand-ins and write the GDS
     layout = db.Layout()
     layout.dbu = 0.001
@@ -101,13 +101,13 @@ def build(name, hbts=HBT_CENTRES, kit_rings=True, contacts=True, label="VSS", la
                 db.Box(x - EMITTER_WIDTH // 2, y - EMITTER_LENGTH // 2, x + EMITTER_WIDTH // 2, y + EMITTER_LENGTH // 2))
 
     # Draw the ring layers
-    layers = {
-        ACTIV: ring(RING_INNER, RING_WIDTH),
-        PSD: ring(RING_INNER.enlarged(-PSD_OVERLAP, -PSD_OVERLAP), RING_WIDTH + 2 * PSD_OVERLAP),
-        METAL1: ring(RING_INNER, RING_WIDTH),
-    }
-    if contacts:
-        layers[CONT] = ring_contacts(RING_INNER, RING_WIDTH)
+    layers = {ACTIV: db.Region(), PSD: db.Region(), METAL1: db.Region(), CONT: db.Region()}
+    for inner in ring_inners:
+        layers[ACTIV] += ring(inner, RING_WIDTH)
+        layers[PSD] += ring(inner.enlarged(-PSD_OVERLAP, -PSD_OVERLAP), RING_WIDTH + 2 * PSD_OVERLAP)
+        layers[METAL1] += ring(inner, RING_WIDTH)
+        if contacts:
+            layers[CONT] += ring_contacts(inner, RING_WIDTH)
 
     # Cut a one grid step gap across the right side, halfway between two contacts
     y_gap = RING_INNER.center().y + CONT_PITCH // 2
@@ -122,10 +122,11 @@ def build(name, hbts=HBT_CENTRES, kit_rings=True, contacts=True, label="VSS", la
     if nwell:
         top.shapes(layout.layer(*NWELL)).insert(RING_OUTER.enlarged(500, 500))
 
-    # Label the ring on its left side
+    # Label each ring on its left side
     if label:
-        position = db.Trans(RING_OUTER.left + RING_WIDTH // 2, RING_INNER.center().y)
-        top.shapes(layout.layer(*label_layer)).insert(db.Text(label, position))
+        for inner in ring_inners:
+            position = db.Trans(inner.left - RING_WIDTH // 2, inner.center().y)
+            top.shapes(layout.layer(*label_layer)).insert(db.Text(label, position))
 
     OUTPUT.mkdir(parents=True, exist_ok=True)
     path = OUTPUT / f"{name}.gds"
@@ -149,7 +150,19 @@ def test_closed_ring_passes(label_layer):
     status, verdicts, output = run(path)
     assert status == 0, output
     assert verdicts == ["PASS guard_ring: 2 HBTs inside 1 closed VSS ptap ring"], output
-    assert "layout_rules: guard_ring: 2 HBTs, 1 tied ring" in output
+    assert "layout_rules: guard_ring: 2 HBTs, 1 tied ring" in output.splitlines(), output
+
+
+def test_two_rings_pass():
+    progress("two closed VSS rings, one around each HBT")
+    # Keep the rings 0.8 um apart so that they stay two pieces
+    hbts = [(0, 0), (8000, 0)]
+    inners = (db.Box(-2600, -3000, 2600, 3000), db.Box(5400, -3000, 10600, 3000))
+    path = build("two_rings", hbts=hbts, ring_inners=inners)
+    status, verdicts, output = run(path)
+    assert status == 0, output
+    assert verdicts == ["PASS guard_ring: 2 HBTs inside 2 closed VSS ptap rings"], output
+    assert "layout_rules: guard_ring: 2 HBTs, 2 tied rings" in output.splitlines(), output
 
 
 @pytest.mark.parametrize("cut", ["activ_psd_metal1", "activ_only"])

@@ -1,0 +1,69 @@
+# Shared test helpers
+
+# Read a text case without its final newline
+proc read_case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return [string trimright $text \n]
+}
+
+# List the lines where two texts differ
+proc line_differences {expected actual} {
+    set expected_lines [split $expected \n]
+    set actual_lines [split $actual \n]
+    set differences {}
+    set count [expr {max([llength $expected_lines], [llength $actual_lines])}]
+    for {set index 0} {$index < $count} {incr index} {
+        set want [lindex $expected_lines $index]
+        set got [lindex $actual_lines $index]
+        if {$index >= [llength $expected_lines] || $index >= [llength $actual_lines] || $want ne $got} {
+            lappend differences "line [expr {$index + 1}]: expected '$want', got '$got'"
+        }
+    }
+    return $differences
+}
+
+# Run a command and return its exit status and output
+# exec alone fails on any stderr line, which would hide the exit status.
+proc run_command {args} {
+    if {![catch {exec {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "could not run '[join $args]': $output"
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list [lindex $code 2] $output]
+}
+
+# Keep a copy of what passes through a channel
+oo::class create ::recorder {
+    variable text
+    constructor {} {
+        set text ""
+    }
+    method initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    method finalize {handle} {}
+    method write {handle buffer} {
+        append text $buffer
+        return $buffer
+    }
+    method text {} {
+        return $text
+    }
+}
+
+# Run a script and return its code, its value and what it printed
+proc capture_stdout {script} {
+    set recorder [::recorder new]
+    chan push stdout $recorder
+    set code [catch {uplevel 1 $script} value]
+    chan pop stdout
+    set printed [$recorder text]
+    $recorder destroy
+    return [list $code $value $printed]
+}

@@ -1,0 +1,138 @@
+# Tcl test runner tests
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+RUNNER = REPOSITORY / "tests" / "all.tcl"
+CASES = REPOSITORY / "tests" / "cases"
+OUTPUT = REPOSITORY / "build" / "tests" / "tcl_runner"
+
+
+def progress(message):
+    print(f"test_tcl_runner: {message}", flush=True)
+
+
+def run_runner(folder):
+    # Run the runner on one folder and keep its own lines
+    result = subprocess.run(["tclsh", str(RUNNER), str(folder)], capture_output=True, text=True, timeout=600)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("tcltest: ")]
+    progress(f"{Path(folder).name}: exit {result.returncode}, {lines[-1] if lines else 'no closing line'}")
+    return result.returncode, lines, result.stdout + result.stderr
+
+
+def make_environment():
+    # Keep the caller's make out of a nested make
+    environment = dict(os.environ)
+    for name in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES"):
+        environment.pop(name, None)
+    return environment
+
+
+def test_passing_files_pass():
+    progress("two passing files")
+    status, lines, output = run_runner(CASES / "runner_passing")
+    assert status == 0, output
+    assert "tcltest: PASS first.test ran 2 tests, 2 passed, 0 failed, 0 skipped" in lines, output
+    assert "tcltest: PASS second.test ran 1 test, 1 passed, 0 failed, 0 skipped" in lines, output
+    assert lines[-1] == "tcltest: 2 files, 3 tests counted, 3 passed, 0 failed, 0 skipped", output
+
+
+def test_top_level_error_fails():
+    progress("a file that errors at its top level, beside a passing one")
+    status, lines, output = run_runner(CASES / "runner_top_error")
+    assert status == 1, output
+    assert ('tcltest: FAIL broken.test stopped with an error after 0 tests started: '
+            'invalid command name "no_such_command_of_the_case"') in lines, output
+    assert "tcltest: PASS good.test ran 1 test, 1 passed, 0 failed, 0 skipped" in lines, output
+    assert lines[-1].endswith("; failing files: broken.test"), output
+
+
+def test_error_after_a_passing_test_fails():
+    progress("a file that errors after one passing test")
+    status, lines, output = run_runner(CASES / "runner_late_error")
+    assert status == 1, output
+    assert ("tcltest: FAIL late_error.test stopped with an error after 1 test started: "
+            "case stops after its first test") in lines, output
+    assert lines[-1].endswith("; failing files: late_error.test"), output
+
+
+def test_failing_test_fails():
+    progress("a file with one failing test")
+    status, lines, output = run_runner(CASES / "runner_failing_test")
+    assert status == 1, output
+    assert "tcltest: FAIL failing.test ran 2 tests, 1 passed, 1 failed, 0 skipped" in lines, output
+    assert lines[-1] == ("tcltest: 1 file, 2 tests counted, 1 passed, 1 failed, 0 skipped; "
+                         "failing files: failing.test"), output
+
+
+def test_early_exit_fails():
+    progress("a file that exits with status 0 before its count")
+    status, lines, output = run_runner(CASES / "runner_early_exit")
+    assert status == 1, output
+    assert ("tcltest: FAIL early_exit.test printed no test count, so it stopped after 1 test started"
+            in lines), output
+
+
+def test_file_with_no_test_fails():
+    progress("a file that runs no test")
+    status, lines, output = run_runner(CASES / "runner_no_test")
+    assert status == 1, output
+    assert "tcltest: FAIL no_test.test ran no test" in lines, output
+
+
+def test_skipped_test_fails():
+    progress("a file with one skipped test")
+    status, lines, output = run_runner(CASES / "runner_skipped_test")
+    assert status == 1, output
+    assert "tcltest: FAIL skipped.test ran 2 tests, 1 passed, 0 failed, 1 skipped" in lines, output
+
+
+@pytest.mark.parametrize("case", ["empty", "missing"])
+def test_folder_without_tests_fails(case):
+    progress(f"a test folder that is {case}")
+    folder = OUTPUT / case
+    shutil.rmtree(folder, ignore_errors=True)
+    if case == "empty":
+        folder.mkdir(parents=True)
+    status, lines, output = run_runner(folder)
+    assert status == 1, output
+    expected = f"tcltest: FAIL no *.test file in {folder}" if case == "empty" else f"tcltest: FAIL no test folder {folder}"
+    assert lines == [expected], output
+
+
+def test_planted_bench_bug_fails_make_test_tcl():
+    progress("make test-tcl on a copy whose pair_op bench lost its runner")
+    copy = OUTPUT / "planted_bug"
+    shutil.rmtree(copy, ignore_errors=True)
+    copy.mkdir(parents=True)
+
+    # Copy what make test-tcl reads
+    shutil.copy(REPOSITORY / "Makefile", copy)
+    for folder in ("design", "benches"):
+        shutil.copytree(REPOSITORY / folder, copy / folder)
+    (copy / "tests").mkdir()
+    for path in (REPOSITORY / "tests").iterdir():
+        if path.suffix in (".test", ".tcl"):
+            shutil.copy(path, copy / "tests")
+    shutil.copytree(CASES, copy / "tests" / "cases")
+
+    # Plant the bug
+    patch = REPOSITORY / "tests" / "faults" / "pair_op_without_runner.patch"
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True, capture_output=True)
+
+    result = subprocess.run(["make", "-C", str(copy), "test-tcl"], capture_output=True, text=True, timeout=900,
+                            env=make_environment())
+    output = result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("tcltest: ")]
+    progress(f"exit {result.returncode}, {lines[-1] if lines else 'no closing line'}")
+    assert result.returncode != 0, output
+    assert any(re.fullmatch(r"tcltest: FAIL pair\.test ran \d+ tests, \d+ passed, [1-9]\d* failed, 0 skipped", line)
+               for line in lines), output
+    assert "invalid command name \"::bench::run_ngspice\"" in output, output
+    assert lines[-1].endswith("; failing files: pair.test"), output

@@ -25,6 +25,7 @@ You need two commands.
 | ngspice | the operating point of `make run` and the benches |
 | KLayout Python under `$PYTHON_EXE` | the project's own layout checks |
 | tclsh with tcltest | the Tcl tests |
+| patch | planting the deliberate bugs of the tests in a copy |
 | `signoff` | the project's sign-off command |
 
 `signoff` is the tool that judges the design: DRC, LVS, extraction, the specification over corners and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which is not a sign-off.
@@ -80,9 +81,19 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | target | what it does |
 | --- | --- |
 | `make netlist` | xschem netlists into `build/netlist/` |
+| `make test-tcl` | runs the tcltest suites |
+| `make test-python` | runs the pytest suites |
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make signoff` | runs `signoff run signoff/driver_2g4.toml` |
 
 While you work, `signoff run signoff/driver_2g4.toml --only drc,lvs,pex` judges the layout alone, and `signoff sim signoff/driver_2g4.toml pair --corner tt` prints what the pair bench measures.
+
+Every target that runs a tool first checks the kit. When `PDK_ROOT` is unset or holds no `ihp-sg13g2`, make stops with one line that names `PDK_ROOT`. A netlist or layout whose recipe failed is deleted, and so is a netlist in which xschem reports a missing symbol, so you can run make again with the right kit and no `make clean`.
+
+## Running the tests
+
+`tclsh tests/all.tcl` runs every `tests/*.test` file, each in a tclsh of its own, and prints one line for each file with the count of its tests. A file fails when a test fails or is skipped, when it stops with an error, and when it exits before tcltest prints its count. The runner exits non-zero when any file fails and names the failing files on its last line. To run the files of another folder, give the folder as its argument. To run one file while you work, run it directly, as in `tclsh tests/pair.test`.
+
+The pytest suites test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
