@@ -29,8 +29,8 @@ proc run_file {file verbose} {
     set command [list | [info nameofexecutable] $file -verbose $verbose 2>@1]
     set channel [open $command r]
     while {[gets $channel line] >= 0} {
-        if {[regexp {^(\S+):\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $line -> \
-                file_name total passed skipped failed]} {
+        if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $line -> \
+                total passed skipped failed]} {
             dict set outcome summary [dict create total $total passed $passed skipped $skipped failed $failed]
             continue
         }

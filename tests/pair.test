@@ -38,12 +38,6 @@ proc pair_result {} {
     return $value
 }
 
-# Give what the run printed
-proc pair_printed {} {
-    pair_result
-    return [lindex $::pair_run 2]
-}
-
 # Sum the collector currents of one role
 proc role_current {result prefix} {
     set sum 0.0
@@ -168,7 +162,7 @@ test report-run-roles {the printout of the run names one CE and one CB unit by r
 test report-run-printed {the run prints its progress and then its table} -body {
     set expected "pair_op: reading $netlist\npair_op: running ngspice on [file join $root build tests pair_op pair_op.sp]\n"
     append expected [::pair_op::report [pair_result] [::pair_op::read_units $netlist]] \n
-    line_differences $expected [pair_printed]
+    line_differences $expected [lindex $::pair_run 2]
 } -result {}
 
 puts "pair.test: refusals"

@@ -53,44 +53,33 @@ def test_top_level_error_fails():
     assert lines[-1].endswith("; failing files: broken.test"), output
 
 
-def test_error_after_a_passing_test_fails():
-    progress("a file that errors after one passing test")
-    status, lines, output = run_runner(CASES / "runner_late_error")
+# Each case folder holds one failing file and the runner's line for it
+FAILING_FILES = {
+    "runner_late_error": ("late_error.test", "stopped with an error after 1 test started: "
+                          "case stops after its first test"),
+    "runner_failing_test": ("failing.test", "ran 2 tests, 1 passed, 1 failed, 0 skipped"),
+    "runner_early_exit": ("early_exit.test", "printed no test count, so it stopped after 1 test started"),
+    "runner_no_test": ("no_test.test", "ran no test"),
+    "runner_skipped_test": ("skipped.test", "ran 2 tests, 1 passed, 0 failed, 1 skipped"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FAILING_FILES))
+def test_failing_file_fails(case):
+    name, verdict = FAILING_FILES[case]
+    progress(f"{case}: {name} must fail")
+    status, lines, output = run_runner(CASES / case)
     assert status == 1, output
-    assert ("tcltest: FAIL late_error.test stopped with an error after 1 test started: "
-            "case stops after its first test") in lines, output
-    assert lines[-1].endswith("; failing files: late_error.test"), output
+    assert f"tcltest: FAIL {name} {verdict}" in lines, output
+    assert lines[-1].endswith(f"; failing files: {name}"), output
 
 
-def test_failing_test_fails():
-    progress("a file with one failing test")
+def test_counts_of_a_failing_test():
+    progress("the closing line counts a failed test")
     status, lines, output = run_runner(CASES / "runner_failing_test")
     assert status == 1, output
-    assert "tcltest: FAIL failing.test ran 2 tests, 1 passed, 1 failed, 0 skipped" in lines, output
     assert lines[-1] == ("tcltest: 1 file, 2 tests counted, 1 passed, 1 failed, 0 skipped; "
                          "failing files: failing.test"), output
-
-
-def test_early_exit_fails():
-    progress("a file that exits with status 0 before its count")
-    status, lines, output = run_runner(CASES / "runner_early_exit")
-    assert status == 1, output
-    assert ("tcltest: FAIL early_exit.test printed no test count, so it stopped after 1 test started"
-            in lines), output
-
-
-def test_file_with_no_test_fails():
-    progress("a file that runs no test")
-    status, lines, output = run_runner(CASES / "runner_no_test")
-    assert status == 1, output
-    assert "tcltest: FAIL no_test.test ran no test" in lines, output
-
-
-def test_skipped_test_fails():
-    progress("a file with one skipped test")
-    status, lines, output = run_runner(CASES / "runner_skipped_test")
-    assert status == 1, output
-    assert "tcltest: FAIL skipped.test ran 2 tests, 1 passed, 0 failed, 1 skipped" in lines, output
 
 
 @pytest.mark.parametrize("case", ["empty", "missing"])
