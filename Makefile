@@ -13,22 +13,30 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run test setup kit netlist layout check-layout study-vcb test-tcl test-python signoff pending clean
+.PHONY: run pair-op test setup kit netlist layout check-layout study-vcb test-tcl test-python signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
 .DELETE_ON_ERROR:
 
+# Compare CE and CB on the example element set and plot both curves
+run: setup
+	tclsh bin/drive-compass compare --plot $(BUILD)/run/compare
+
 # Print the pair's operating point at tt
-run: netlist | kit
+pair-op: netlist | kit
 	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
 
 # Build everything, run every suite and the whole sign-off
 test: setup netlist layout check-layout test-tcl test-python signoff pending
 
-# Install what the tests import when it is missing
+# Install what the tool and the tests use when it is missing
 setup:
+	@command -v gnuplot > /dev/null || { echo "setup: installing gnuplot-nox"; \
+		apt-get install -y -q gnuplot-nox > /dev/null 2>&1 || { apt-get update -q > /dev/null && apt-get install -y -q gnuplot-nox > /dev/null; }; }
+	@command -v gnuplot > /dev/null || { echo "setup: gnuplot is missing and could not be installed"; exit 1; }
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import skrf' 2>/dev/null || $(PYTHON) -m pip install --quiet scikit-rf
 	@$(PYTHON) -c 'import klayout.db' || { echo "setup: $(PYTHON) has no klayout module"; exit 1; }
 
 # Stop before any tool when the kit is missing
@@ -74,9 +82,9 @@ study-vcb: netlist
 test-tcl: netlist
 	tclsh tests/all.tcl
 
-# Run the Python suites
+# Run the Python suites, printing each test's progress as it runs
 test-python: setup
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -s tests
 
 # Run the whole sign-off
 signoff: netlist layout

@@ -70,7 +70,7 @@ over temperature. The worst case is the crossing of res bcs and hbt wcs at
 
 Twenty units per side would meet the rule with no margin at the crossing,
 so each CE side takes 24 units, 21.6 um of emitter in all, in four rows of
-six units. Each unit then carries 0.133 mA. The ``make run`` operating point
+six units. Each unit then carries 0.133 mA. The ``make pair-op`` operating point
 at tt, 27 C gives 0.1332 mA and a VCE of 0.935 V for every CE unit.
 
 The CB side needs no low emitter resistance, since its rex only adds to the
@@ -78,7 +78,7 @@ low impedance at the CE collectors. It takes 4 units per side at 0.8 mA
 each, so that the capacitance that the CB collectors add to the load node
 stays small. At zero bias the model card gives a unit cjc of 0.38 fF, cjep
 of 0.89 fF, cbco of 0.59 fF and cjcp of 1.50 fF, about 3.4 fF in all, so 4
-units add about 13.5 fF at most to each output. The ``make run`` operating
+units add about 13.5 fF at most to each output. The ``make pair-op`` operating
 point gives 0.798 mA and a VCE of 1.207 V for every CB unit, with
 the CB bases at 2.35 V.
 
@@ -156,8 +156,10 @@ Findings of the design review
      - A gating test holds equations 1 to 4 against a nodal solution of
        Fig. 1(a) within 0.01 dB and 0.1 degree, with a sign case on
        Re(h_re) at 5 GHz.
-     - That test and its fault. Pending as ``brief:compass:hbt_model``
-       and ``brief:fault:flipped_cmu_sign``.
+     - The pytest ``test_ce_h_parameters_match_nodal_solution`` and
+       ``test_ce_h_re_sign_at_5_ghz``, and the fault ``hre_cmu_sign``,
+       which signoff's faults check plants (section Equations of the
+       tool).
    * - R4
      - A calibration that stops on code 15 returns the nearest code, 0.05
        dB inside the window, and prints nothing about the rail.
@@ -172,7 +174,7 @@ Findings of the design review
      - The sp bench prints Idd as a positive current drawn from VCC, held
        against a hand sum of the branch currents.
      - For the pair, the tcltest ``op-supply-sign`` holds the supply
-       current of ``make run`` positive and equal to the CB collector
+       current of ``make pair-op`` positive and equal to the CB collector
        currents. The sp bench test is pending as ``brief:bench:sp``.
    * - R6
      - The .op gives cbc = 0.369 fF, while -Im(Y12)/w is 1.808 fF, so a
@@ -195,8 +197,10 @@ Findings of the design review
      - medium
      - G_MA is the exact expression where k >= 1 and the absolute value of
        delta is below 1. Equation 16 is printed beside it.
-     - A case at k = 1.1 against scikit-rf. Pending as
-       ``brief:compass:invariants``.
+     - The pytest ``test_k_1p1_network_against_skrf`` (1.50 dB at k =
+       1.1), the tcltests ``invariants-k-1-step`` and
+       ``compare-eq16-curve-step``. The proof case that is stable in band
+       is pending as ``brief:verify:proof``.
    * - R9
      - npn13G2 scales with Nx alone, so a search over le has a flat axis
        and returns lengths that the layout can't draw.
@@ -265,7 +269,8 @@ in this release, so each stands as a rule for that part and as a row in
      - The comparison builds the cascode two-port from the CE and CB
        matrices, and a selection rule weighs supply headroom and the VCE
        limit. One test case for each of the three answers.
-     - Not built yet. Pending as ``brief:compass:compare``.
+     - The CE and CB comparison is built. The cascode and the selection
+       rule are not built yet. Pending as ``brief:compass:compare``.
    * - 5
      - Both CB bases share one bias node, which is a virtual ground only
        for differential signals, so a common-mode oscillation passes
@@ -285,7 +290,7 @@ Common-mode study of the CB base node
 For case 5, ``make study-vcb`` drives a test current into VCB, where both
 CB bases meet, so it sees the pair in common mode. It runs on the
 schematic netlist at tt, 27 C, with the tails ideal and the bias of the
-``make run`` operating point. A 1 H inductor holds VCB at 2.35 V and keeps
+``make pair-op`` operating point. A 1 H inductor holds VCB at 2.35 V and keeps
 the bias source out of the measurement.
 
 .. list-table:: Impedance into VCB, from ``make study-vcb``
@@ -309,3 +314,121 @@ resistance exceeds the negative resistance at its resonance. The tcltest
 ``study-ac-against-transient`` holds the AC point against the transient
 within 1 percent. The study leaves out the real tails, whose capacitance
 changes the CE collector impedance, and the supply and ground inductance.
+
+Equations of the tool
+---------------------
+
+The tool evaluates equations 1 to 8 of "On the Operation Configuration of
+SiGe HBTs Based on Power Gain Analysis", section II, as printed, and takes
+every answer from those H-parameters and the exact invariants. The closed
+forms of the same section are printed beside the answers as guides. The
+checks below ran in ``make test`` on three element sets in ``tests/cases``
+of the size of one npn13G2 of Nx = 1 near 1 mA (rb 100 ohm with rex 28.5
+ohm, rb 150 with rex 10, and rb 20 with rex 60). The sets are round
+values, not extractions of the kit's model.
+
+.. list-table:: The models against independent solutions
+   :header-rows: 1
+
+   * - check
+     - result
+     - test
+   * - CE equations 1 to 4 against a numpy nodal solution of Fig. 1(a),
+       with ro across the external collector and emitter
+     - agree within 1e-11 dB and 1e-9 degree from 0.1 to 100 GHz on all
+       three sets, so the equations are exact for that circuit
+     - ``test_ce_h_parameters_match_nodal_solution`` (the gate of R3)
+       and ``test_ce_other_element_sets``
+   * - Re(h_re) at 5 GHz, unit set
+     - +0.134 from the equations and from the nodal solution. With the
+       sign of the 1/(jw C_mu) term of equation 2 flipped it is -0.300,
+       and the gate fails
+     - ``test_ce_h_re_sign_at_5_ghz``, fault ``hre_cmu_sign``
+   * - CB equations 5 to 8 against the T circuit of Fig. 1(b), with ro
+       from the inner collector to the inner emitter as equation 6 places it
+     - h12 and h22 are exact. h11 and h21 differ by at most 4e-4 dB and
+       0.004 degree, because equations 5 and 7 leave ro out. That is far
+       inside 0.01 dB and 0.1 degree, so no miss is listed
+     - ``test_cb_h_parameters_match_t_circuit``
+   * - k, MSG, G_MA, U and mu against scikit-rf, on a network at k = 1.1
+       and on the CE model at 60 and 100 GHz
+     - equal to the sixth decimal. At k = 1.1, G_MA is 1.50 dB above
+       equation 16
+     - ``test_invariants_skrf.py``
+   * - U from equation 3 of "Modeling Advanced Avalanche Effects for
+       Bipolar Transistor Circuit Design" taken literally in H
+     - 474 where Y and Z give 586 on the same network. Equation 3 holds as
+       written for Y and Z only, so the package takes U in H as
+       abs(h21 + h12)^2 / (4 (Re h11 Re h22 + Im h12 Im h21))
+     - ``invariants-u-equation-3-in-h``, ``invariants-stable-network``
+
+The closed forms were held against the exact model with a tolerance of 20
+percent unless the table says otherwise. Those that miss it stay in
+``tests/misses`` and the runner prints them on every run. The figures are
+those that ``tclsh tests/all.tcl`` prints for ``hbt_model.test``.
+
+.. list-table:: Closed forms against the exact model, unit set unless named
+   :header-rows: 1
+
+   * - equation
+     - closed form
+     - exact model
+     - result
+   * - 11, MSG_e at 5 GHz
+     - 325.3
+     - 324.7
+     - within 0.2 percent
+   * - 14, MSG_b at 5 GHz
+     - 176.5
+     - 176.4
+     - within 0.1 percent
+   * - 15, MSG_b/MSG_e at 5 GHz
+     - 0.2389 and 4.287
+     - 0.2389 and 4.290
+     - within 0.1 percent in both orders, and it names the higher
+       configuration rightly (rb 150 and rb 20 sets)
+   * - 21, G_e,l at 10 kHz
+     - 1.562e6
+     - 1.561e6
+     - within 0.1 percent
+   * - 26, G_b,l at 10 kHz
+     - 12916
+     - 22894
+     - listed miss. Equation 26 is equation 16 at low frequency, where the
+       CB stage sits at k of about 1.008, so it gives about half of G_MA
+       (finding R8)
+   * - 27, G_e,l/G_b,l at 10 kHz
+     - 181.9 and 76.4
+     - 100.8 and 44.5 from G_MA
+     - the claim holds in both orders: CE is higher at low frequency
+       whatever rb is. The value agrees within 0.3 percent with the
+       ratio of equation 16 gains, and carries the factor of equation 26
+   * - 30, k_CB = 1
+     - 199 GHz
+     - 124 GHz
+     - listed miss, an approximation of the paper
+   * - 31, k_CE = 1
+     - 34.9 GHz
+     - 49.0 GHz
+     - listed miss, an approximation of the paper
+   * - 37, G_e,h at f_A
+     - 12.5
+     - 9.29
+     - listed miss. It rests on the high-frequency forms 32 to 35 and on
+       equation 16
+   * - 38, f_A against the crossing
+     - 70.6 GHz
+     - 59.4 GHz, and 58.2 GHz with rb 150
+     - within 18.9 percent, and a listed miss at 21.3 percent with rb 150
+   * - 39, f_B against the crossing, rex + re above rb
+     - 79.3 MHz
+     - 40.3 MHz
+     - listed miss. Equation 39 equates equation 11 with equation 26 and
+       carries its factor of about 2
+
+Two of the paper's claims hold on the exact model in both orders of rb
+against rex + re. CE has the higher gain at low frequency (equation 27),
+and MSG_b/MSG_e tracks (rex + re)/rb in the intermediate band (equation
+15). Where the paper builds a closed form on equation 16 near k = 1, the
+form is off by the factor that finding R8 describes, which is why the
+tool never uses equation 16 for a gain.

@@ -3,6 +3,8 @@
 # Each test file runs in a tclsh of its own, so that a file that stops at
 # its top level, exits early or crashes can't hide behind the counts of the
 # others. tcltest prints no count for such a file, and that is what fails it.
+# A failing test passes the run only when the folder's misses file lists it
+# with a reason, and a listed test that doesn't fail is an error.
 
 set here [file dirname [file normalize [info script]]]
 set folder [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $here}]
@@ -21,7 +23,7 @@ if {![file isdirectory $folder]} {
 # Run one file and return its outcome as a dict
 proc run_file {file verbose} {
     set name [file tail $file]
-    set outcome [dict create name $name started 0 summary {} error {}]
+    set outcome [dict create name $name started 0 summary {} error {} failed {}]
     set previous ""
     set trace ""
 
@@ -36,6 +38,9 @@ proc run_file {file verbose} {
         }
         if {[string match {---- * start} $line]} {
             dict incr outcome started
+        }
+        if {[regexp {^==== (\S+) FAILED$} $line -> test]} {
+            dict lappend outcome failed $test
         }
 
         # Keep the message above the last Tcl error trace
@@ -55,11 +60,36 @@ proc run_file {file verbose} {
 
 # Count a noun
 proc count {number noun} {
-    return "$number $noun[expr {$number == 1 ? {} : {s}}]"
+    set plural [expr {[string match *s $noun] ? "es" : "s"}]
+    return "$number $noun[expr {$number == 1 ? {} : $plural}]"
+}
+
+# Read the listed misses of a folder as a dict of file, test and reason
+proc read_misses {folder} {
+    set path [file join $folder misses]
+    set misses {}
+    if {![file exists $path]} {
+        return $misses
+    }
+    set handle [open $path]
+    set number 0
+    foreach line [split [read $handle] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> file test reason]} {
+            close $handle
+            error "misses line $number is not a file, a test and a reason: '$line'"
+        }
+        dict set misses $file $test $reason
+    }
+    close $handle
+    return $misses
 }
 
 # Judge one outcome and return the runner's line for it
-proc judge {outcome} {
+proc judge {outcome listed} {
     set name [dict get $outcome name]
     set summary [dict get $outcome summary]
     if {[dict get $outcome error] ne ""} {
@@ -68,16 +98,33 @@ proc judge {outcome} {
     if {$summary eq ""} {
         return [list 0 "FAIL $name printed no test count, so it stopped after [count [dict get $outcome started] test] started"]
     }
+    set names [dict get $outcome failed]
     dict with summary {
         set counts "[count $total test], $passed passed, $failed failed, $skipped skipped"
         if {$total == 0} {
             return [list 0 "FAIL $name ran no test"]
         }
-        if {$failed > 0 || $skipped > 0} {
+        if {$skipped > 0} {
             return [list 0 "FAIL $name ran $counts"]
         }
-        return [list 1 "PASS $name ran $counts"]
+        if {[llength $names] != $failed} {
+            return [list 0 "FAIL $name ran $counts, but [count [llength $names] failed test] could be named"]
+        }
     }
+
+    # Hold the failed tests against the listed misses
+    set unlisted [lmap test $names {expr {[dict exists $listed $test] ? [continue] : $test}}]
+    set stale [lmap test [dict keys $listed] {expr {$test in $names ? [continue] : $test}}]
+    if {[llength $unlisted] > 0} {
+        return [list 0 "FAIL $name ran $counts, unlisted: [join $unlisted {, }]"]
+    }
+    if {[llength $stale] > 0} {
+        return [list 0 "FAIL $name ran $counts, listed as misses but not failing: [join $stale {, }]"]
+    }
+    if {[llength $names] > 0} {
+        return [list 1 "PASS $name ran $counts, each failure a listed miss"]
+    }
+    return [list 1 "PASS $name ran $counts"]
 }
 
 # Run every test file in name order
@@ -86,17 +133,40 @@ if {[llength $files] == 0} {
     puts "tcltest: FAIL no *.test file in $folder"
     exit 1
 }
+
+# Read the listed misses, refusing one of a file that is not here
+if {[catch {read_misses $folder} misses]} {
+    puts "tcltest: FAIL $misses"
+    exit 1
+}
+foreach name [dict keys $misses] {
+    if {$name ni [lmap file $files {file tail $file}]} {
+        puts "tcltest: FAIL misses lists $name, which is not a test file of $folder"
+        exit 1
+    }
+}
 set lines {}
 set failed_files {}
-array set total {tests 0 passed 0 failed 0 skipped 0}
+array set total {tests 0 passed 0 failed 0 skipped 0 misses 0}
 foreach file $files {
     puts "tcltest: running [file tail $file]"
     set outcome [run_file $file $verbose]
-    lassign [judge $outcome] passed line
+    set listed [expr {[dict exists $misses [file tail $file]] ? [dict get $misses [file tail $file]] : {}}]
+    lassign [judge $outcome $listed] passed line
     puts "tcltest: $line"
     lappend lines $line
     if {!$passed} {
         lappend failed_files [file tail $file]
+    }
+
+    # Print each listed miss that failed, with its reason
+    dict for {test reason} $listed {
+        if {$test in [dict get $outcome failed]} {
+            set line "MISS [file tail $file] $test: $reason"
+            puts "tcltest: $line"
+            lappend lines $line
+            incr total(misses)
+        }
     }
     set summary [dict get $outcome summary]
     if {$summary ne ""} {
@@ -112,7 +182,7 @@ puts ""
 foreach line $lines {
     puts "tcltest: $line"
 }
-set closing "tcltest: [count [llength $files] file], [count $total(tests) test] counted, $total(passed) passed, $total(failed) failed, $total(skipped) skipped"
+set closing "tcltest: [count [llength $files] file], [count $total(tests) test] counted, $total(passed) passed, $total(failed) failed, $total(skipped) skipped, [count $total(misses) {listed miss}]"
 if {[llength $failed_files] > 0} {
     puts "$closing; failing files: [join $failed_files {, }]"
     exit 1

@@ -67,3 +67,42 @@ proc capture_stdout {script} {
     $recorder destroy
     return [list $code $value $printed]
 }
+
+# Load the drive_compass package of this tree
+proc load_compass {} {
+    lappend ::auto_path [file join $::root compass]
+    package require drive_compass
+    namespace eval :: {namespace path ::drive_compass}
+}
+
+# Make a complex matrix from eight real numbers, by rows
+proc complex_matrix {args} {
+    set entries {}
+    foreach {real imaginary} $args {
+        lappend entries [complex::make $real $imaginary]
+    }
+    return $entries
+}
+
+# Take the largest relative difference of two complex matrices
+proc matrix_error {expected actual} {
+    set largest 0.0
+    foreach want $expected got $actual {
+        set size [expr {max([complex::abs $want], 1e-300)}]
+        set largest [expr {max($largest, [complex::abs [complex::sub $got $want]] / $size)}]
+    }
+    return $largest
+}
+
+# Take the relative difference of two numbers
+proc relative_error {expected actual} {
+    return [expr {abs($actual - $expected) / abs($expected)}]
+}
+
+# Run a script that must fail and return its message
+proc error_of {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, the script returned '$message'"
+    }
+    return $message
+}

@@ -40,7 +40,7 @@ def test_passing_files_pass():
     assert status == 0, output
     assert "tcltest: PASS first.test ran 2 tests, 2 passed, 0 failed, 0 skipped" in lines, output
     assert "tcltest: PASS second.test ran 1 test, 1 passed, 0 failed, 0 skipped" in lines, output
-    assert lines[-1] == "tcltest: 2 files, 3 tests counted, 3 passed, 0 failed, 0 skipped", output
+    assert lines[-1] == "tcltest: 2 files, 3 tests counted, 3 passed, 0 failed, 0 skipped, 0 listed misses", output
 
 
 def test_top_level_error_fails():
@@ -57,7 +57,9 @@ def test_top_level_error_fails():
 FAILING_FILES = {
     "runner_late_error": ("late_error.test", "stopped with an error after 1 test started: "
                           "case stops after its first test"),
-    "runner_failing_test": ("failing.test", "ran 2 tests, 1 passed, 1 failed, 0 skipped"),
+    "runner_failing_test": ("failing.test", "ran 2 tests, 1 passed, 1 failed, 0 skipped, unlisted: failing-two"),
+    "runner_stale_miss": ("second.test", "ran 1 test, 1 passed, 0 failed, 0 skipped, "
+                          "listed as misses but not failing: second-one"),
     "runner_early_exit": ("early_exit.test", "printed no test count, so it stopped after 1 test started"),
     "runner_no_test": ("no_test.test", "ran no test"),
     "runner_skipped_test": ("skipped.test", "ran 2 tests, 1 passed, 0 failed, 1 skipped"),
@@ -78,8 +80,31 @@ def test_counts_of_a_failing_test():
     progress("the closing line counts a failed test")
     status, lines, output = run_runner(CASES / "runner_failing_test")
     assert status == 1, output
-    assert lines[-1] == ("tcltest: 1 file, 2 tests counted, 1 passed, 1 failed, 0 skipped; "
+    assert lines[-1] == ("tcltest: 1 file, 2 tests counted, 1 passed, 1 failed, 0 skipped, 0 listed misses; "
                          "failing files: failing.test"), output
+
+
+def test_listed_miss_passes_and_is_printed():
+    progress("a failing test listed in the folder's misses file")
+    status, lines, output = run_runner(CASES / "runner_listed_miss")
+    assert status == 0, output
+    assert "tcltest: MISS failing.test failing-two: The case fails on purpose, to show a listed miss." in lines, output
+    assert ("tcltest: PASS failing.test ran 2 tests, 1 passed, 1 failed, 0 skipped, "
+            "each failure a listed miss") in lines, output
+    assert lines[-1] == "tcltest: 1 file, 2 tests counted, 1 passed, 1 failed, 0 skipped, 1 listed miss", output
+
+
+@pytest.mark.parametrize("case, message", [
+    ("runner_garbled_misses", "tcltest: FAIL misses line 2 is not a file, a test and a reason: "
+                              "'failing.test failing-two'"),
+    ("runner_miss_of_absent_file", "tcltest: FAIL misses lists absent.test, which is not a test file of "
+                                   + str(CASES / "runner_miss_of_absent_file")),
+])
+def test_bad_misses_file_fails(case, message):
+    progress(f"{case}: the misses file can't be used")
+    status, lines, output = run_runner(CASES / case)
+    assert status == 1, output
+    assert lines == [message], output
 
 
 @pytest.mark.parametrize("case", ["empty", "missing"])
@@ -103,11 +128,11 @@ def test_planted_bench_bug_fails_make_test_tcl():
 
     # Copy what make test-tcl reads
     shutil.copy(REPOSITORY / "Makefile", copy)
-    for folder in ("design", "benches"):
+    for folder in ("design", "benches", "compass", "bin"):
         shutil.copytree(REPOSITORY / folder, copy / folder)
     (copy / "tests").mkdir()
     for path in (REPOSITORY / "tests").iterdir():
-        if path.suffix in (".test", ".tcl"):
+        if path.suffix in (".test", ".tcl") or path.name == "misses":
             shutil.copy(path, copy / "tests")
     shutil.copytree(CASES, copy / "tests" / "cases")
 
@@ -121,7 +146,8 @@ def test_planted_bench_bug_fails_make_test_tcl():
     lines = [line for line in result.stdout.splitlines() if line.startswith("tcltest: ")]
     progress(f"exit {result.returncode}, {lines[-1] if lines else 'no closing line'}")
     assert result.returncode != 0, output
-    assert any(re.fullmatch(r"tcltest: FAIL pair\.test ran \d+ tests, \d+ passed, [1-9]\d* failed, 0 skipped", line)
+    assert any(re.fullmatch(r"tcltest: FAIL pair\.test ran \d+ tests, \d+ passed, [1-9]\d* failed, 0 skipped, "
+                            r"unlisted: .+", line)
                for line in lines), output
     assert "invalid command name \"::bench::run_ngspice\"" in output, output
     assert lines[-1].endswith("; failing files: pair.test"), output

@@ -1,0 +1,165 @@
+# HBT bias points
+
+namespace eval ::drive_compass::bias_point {
+    namespace path ::drive_compass
+
+    # Breakdown rule: no HBT above this DC collector-emitter voltage
+    variable vce_limit 1.5
+
+    # Elements of Fig. 1 of the power gain paper, in SI units
+    variable element_names {gm r_pi c_pi c_mu rb rex rc ro}
+    variable roles {ce cb follower}
+
+    # Points made so far, by handle
+    variable points {}
+    variable count 0
+}
+
+# Make a bias point and return its handle
+# The VCE is the difference of the device's terminal node voltages. The
+# intrinsic vbe and vbc of VBIC read lower, behind rb, re and rc.
+proc ::drive_compass::bias_point::create {device role vce ic elements} {
+    variable vce_limit
+    variable element_names
+    variable roles
+    variable points
+    variable count
+
+    # Check the device and its DC bias
+    if {![regexp {^[A-Za-z][A-Za-z0-9_.]*$} $device]} {
+        error "bias_point: the device name '$device' is not a name"
+    }
+    if {$role ni $roles} {
+        error "bias_point: $device has the role '$role', expected one of [join $roles {, }]"
+    }
+    set vce [number $device vce $vce]
+    if {$vce > $vce_limit} {
+        error [format "bias_point: %s (%s) has a VCE of %.4g V, above the %.1f V limit of the breakdown rule" \
+            $device $role $vce $vce_limit]
+    }
+    if {!($vce > 0.0)} {
+        error "bias_point: $device ($role) has a VCE of $vce V, so it is not in forward operation"
+    }
+    set ic [number $device ic $ic]
+    if {!($ic > 0.0)} {
+        error "bias_point: $device ($role) has a collector current of $ic A, which must be positive"
+    }
+
+    # Check the elements
+    if {[catch {dict size $elements}]} {
+        error "bias_point: the elements of $device are not a list of names and values"
+    }
+    foreach name [dict keys $elements] {
+        if {$name ni $element_names} {
+            error "bias_point: $device has an unknown element '$name'"
+        }
+    }
+    set values [dict create device $device role $role vce $vce ic $ic]
+    foreach name $element_names {
+        if {![dict exists $elements $name]} {
+            error "bias_point: $device has no $name"
+        }
+        dict set values $name [number $device $name [dict get $elements $name]]
+    }
+    dict with values {
+        foreach name {rb rex rc} {
+            if {[set $name] < 0.0} {
+                error "bias_point: $device has a negative $name of [set $name] ohm"
+            }
+        }
+        foreach name {gm r_pi ro c_mu} {
+            if {!([set $name] > 0.0)} {
+                error "bias_point: $device has $name = [set $name], which must be positive"
+            }
+        }
+        if {$c_pi < 0.0} {
+            error "bias_point: $device has a negative c_pi of $c_pi F"
+        }
+
+    }
+
+    # Derive the current gains and the emitter resistance
+    set beta [expr {[dict get $values gm] * [dict get $values r_pi]}]
+    set alpha [expr {$beta / (1.0 + $beta)}]
+    dict set values beta $beta
+    dict set values alpha $alpha
+    dict set values re [expr {$alpha / [dict get $values gm]}]
+
+    # Keep the point
+    set handle "bias_point[incr count]"
+    dict set points $handle $values
+    return $handle
+}
+
+# Check one number
+proc ::drive_compass::bias_point::number {device name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "bias_point: $device has $name = '$value', which is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Return the values of a point, refusing anything not made by create
+proc ::drive_compass::bias_point::get {handle} {
+    variable points
+    if {![dict exists $points $handle]} {
+        error "bias_point: '$handle' is not a bias point made by bias_point::create"
+    }
+    return [dict get $points $handle]
+}
+
+# Return the values of a point in one role
+proc ::drive_compass::bias_point::get_as {handle role} {
+    set values [get $handle]
+    if {[dict get $values role] ne $role} {
+        error "bias_point: [dict get $values device] is a [dict get $values role] device, not $role"
+    }
+    return $values
+}
+
+# Read an element set and make a point of it
+# Each line is a name and a number in SI units, and # starts a comment.
+proc ::drive_compass::bias_point::read_file {path role} {
+    if {[catch {open $path} handle]} {
+        error "bias_point: can't read the element set $path"
+    }
+    set text [read $handle]
+    close $handle
+    return [from_text $text $role $path]
+}
+
+# Make a point from the text of an element set
+proc ::drive_compass::bias_point::from_text {text role source} {
+    variable element_names
+    set known [list device vce ic {*}$element_names]
+    set values {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[catch {llength $line} words] || $words != 2} {
+            error "bias_point: $source line $number is not a name and a value: '$line'"
+        }
+        lassign $line name value
+        if {$name ni $known} {
+            error "bias_point: $source line $number has the unknown name '$name'"
+        }
+        if {[dict exists $values $name]} {
+            error "bias_point: $source line $number gives $name a second time"
+        }
+        dict set values $name $value
+    }
+    foreach name {device vce ic} {
+        if {![dict exists $values $name]} {
+            error "bias_point: $source has no $name"
+        }
+    }
+    set device [dict get $values device]
+    set vce [dict get $values vce]
+    set ic [dict get $values ic]
+    set elements [dict remove $values device vce ic]
+    return [create $device $role $vce $ic $elements]
+}

@@ -1,0 +1,280 @@
+# CE and CB gain comparison
+
+namespace eval ::drive_compass::compare {
+    namespace path ::drive_compass
+
+    # Example element set, round values of the size of one npn13G2 of Nx = 1
+    # near 1 mA. It is not an extraction.
+    variable example {
+        device Q1
+        vce 1.2
+        ic 1e-3
+        gm 0.0386
+        r_pi 13e3
+        c_pi 20e-15
+        c_mu 1.8e-15
+        rb 100
+        rex 28.5
+        rc 60
+        ro 680e3
+    }
+
+    # Largest gap in dB left across a refined crossing
+    # A wider gap is a step of a gain curve, not a crossing of two curves.
+    variable step_limit_db 0.01
+
+    # Relative width at which bisection stops
+    variable bisection_width 1e-9
+}
+
+# Make a frequency grid with a number of points per decade
+proc ::drive_compass::compare::frequency_grid {start stop per_decade} {
+    foreach {name value} [list start $start stop $stop] {
+        if {![string is double -strict $value] || !($value > 0.0)} {
+            error "compare: the $name frequency '$value' is not a positive number of Hz"
+        }
+    }
+    if {!($stop > $start)} {
+        error "compare: the grid must end above its start, and $stop Hz is not above $start Hz"
+    }
+    if {![string is integer -strict $per_decade] || $per_decade < 1} {
+        error "compare: '$per_decade' points per decade is not a whole number from 1"
+    }
+    # Space the points evenly in log scale, ending on the stop frequency
+    set decades [expr {log10(double($stop) / $start)}]
+    set count [expr {max(1, int(round($decades * $per_decade)))}]
+    set grid {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend grid [expr {$index == $count ? double($stop) : $start * 10.0 ** ($decades * $index / $count)}]
+    }
+    return $grid
+}
+
+# Evaluate the gain figure of one configuration at one frequency
+# Where k >= 1 but |delta| >= 1 there is no stable gain, so the point has
+# no gain and no figure.
+proc ::drive_compass::compare::gain_at {point configuration frequency} {
+    set h [hbt_model::h_parameters $configuration $point $frequency]
+    set k [invariants::rollett_k h $h]
+    set size [complex::abs [invariants::delta h $h]]
+    set result [dict create frequency $frequency k $k delta $size figure none gain_db "" eq16_db ""]
+    if {$k < 1.0} {
+        dict set result figure MSG
+        dict set result gain_db [invariants::db [invariants::msg h $h]]
+    } elseif {$size < 1.0} {
+        dict set result figure G_MA
+        dict set result gain_db [invariants::db [invariants::gma h $h]]
+        dict set result eq16_db [invariants::db [invariants::stable_gain_eq16 h $h]]
+    }
+    return $result
+}
+
+# Sweep both configurations over a grid
+proc ::drive_compass::compare::sweep {ce_point cb_point grid} {
+    set rows {}
+    foreach frequency $grid {
+        lappend rows [dict create frequency $frequency \
+            ce [gain_at $ce_point ce $frequency] cb [gain_at $cb_point cb $frequency]]
+    }
+    return $rows
+}
+
+# Take the CE gain over the CB gain in dB
+proc ::drive_compass::compare::difference_db {ce_point cb_point frequency} {
+    set ce [dict get [gain_at $ce_point ce $frequency] gain_db]
+    set cb [dict get [gain_at $cb_point cb $frequency] gain_db]
+    if {$ce eq "" || $cb eq ""} {
+        error "compare: no gain to compare at $frequency Hz"
+    }
+    return [expr {$ce - $cb}]
+}
+
+# Refine a sign change of a difference by bisection on a log scale
+# The command prefix takes a frequency and returns the difference in dB. The
+# result is a crossing only where the difference is near zero at the end;
+# a step of a curve, such as equation 16 taking over from MSG at k = 1,
+# keeps its size however narrow the bracket, and is returned as a step.
+proc ::drive_compass::compare::bisect {command low high} {
+    variable step_limit_db
+    variable bisection_width
+    set low_value [{*}$command $low]
+    set high_value [{*}$command $high]
+    if {$low_value * $high_value > 0.0} {
+        error "compare: the difference has one sign from $low to $high Hz, so there is nothing to bisect"
+    }
+    for {set step 0} {$step < 200 && $high / $low > 1.0 + $bisection_width} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set value [{*}$command $middle]
+        if {$value == 0.0} {
+            set low $middle
+            set high $middle
+            set low_value $value
+            set high_value $value
+            break
+        }
+        if {($value > 0.0) == ($low_value > 0.0)} {
+            set low $middle
+            set low_value $value
+        } else {
+            set high $middle
+            set high_value $value
+        }
+    }
+    set frequency [expr {sqrt($low * $high)}]
+    set gap [expr {abs($high_value - $low_value)}]
+    set kind [expr {$gap <= $step_limit_db ? "crossing" : "step"}]
+    return [dict create kind $kind frequency $frequency gap_db $gap]
+}
+
+# Find where the CE and CB curves cross on a swept grid
+# The command prefix takes a frequency and returns the CE gain over the CB
+# gain in dB, for bisection between grid points.
+proc ::drive_compass::compare::crossings {rows command} {
+    set found {}
+    set previous ""
+    foreach row $rows {
+        set ce [dict get $row ce gain_db]
+        set cb [dict get $row cb gain_db]
+        if {$ce eq "" || $cb eq ""} {
+            set previous ""
+            continue
+        }
+        set current [list [dict get $row frequency] [expr {$ce - $cb}]]
+        if {$previous ne ""} {
+            lassign $previous low low_value
+            lassign $current high high_value
+            if {$low_value * $high_value <= 0.0 && !($low_value == 0.0 && $high_value == 0.0)} {
+                set result [bisect $command $low $high]
+                dict set result below [expr {$low_value > 0.0 || $high_value < 0.0 ? "CE" : "CB"}]
+                lappend found $result
+            }
+        }
+        set previous $current
+    }
+    return $found
+}
+
+# Sweep an element set and find its crossings
+proc ::drive_compass::compare::run {ce_point cb_point grid} {
+    set rows [sweep $ce_point $cb_point $grid]
+    set found {}
+    foreach result [crossings $rows [list difference_db $ce_point $cb_point]] {
+        if {[dict get $result kind] eq "crossing"} {
+            dict set result gain_db [dict get [gain_at $ce_point ce [dict get $result frequency]] gain_db]
+        }
+        lappend found $result
+    }
+    return [list $rows $found]
+}
+
+# Make the CE and CB points of an element set
+proc ::drive_compass::compare::points {text source} {
+    return [list [bias_point::from_text $text ce $source] [bias_point::from_text $text cb $source]]
+}
+
+# Print the table, the crossings and the closed forms
+proc ::drive_compass::compare::report {ce_point cb_point rows found title} {
+    set values [bias_point::get $ce_point]
+    dict with values {
+        puts [format "drive-compass compare: %s, %s, VCE %.3g V, Ic %.4g mA" $title $device $vce [expr {$ic * 1e3}]]
+    }
+    puts "Gain is MSG where k < 1 and G_MA where k >= 1 and |delta| < 1. Equation 16 is printed beside G_MA only."
+    puts ""
+    puts [format "%10s  %-5s %8s %8s %8s   %-5s %8s %8s %8s" freq_ghz ce ce_db ce_k ce_eq16 cb cb_db cb_k cb_eq16]
+    foreach row $rows {
+        set line [format "%10.4g" [expr {[dict get $row frequency] / 1e9}]]
+        foreach configuration {ce cb} {
+            dict with row $configuration {
+                append line [format "  %-5s %8s %8.4g %8s " $figure [decibels $gain_db] $k [decibels $eq16_db]]
+            }
+        }
+        puts [string trimright $line]
+    }
+    puts ""
+
+    # Print the crossings and the steps that were not taken for one
+    if {[llength $found] == 0} {
+        puts "crossing: the CE and CB curves do not cross on this grid"
+    }
+    foreach result $found {
+        set ghz [expr {[dict get $result frequency] / 1e9}]
+        if {[dict get $result kind] eq "crossing"} {
+            puts [format "crossing: CE and CB cross at %.4g GHz with %.2f dB, and %s is higher below it" \
+                $ghz [dict get $result gain_db] [dict get $result below]]
+        } else {
+            puts [format "step: the difference jumps by %.2f dB at %.4g GHz, which is not a crossing" \
+                [dict get $result gap_db] $ghz]
+        }
+    }
+    puts [format "f_T, gm over 2 pi (C_pi + C_mu): %.4g GHz" [expr {[hbt_model::transit_frequency $ce_point] / 1e9}]]
+    puts [format "f_A, f_T over 4 alpha (equation 38): %.4g GHz" [expr {[hbt_model::f_a_eq38 $ce_point] / 1e9}]]
+    puts [format "f_B (equation 39): %.4g GHz" [expr {[hbt_model::f_b_eq39 $ce_point] / 1e9}]]
+}
+
+# Print a gain in dB or a dash
+proc ::drive_compass::compare::decibels {value} {
+    if {$value eq ""} {
+        return "-"
+    }
+    return [format "%.2f" $value]
+}
+
+# Plot both curves into a PNG with gnuplot
+# Each mark is a frequency and a label, drawn as a dashed vertical line.
+proc ::drive_compass::compare::plot {rows marks folder title} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "compare: gnuplot is not installed, so no plot can be made (make setup installs it)"
+    }
+    file mkdir $folder
+    set data [file join $folder compare.dat]
+    set script [file join $folder compare.gp]
+    set image [file join $folder compare.png]
+    file delete $image
+
+    # Write the curves, NaN where a point has no gain
+    set handle [open $data w]
+    puts $handle "# freq_ghz ce_db cb_db"
+    foreach row $rows {
+        set values [list [expr {[dict get $row frequency] / 1e9}]]
+        foreach configuration {ce cb} {
+            set gain [dict get $row $configuration gain_db]
+            lappend values [expr {$gain eq "" ? "NaN" : $gain}]
+        }
+        puts $handle [join $values " "]
+    }
+    close $handle
+
+    # Draw each mark, the label of the lowest to the left of its line
+    set lines {}
+    set side "right offset -0.5,0"
+    foreach mark [lsort -real -index 0 $marks] {
+        lassign $mark frequency label
+        set ghz [expr {$frequency / 1e9}]
+        lappend lines [format "set arrow from %.6g, graph 0 to %.6g, graph 1 nohead dashtype 2" $ghz $ghz]
+        lappend lines [format "set label '%s' at %.6g, graph 0.95 %s" $label $ghz $side]
+        set side "left offset 0.5,0"
+    }
+
+    set handle [open $script w]
+    puts $handle [join [list \
+        "set terminal pngcairo size 900,600 noenhanced" \
+        "set output '[file normalize $image]'" \
+        "set title '$title'" \
+        "set logscale x" \
+        "set autoscale xfix" \
+        "set xlabel 'frequency (GHz)'" \
+        "set ylabel 'MSG or G_MA (dB)'" \
+        "set grid" \
+        "set key bottom left" \
+        {*}$lines \
+        "plot '[file normalize $data]' using 1:2 with lines linewidth 2 title 'CE', \\" \
+        "     '' using 1:3 with lines linewidth 2 title 'CB'"] \n]
+    close $handle
+    if {[catch {exec gnuplot $script 2>@1} message]} {
+        error "compare: gnuplot failed on $script: $message"
+    }
+    if {![file exists $image] || [file size $image] == 0} {
+        error "compare: gnuplot wrote no $image"
+    }
+    return $image
+}

@@ -1,0 +1,229 @@
+# HBT small-signal models and closed forms
+
+# Equations are those of "On the Operation Configuration of SiGe HBTs Based
+# on Power Gain Analysis", section II, numbered as there. Each model takes a
+# bias point handle, so a point refused by the breakdown rule can't be
+# evaluated.
+
+namespace eval ::drive_compass::hbt_model {
+    namespace path ::drive_compass
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Take the angular frequency of a positive frequency
+proc ::drive_compass::hbt_model::omega {frequency} {
+    variable pi
+    if {![string is double -strict $frequency] || !($frequency > 0.0) || $frequency > 1e300} {
+        error "hbt_model: the frequency '$frequency' is not a positive number of Hz"
+    }
+    return [expr {2.0 * $pi * $frequency}]
+}
+
+# Z1 = r_pi / (1 + jw r_pi C_pi)
+proc ::drive_compass::hbt_model::z1 {values omega} {
+    dict with values {
+        return [complex::div [complex::make $r_pi] [complex::make 1.0 [expr {$omega * $r_pi * $c_pi}]]]
+    }
+}
+
+# Z2 = r_e / (1 + jw r_e C_pi)
+proc ::drive_compass::hbt_model::z2 {values omega} {
+    dict with values {
+        return [complex::div [complex::make $re] [complex::make 1.0 [expr {$omega * $re * $c_pi}]]]
+    }
+}
+
+# CE H-parameters, equations 1 to 4, Fig. 1(a)
+proc ::drive_compass::hbt_model::ce_h {point frequency} {
+    set values [bias_point::get_as $point ce]
+    set omega [omega $frequency]
+    set z1 [z1 $values $omega]
+    dict with values {}
+
+    # Form the terms shared by the four equations
+    set cmu_impedance [complex::j [expr {-1.0 / ($omega * $c_mu)}]]
+    set gain_term [complex::add [complex::make 1.0] [complex::scale $z1 $gm]]
+    set emitter_term [complex::scale $gain_term $rex]
+    set denominator [complex::add $cmu_impedance $z1 [complex::scale $gain_term [expr {$rex + $rc}]]]
+
+    # Equation 1
+    set h11 [complex::add [complex::make $rb] [complex::div \
+        [complex::mul [complex::add $cmu_impedance [complex::make $rc]] [complex::add $z1 $emitter_term]] \
+        $denominator "the denominator of equation 1"]]
+
+    # Equation 2
+    set h12 [complex::div [complex::add $emitter_term $z1] $denominator "the denominator of equation 2"]
+
+    # Equation 3
+    set h21 [complex::div [complex::sub [complex::mul [complex::scale $z1 $gm] $cmu_impedance] $z1 $emitter_term] \
+        $denominator "the denominator of equation 3"]
+
+    # Equation 4
+    set h22 [complex::add [complex::div $gain_term $denominator "the denominator of equation 4"] \
+        [complex::make [expr {1.0 / $ro}]]]
+    return [list $h11 $h12 $h21 $h22]
+}
+
+# CB H-parameters, equations 5 to 8, Fig. 1(b)
+proc ::drive_compass::hbt_model::cb_h {point frequency} {
+    set values [bias_point::get_as $point cb]
+    set omega [omega $frequency]
+    set z2 [z2 $values $omega]
+    dict with values {}
+
+    # Form the terms shared by the four equations
+    set one [complex::make 1.0]
+    set jw_cmu [complex::j [expr {$omega * $c_mu}]]
+    set source_term [complex::sub $one [complex::scale $z2 $gm]]
+    set output_path [complex::add $z2 [complex::make $ro]]
+    set output_term [complex::div $source_term $output_path "Z2 + r_o"]
+    set base_collector [complex::add $one [complex::scale $jw_cmu [expr {$rb + $rc}]]]
+
+    # Equation 5
+    set h11 [complex::add [complex::div [complex::scale [complex::add $source_term [complex::scale $jw_cmu $rc]] $rb] \
+        $base_collector "the denominator of equation 5"] [complex::make $rex] $z2]
+
+    # Equation 6
+    set feedback [complex::add $output_term $jw_cmu]
+    set h12 [complex::div [complex::add [complex::scale $feedback $rb] [complex::div $z2 $output_path "Z2 + r_o"]] \
+        [complex::add $one [complex::scale $feedback [expr {$rb + $rc}]]] "the denominator of equation 6"]
+
+    # Equation 7
+    set h21 [complex::neg [complex::div [complex::add [complex::scale $z2 $gm] [complex::scale $jw_cmu $rb]] \
+        $base_collector "the denominator of equation 7"]]
+
+    # Equation 8
+    set h22 [complex::inverse [complex::add [complex::make [expr {$rb + $rc}]] \
+        [complex::inverse $feedback "jw C_mu + (1 - gm Z2) / (Z2 + r_o)"]] "the denominator of equation 8"]
+    return [list $h11 $h12 $h21 $h22]
+}
+
+# H-parameters of a configuration
+proc ::drive_compass::hbt_model::h_parameters {configuration point frequency} {
+    switch -- $configuration {
+        ce {
+            return [ce_h $point $frequency]
+        }
+        cb {
+            return [cb_h $point $frequency]
+        }
+    }
+    error "hbt_model: unknown configuration '$configuration', expected ce or cb"
+}
+
+# Transit frequency gm / (2 pi (C_pi + C_mu))
+proc ::drive_compass::hbt_model::transit_frequency {point} {
+    variable pi
+    set values [bias_point::get $point]
+    dict with values {
+        return [expr {$gm / (2.0 * $pi * ($c_pi + $c_mu))}]
+    }
+}
+
+# MSG_e = 1 / (w C_mu (r_ex + r_e)), equation 11
+proc ::drive_compass::hbt_model::msg_ce_eq11 {point frequency} {
+    set omega [omega $frequency]
+    set values [bias_point::get $point]
+    dict with values {
+        return [expr {1.0 / ($omega * $c_mu * ($rex + $re))}]
+    }
+}
+
+# MSG_b = alpha / (w r_b C_mu), equation 14
+proc ::drive_compass::hbt_model::msg_cb_eq14 {point frequency} {
+    set omega [omega $frequency]
+    set values [bias_point::get $point]
+    dict with values {
+        if {$rb == 0.0} {
+            error "hbt_model: equation 14 needs a base resistance above zero"
+        }
+        return [expr {$alpha / ($omega * $rb * $c_mu)}]
+    }
+}
+
+# MSG_b / MSG_e = alpha (r_ex + 1/gm) / r_b, equation 15
+proc ::drive_compass::hbt_model::msg_ratio_eq15 {point} {
+    set values [bias_point::get $point]
+    dict with values {
+        if {$rb == 0.0} {
+            error "hbt_model: equation 15 needs a base resistance above zero"
+        }
+        return [expr {$alpha * ($rex + 1.0 / $gm) / $rb}]
+    }
+}
+
+# G_e,l = r_o beta^2 / (4 (r_b + r_pi + beta r_ex)), equation 21
+proc ::drive_compass::hbt_model::gain_ce_low_eq21 {point} {
+    set values [bias_point::get $point]
+    dict with values {
+        return [expr {$ro * $beta ** 2 / (4.0 * ($rb + $r_pi + $beta * $rex))}]
+    }
+}
+
+# G_b,l, the full form of equation 26
+proc ::drive_compass::hbt_model::gain_cb_low_eq26 {point} {
+    set values [bias_point::get $point]
+    dict with values {
+        set base [expr {$rb + $r_pi}]
+        return [expr {$alpha * $beta * $ro / (2.0 * $alpha * $base + 4.0 * $rex + 4.0 * $alpha * $base / $beta)}]
+    }
+}
+
+# G_e,l / G_b,l, equation 27
+proc ::drive_compass::hbt_model::gain_ratio_low_eq27 {point} {
+    set values [bias_point::get $point]
+    dict with values {
+        set base [expr {$rb + $r_pi}]
+        return [expr {($beta * $base + 2.0 * $beta * $rex) / (2.0 * $base + 2.0 * $beta * $rex)}]
+    }
+}
+
+# Slope k_b of the CB stability factor, K = k_b w, equation 30
+proc ::drive_compass::hbt_model::k_slope_cb_eq30 {point} {
+    set values [bias_point::get $point]
+    dict with values {
+        return [expr {($rb + 2.0 * $rex) * $c_mu + $re * $c_pi}]
+    }
+}
+
+# Slope k_e of the CE stability factor, K = k_e w, equation 31
+proc ::drive_compass::hbt_model::k_slope_ce_eq31 {point} {
+    set values [bias_point::get $point]
+    dict with values {
+        if {$rex == 0.0} {
+            error "hbt_model: equation 31 needs an emitter resistance above zero"
+        }
+        return [expr {($rex + 2.0 * $rb) * $c_mu + $re * $c_pi * (1.0 + 2.0 * $rb / $rex)}]
+    }
+}
+
+# G_e,h = gm / (4 w^2 r_b C_mu (C_mu + C_pi)), equation 37
+proc ::drive_compass::hbt_model::gain_ce_high_eq37 {point frequency} {
+    set omega [omega $frequency]
+    set values [bias_point::get $point]
+    dict with values {
+        if {$rb == 0.0} {
+            error "hbt_model: equation 37 needs a base resistance above zero"
+        }
+        return [expr {$gm / (4.0 * $omega ** 2 * $rb * $c_mu * ($c_mu + $c_pi))}]
+    }
+}
+
+# f_A = f_T / (4 alpha), equation 38
+# Equating 14 and 37 gives exactly this with f_T = gm / (2 pi (C_pi + C_mu)).
+proc ::drive_compass::hbt_model::f_a_eq38 {point} {
+    set transit [transit_frequency $point]
+    set values [bias_point::get $point]
+    dict with values {
+        return [expr {$transit / (4.0 * $alpha)}]
+    }
+}
+
+# f_B, equation 39
+proc ::drive_compass::hbt_model::f_b_eq39 {point} {
+    variable pi
+    set values [bias_point::get $point]
+    dict with values {
+        return [expr {($rb + $r_pi + 2.0 * $rex) / ($pi * $c_mu * $ro * ($r_pi + $beta * $rex))}]
+    }
+}

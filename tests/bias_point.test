@@ -1,0 +1,109 @@
+# Bias point and breakdown rule tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root tests helpers.tcl]
+load_compass
+
+set elements {gm 0.0386 r_pi 13e3 c_pi 20e-15 c_mu 1.8e-15 rb 100 rex 28.5 rc 60 ro 680e3}
+
+# Write an element set into a file of the run folder
+proc element_file {name text} {
+    set folder [file join $::root build tests bias_point]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Take the unit element set with one line replaced or removed
+proc edited_set {pattern replacement} {
+    set text [read_case elements_unit.txt]
+    regsub -line $pattern $text $replacement text
+    return $text
+}
+
+puts "bias_point.test: the 1.5 V rule on CE, CB and follower devices"
+
+foreach role {ce cb follower} {
+    test bias-point-$role-at-limit "a $role device at VCE 1.500 V is accepted" -body {
+        set point [bias_point::create Q$role $role 1.500 1e-3 $elements]
+        puts "bias_point: Q$role ($role) at 1.500 V accepted as $point"
+        dict get [bias_point::get $point] vce
+    } -result 1.5
+
+    test bias-point-$role-past-limit "a $role device at VCE 1.501 V is refused, naming it and its VCE" -body {
+        set message [error_of {bias_point::create Q$role $role 1.501 1e-3 $elements}]
+        puts $message
+        set message
+    } -result "bias_point: Q$role ($role) has a VCE of 1.501 V, above the 1.5 V limit of the breakdown rule"
+}
+
+test bias-point-refused-cannot-evaluate {a refused point leaves nothing that a model can evaluate} -body {
+    set before [dict size $::drive_compass::bias_point::points]
+    catch {bias_point::create Qhigh ce 1.55 1.18e-3 $elements}
+    list [expr {[dict size $::drive_compass::bias_point::points] - $before}] \
+        [error_of {hbt_model::ce_h [list Qhigh ce 1.55 1.18e-3 $elements] 1e9}] \
+        [error_of {hbt_model::ce_h bias_point999 1e9}]
+} -result [list 0 \
+    "bias_point: 'Qhigh ce 1.55 1.18e-3 {$elements}' is not a bias point made by bias_point::create" \
+    "bias_point: 'bias_point999' is not a bias point made by bias_point::create"]
+
+test bias-point-role-of-model {a CB point can't be evaluated as CE} -body {
+    set point [bias_point::create Q1 cb 1.2 1e-3 $elements]
+    error_of {hbt_model::ce_h $point 1e9}
+} -result "bias_point: Q1 is a cb device, not ce"
+
+test bias-point-file {the unit element set of the cases reads whole} -body {
+    set point [bias_point::read_file [file join $cases elements_unit.txt] ce]
+    set values [bias_point::get $point]
+    puts [format "bias_point: Q1 beta %.1f, alpha %.6f, r_e %.3f ohm" \
+        [dict get $values beta] [dict get $values alpha] [dict get $values re]]
+    list [dict get $values device] [dict get $values vce] [format %.2f [dict get $values beta]]
+} -result {Q1 1.2 501.80}
+
+test bias-point-file-past-limit {an element set at VCE 1.501 V is refused} -body {
+    error_of {bias_point::from_text [edited_set {^vce .*$} {vce 1.501}] follower case}
+} -result "bias_point: Q1 (follower) has a VCE of 1.501 V, above the 1.5 V limit of the breakdown rule"
+
+test bias-point-missing-element {an element set without c_mu is refused} -body {
+    error_of {bias_point::from_text [edited_set {^c_mu .*\n} {}] ce case}
+} -result "bias_point: Q1 has no c_mu"
+
+test bias-point-negative-resistance {a negative rex is refused} -body {
+    error_of {bias_point::from_text [edited_set {^rex .*$} {rex -2.5}] ce case}
+} -result "bias_point: Q1 has a negative rex of -2.5 ohm"
+
+test bias-point-garbled-number {a garbled number is refused with its line} -body {
+    list [error_of {bias_point::from_text [edited_set {^rb .*$} {rb 1OO}] ce case}] \
+        [error_of {bias_point::from_text [edited_set {^rb .*$} {rb 100 ohm}] ce case}]
+} -result [list "bias_point: Q1 has rb = '1OO', which is not a number" \
+    "bias_point: case line 9 is not a name and a value: 'rb 100 ohm'"]
+
+test bias-point-unknown-and-repeated {an unknown name and a repeated name are refused} -body {
+    list [error_of {bias_point::from_text "[read_case elements_unit.txt]\ncje 2e-15" ce case}] \
+        [error_of {bias_point::from_text "[read_case elements_unit.txt]\nrb 50" ce case}]
+} -result [list "bias_point: case line 13 has the unknown name 'cje'" \
+    "bias_point: case line 13 gives rb a second time"]
+
+test bias-point-missing-file {a missing element set is refused} -body {
+    error_of {bias_point::read_file [file join $cases no_such_elements.txt] ce}
+} -result "bias_point: can't read the element set [file join $cases no_such_elements.txt]"
+
+test bias-point-written-file {an element set written to a file reads the same as its text} -body {
+    set path [element_file unit_copy.txt [read_case elements_unit.txt]]
+    dict get [bias_point::get [bias_point::read_file $path cb]] role
+} -result cb
+
+test bias-point-bad-role-and-current {an unknown role and a current that is not positive are refused} -body {
+    list [error_of {bias_point::create Q1 cc 1.2 1e-3 $elements}] \
+        [error_of {bias_point::create Q1 ce 1.2 0 $elements}]
+} -result [list "bias_point: Q1 has the role 'cc', expected one of ce, cb, follower" \
+    "bias_point: Q1 (ce) has a collector current of 0.0 A, which must be positive"]
+
+cleanupTests

@@ -1,0 +1,159 @@
+# CE and CB comparison tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root tests helpers.tcl]
+load_compass
+
+set tool [file join $root bin drive-compass]
+set tclsh [info nameofexecutable]
+set run_folder [file join $root build tests compare]
+file delete -force $run_folder
+file mkdir $run_folder
+
+# Stand-in differences in dB around 3 GHz
+proc rising {frequency} {
+    expr {20.0 * log10($frequency / 3e9)}
+}
+proc falling {frequency} {
+    expr {-20.0 * log10($frequency / 3e9)}
+}
+proc stepping {frequency} {
+    expr {$frequency < 3e9 ? 1.5 : -1.5}
+}
+
+# Make a swept row from a frequency and two gains
+proc row {frequency ce cb} {
+    dict create frequency $frequency ce [dict create gain_db $ce] cb [dict create gain_db $cb]
+}
+
+lassign [compare::points $::drive_compass::compare::example example] example_ce example_cb
+
+puts "compare.test: grid, bisection, crossings and the command"
+
+test compare-grid {the grid is even in log scale and ends on its stop} -body {
+    lmap frequency [compare::frequency_grid 1e9 1e11 2] {format %.4g $frequency}
+} -result {1e+09 3.162e+09 1e+10 3.162e+10 1e+11}
+
+test compare-grid-refuses {a start of zero, a stop below the start and no points are refused} -body {
+    list [error_of {compare::frequency_grid 0 1e9 10}] [error_of {compare::frequency_grid 2e9 1e9 10}] \
+        [error_of {compare::frequency_grid 1e9 2e9 0}]
+} -result [list "compare: the start frequency '0' is not a positive number of Hz" \
+    "compare: the grid must end above its start, and 1e9 Hz is not above 2e9 Hz" \
+    "compare: '0' points per decade is not a whole number from 1"]
+
+foreach order {rising falling} {
+    test compare-bisect-$order "a $order difference crosses at 3 GHz" -body {
+        set result [compare::bisect $order 1e9 1e10]
+        list [dict get $result kind] [format %.6f [expr {[dict get $result frequency] / 1e9}]]
+    } -result {crossing 3.000000}
+}
+
+test compare-bisect-step {a step of 3 dB is returned as a step, not a crossing} -body {
+    set result [compare::bisect stepping 1e9 1e10]
+    list [dict get $result kind] [format %.2f [dict get $result gap_db]]
+} -result {step 3.00}
+
+test compare-bisect-one-sign {a bracket without a sign change is refused} -body {
+    error_of {compare::bisect rising 4e9 1e10}
+} -result "compare: the difference has one sign from 4e9 to 1e10 Hz, so there is nothing to bisect"
+
+test compare-crossings-both-orders {the side that is higher below a crossing is named either way} -body {
+    set down [list [row 1e9 20 18] [row 1e10 10 12]]
+    set up [list [row 1e9 18 20] [row 1e10 12 10]]
+    list [dict get [lindex [compare::crossings $down rising] 0] below] \
+        [dict get [lindex [compare::crossings $up falling] 0] below]
+} -result {CE CB}
+
+test compare-crossings-gap {a point with no gain breaks the bracket} -body {
+    set rows [list [row 1e9 20 18] [row 3e9 "" 15] [row 1e10 10 12]]
+    llength [compare::crossings $rows rising]
+} -result 0
+
+test compare-example-crossing {the example set crosses once near f_T/4, with CE higher below} -body {
+    lassign [compare::run $example_ce $example_cb [compare::frequency_grid 1e8 2e11 20]] rows found
+    set crossing [lindex $found 0]
+    puts [format "compare: example crossing at %.4g GHz, gap %.2g dB" [expr {[dict get $crossing frequency] / 1e9}] \
+        [dict get $crossing gap_db]]
+    list [llength $found] [dict get $crossing kind] [dict get $crossing below] \
+        [format %.2f [expr {[dict get $crossing frequency] / 1e9}]]
+} -result {1 crossing CE 59.37}
+
+test compare-example-k-one {the CE gain curve is continuous where k reaches 1, and equation 16 would step by 3 dB} -body {
+    set command [list apply {{point frequency} {
+        expr {[dict get [compare::gain_at $point ce $frequency] k] - 1.0}
+    }} $example_ce]
+    set frequency [dict get [compare::bisect $command 1e10 1e11] frequency]
+    set below [compare::gain_at $example_ce ce [expr {$frequency * (1.0 - 1e-6)}]]
+    set above [compare::gain_at $example_ce ce [expr {$frequency * (1.0 + 1e-6)}]]
+    puts [format "compare: CE k = 1 at %.4g GHz, %s %.3f dB below and %s %.3f dB above, equation 16 %.3f dB" \
+        [expr {$frequency / 1e9}] [dict get $below figure] [dict get $below gain_db] \
+        [dict get $above figure] [dict get $above gain_db] [dict get $above eq16_db]]
+    list [dict get $below figure] [dict get $above figure] \
+        [expr {abs([dict get $above gain_db] - [dict get $below gain_db]) < 0.01}] \
+        [format %.2f [expr {[dict get $below gain_db] - [dict get $above eq16_db]}]]
+} -result {MSG G_MA 1 3.01}
+
+test compare-eq16-curve-step {a CE curve built from equation 16 above k = 1 gives a step, not a crossing} -body {
+    # The stand-in CB curve lies 1.5 dB under the CE MSG at the k = 1 point,
+    # between MSG and equation 16 there.
+    set command [list apply {{point frequency} {
+        set result [compare::gain_at $point ce $frequency]
+        set gain [expr {[dict get $result figure] eq "MSG" ? [dict get $result gain_db] : [dict get $result eq16_db]}]
+        set reference [expr {10.0 * log10(1.0 / (2.0 * acos(-1.0) * $frequency * 1.8e-15 * 54.4)) - 1.5}]
+        expr {$gain - $reference}
+    }} $example_ce]
+    dict get [compare::bisect $command 3e10 1e11] kind
+} -result step
+
+test compare-command-example {drive-compass compare prints the table, the crossing and f_A and f_B} -body {
+    lassign [run_command $tclsh $tool compare] status output
+    set lines [split $output \n]
+    puts "compare: [llength $lines] lines, [lindex $lines end-3]"
+    list $status [llength [lsearch -all -regexp $lines {^\s+[0-9.e+]+\s+(MSG|G_MA)\s}]] \
+        [lsearch -inline -glob $lines crossing:*] [lsearch -inline -glob $lines f_A*] [lsearch -inline -glob $lines f_B*]
+} -result {0 67 {crossing: CE and CB cross at 59.37 GHz with 11.59 dB, and CE is higher below it} {f_A, f_T over 4 alpha (equation 38): 70.59 GHz} {f_B (equation 39): 0.1253 GHz}}
+
+test compare-command-elements {drive-compass compare reads an element set of the cases} -body {
+    lassign [run_command $tclsh $tool compare --elements [file join $cases elements_rex_larger.txt] \
+        --from 1e6 --to 1e10 --per-decade 10] status output
+    list $status [lsearch -inline -glob [split $output \n] crossing:*]
+} -result {0 {crossing: CE and CB cross at 0.04033 GHz with 44.06 dB, and CE is higher below it}}
+
+test compare-command-plot {drive-compass compare --plot writes a PNG} -body {
+    set folder [file join $run_folder plot]
+    lassign [run_command $tclsh $tool compare --plot $folder] status output
+    set image [file join $folder compare.png]
+    set handle [open $image rb]
+    set signature [read $handle 4]
+    close $handle
+    puts "compare: [lindex [split $output \n] end]"
+    list $status [string range $signature 1 3] [expr {[file size $image] > 10000}]
+} -result {0 PNG 1}
+
+test compare-command-no-gnuplot {without gnuplot on the path the plot fails the command} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $run_folder empty_path]
+    set outcome [run_command $tclsh $tool compare --plot [file join $run_folder no_plot]]
+    set ::env(PATH) $saved
+    list [lindex $outcome 0] [lindex [split [lindex $outcome 1] \n] end]
+} -result {1 {drive-compass: compare: gnuplot is not installed, so no plot can be made (make setup installs it)}}
+
+test compare-command-garbled {a garbled element set fails the command with its line} -body {
+    set path [file join $run_folder garbled.txt]
+    set handle [open $path w]
+    puts $handle [string map {"gm 0.0386" "gm 0,0386"} [read_case elements_unit.txt]]
+    close $handle
+    run_command $tclsh $tool compare --elements $path
+} -result {1 {drive-compass: bias_point: Q1 has gm = '0,0386', which is not a number}}
+
+test compare-command-usage {an unknown option or subcommand stops with the usage} -body {
+    list [lindex [run_command $tclsh $tool compare --elemnts x] 0] \
+        [lindex [split [lindex [run_command $tclsh $tool size] 1] \n] 0] \
+        [lindex [run_command $tclsh $tool] 0]
+} -result {2 {drive-compass: unknown subcommand 'size'} 2}
+
+cleanupTests

@@ -1,0 +1,157 @@
+# HBT model and closed form tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root tests helpers.tcl]
+load_compass
+
+# Make the CE and CB points of a case
+proc case_points {name} {
+    set path [file join $::cases $name]
+    return [list [bias_point::read_file $path ce] [bias_point::read_file $path cb]]
+}
+
+# Take the exact gain figure of a configuration
+proc exact_gain {configuration point frequency} {
+    set h [hbt_model::h_parameters $configuration $point $frequency]
+    return [dict get [invariants::best_gain h $h] gain]
+}
+
+# Take Rollett's k of a configuration
+proc exact_k {configuration point frequency} {
+    invariants::rollett_k h [hbt_model::h_parameters $configuration $point $frequency]
+}
+
+# Find where the exact k of a configuration reaches 1
+proc k_one_frequency {configuration point} {
+    set command [list apply {{configuration point frequency} {
+        expr {[exact_k $configuration $point $frequency] - 1.0}
+    }} $configuration $point]
+    dict get [compare::bisect $command 1e9 1e12] frequency
+}
+
+# Find the crossing below which one configuration is higher
+proc crossing_below {found higher} {
+    foreach result $found {
+        if {[dict get $result kind] eq "crossing" && [dict get $result below] eq $higher} {
+            return [dict get $result frequency]
+        }
+    }
+    error "no crossing with $higher higher below it"
+}
+
+# Print and judge a closed form against the exact model
+proc within {label closed exact tolerance} {
+    set error [relative_error $exact $closed]
+    puts [format "hbt_model: %s, closed form %.5g, exact %.5g, off by %.1f percent, tolerance %.0f percent" \
+        $label $closed $exact [expr {100.0 * $error}] [expr {100.0 * $tolerance}]]
+    expr {$error <= $tolerance}
+}
+
+lassign [case_points elements_unit.txt] unit_ce unit_cb
+lassign [case_points elements_rb_larger.txt] rb_ce rb_cb
+lassign [case_points elements_rex_larger.txt] rex_ce rex_cb
+
+puts "hbt_model.test: equations 1 to 8 and the closed forms on npn13G2-sized element sets"
+
+test hbt-model-hre-sign {Re(h_re) of the CE model at 5 GHz and 1 mA is positive} -body {
+    set h12 [lindex [hbt_model::ce_h $unit_ce 5e9] 1]
+    puts "hbt_model: h_re at 5 GHz is [complex::format $h12]"
+    format %.3f [complex::re $h12]
+} -result 0.134
+
+test hbt-model-low-frequency-limits {at 1 kHz h_re is near zero and h_fe is near beta, equations 18 and 19} -body {
+    lassign [hbt_model::ce_h $unit_ce 1e3] h11 h12 h21 h22
+    set beta [dict get [bias_point::get $unit_ce] beta]
+    list [expr {[complex::abs $h12] < 1e-3}] [expr {[relative_error $beta [complex::re $h21]] < 1e-3}]
+} -result {1 1}
+
+test hbt-model-cb-low-frequency-limit {at 1 kHz h_fb is near -alpha, equation 24} -body {
+    set h21 [lindex [hbt_model::cb_h $unit_cb 1e3] 2]
+    set alpha [dict get [bias_point::get $unit_cb] alpha]
+    expr {[relative_error [expr {-$alpha}] [complex::re $h21]] < 1e-3}
+} -result 1
+
+test hbt-model-bad-frequency {a frequency of zero or not a number is refused} -body {
+    list [error_of {hbt_model::ce_h $unit_ce 0}] [error_of {hbt_model::cb_h $unit_cb 2.4GHz}]
+} -result [list "hbt_model: the frequency '0' is not a positive number of Hz" \
+    "hbt_model: the frequency '2.4GHz' is not a positive number of Hz"]
+
+test hbt-model-eq11 {equation 11 gives MSG_e at 5 GHz within 1 percent} -body {
+    within "MSG_e at 5 GHz (equation 11)" [hbt_model::msg_ce_eq11 $unit_ce 5e9] [exact_gain ce $unit_ce 5e9] 0.01
+} -result 1
+
+test hbt-model-eq14 {equation 14 gives MSG_b at 5 GHz within 1 percent} -body {
+    within "MSG_b at 5 GHz (equation 14)" [hbt_model::msg_cb_eq14 $unit_cb 5e9] [exact_gain cb $unit_cb 5e9] 0.01
+} -result 1
+
+foreach {order ce cb higher} [list rb_larger $rb_ce $rb_cb CE rex_larger $rex_ce $rex_cb CB] {
+    test hbt-model-eq15-$order "with $order, MSG_b/MSG_e at 5 GHz is within 2 percent of equation 15 and $higher is higher" -body {
+        set ratio [expr {[exact_gain cb $cb 5e9] / [exact_gain ce $ce 5e9]}]
+        list [within "MSG_b/MSG_e at 5 GHz, $order (equation 15)" [hbt_model::msg_ratio_eq15 $ce] $ratio 0.02] \
+            [expr {$ratio > 1.0 ? "CB" : "CE"}]
+    } -result [list 1 $higher]
+
+    test hbt-model-eq27-$order "with $order, CE has the higher gain at 10 kHz (equation 27)" -body {
+        set ratio [expr {[exact_gain ce $ce 1e4] / [exact_gain cb $cb 1e4]}]
+        puts [format "hbt_model: G_e/G_b at 10 kHz, %s, is %.1f from G_MA" $order $ratio]
+        expr {$ratio > 1.0}
+    } -result 1
+
+    test hbt-model-eq27-eq16-$order "with $order, equation 27 is within 1 percent of the ratio of equation 16 gains at 10 kHz" -body {
+        set ce_h [hbt_model::ce_h $ce 1e4]
+        set cb_h [hbt_model::cb_h $cb 1e4]
+        set ratio [expr {[invariants::stable_gain_eq16 h $ce_h] / [invariants::stable_gain_eq16 h $cb_h]}]
+        within "G_e,l/G_b,l from equation 16, $order (equation 27)" [hbt_model::gain_ratio_low_eq27 $ce] $ratio 0.01
+    } -result 1
+}
+
+test hbt-model-eq21 {equation 21 gives the CE G_MA at 10 kHz within 1 percent} -body {
+    within "G_e,l at 10 kHz (equation 21)" [hbt_model::gain_ce_low_eq21 $unit_ce] [exact_gain ce $unit_ce 1e4] 0.01
+} -result 1
+
+test hbt-model-eq26 {equation 26 gives the CB G_MA at 10 kHz within 20 percent} -body {
+    within "G_b,l at 10 kHz (equation 26)" [hbt_model::gain_cb_low_eq26 $unit_cb] [exact_gain cb $unit_cb 1e4] 0.2
+} -result 1
+
+test hbt-model-eq31 {equation 31 places k_CE = 1 within 20 percent of the exact model} -body {
+    set closed [expr {1.0 / (2.0 * acos(-1.0) * [hbt_model::k_slope_ce_eq31 $unit_ce])}]
+    within "f at k_CE = 1 (equation 31)" $closed [k_one_frequency ce $unit_ce] 0.2
+} -result 1
+
+test hbt-model-eq30 {equation 30 places k_CB = 1 within 20 percent of the exact model} -body {
+    set closed [expr {1.0 / (2.0 * acos(-1.0) * [hbt_model::k_slope_cb_eq30 $unit_cb])}]
+    within "f at k_CB = 1 (equation 30)" $closed [k_one_frequency cb $unit_cb] 0.2
+} -result 1
+
+test hbt-model-eq37 {equation 37 gives the CE G_MA at f_A within 20 percent} -body {
+    set frequency [hbt_model::f_a_eq38 $unit_ce]
+    within "G_e,h at f_A (equation 37)" [hbt_model::gain_ce_high_eq37 $unit_ce $frequency] \
+        [exact_gain ce $unit_ce $frequency] 0.2
+} -result 1
+
+foreach {order ce cb} [list unit $unit_ce $unit_cb rb_larger $rb_ce $rb_cb] {
+    test hbt-model-eq38-$order "with $order, equation 38 is within 20 percent of the crossing above which CB is higher" -body {
+        lassign [compare::run $ce $cb [compare::frequency_grid 1e9 3e11 20]] rows found
+        within "f_A, $order (equation 38)" [hbt_model::f_a_eq38 $ce] [crossing_below $found CE] 0.2
+    } -result 1
+}
+
+test hbt-model-eq39 {with rex + re above rb, equation 39 is within 20 percent of the crossing above which CB is higher} -body {
+    lassign [compare::run $rex_ce $rex_cb [compare::frequency_grid 1e6 1e10 20]] rows found
+    within "f_B, rex_larger (equation 39)" [hbt_model::f_b_eq39 $rex_ce] [crossing_below $found CE] 0.2
+} -result 1
+
+test hbt-model-transit {f_T, f_A and f_B of the unit set match a hand calculation} -body {
+    # f_T = 0.0386 / (2 pi 21.8e-15) = 281.8 GHz, and alpha = 501.8 / 502.8,
+    # so f_A = 281.8 / (4 x 0.99801) = 70.59 GHz. beta = 501.8 gives
+    # f_B = 13157 / (pi 1.8e-15 680e3 (13000 + 501.8 x 28.5)) = 0.1253 GHz.
+    list [format %.1f [expr {[hbt_model::transit_frequency $unit_ce] / 1e9}]] \
+        [format %.2f [expr {[hbt_model::f_a_eq38 $unit_ce] / 1e9}]] \
+        [format %.4f [expr {[hbt_model::f_b_eq39 $unit_ce] / 1e9}]]
+} -result {281.8 70.59 0.1253}
+
+cleanupTests

@@ -1,0 +1,37 @@
+# Invariants of one two-port for a test
+
+# Prints one line a figure, its name and its value, or its name and the
+# error that the package gives for it.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] compass]
+package require drive_compass
+namespace path ::drive_compass
+
+# Refuse a usage the script can't serve
+if {[llength $argv] != 10} {
+    puts stderr "usage: tclsh tests/print_invariants.tcl KIND Z0 RE11 IM11 RE12 IM12 RE21 IM21 RE22 IM22"
+    exit 2
+}
+set parts [lassign $argv kind z0]
+set network [lmap {real imaginary} $parts {complex::make $real $imaginary}]
+
+# Print each figure, or the reason it has none
+foreach {name script} {
+    k {invariants::rollett_k $kind $network}
+    msg {invariants::msg $kind $network}
+    u {invariants::mason_u $kind $network}
+    mu {invariants::mu $kind $network $z0}
+    delta {complex::abs [invariants::delta $kind $network $z0]}
+    gma {invariants::gma $kind $network $z0}
+    eq16 {invariants::stable_gain_eq16 $kind $network}
+} {
+    if {[catch $script value]} {
+        puts "$name error: $value"
+    } else {
+        puts "$name [format %.17g $value]"
+    }
+}
+
+# Print S at the reference impedance
+set s [twoport::convert $kind s $network $z0]
+puts "s [join [lmap entry $s {format {%.17g %.17g} {*}$entry}] { }]"
