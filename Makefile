@@ -1,5 +1,6 @@
 # drive-compass build and test
 
+SHELL := bash
 ROOT := $(abspath .)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -13,14 +14,14 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run pair-op test setup kit netlist layout check-layout study-vcb test-tcl test-python signoff pending clean
+.PHONY: run pair-op test gnuplot setup kit netlist layout check-layout study-vcb test-tcl test-python count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
 .DELETE_ON_ERROR:
 
 # Compare CE and CB on the example element set and plot both curves
-run: setup
+run: gnuplot
 	tclsh bin/drive-compass compare --plot $(BUILD)/run/compare
 
 # Print the pair's operating point at tt
@@ -28,13 +29,16 @@ pair-op: netlist | kit
 	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
 
 # Build everything, run every suite and the whole sign-off
-test: setup netlist layout check-layout test-tcl test-python signoff pending
+test: setup netlist layout check-layout test-tcl test-python count-tests signoff pending
 
-# Install what the tool and the tests use when it is missing
-setup:
+# Install gnuplot from Debian when it is missing
+gnuplot:
 	@command -v gnuplot > /dev/null || { echo "setup: installing gnuplot-nox"; \
 		apt-get install -y -q gnuplot-nox > /dev/null 2>&1 || { apt-get update -q > /dev/null && apt-get install -y -q gnuplot-nox > /dev/null; }; }
 	@command -v gnuplot > /dev/null || { echo "setup: gnuplot is missing and could not be installed"; exit 1; }
+
+# Install what the tests use when it is missing
+setup: gnuplot
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	@$(PYTHON) -c 'import skrf' 2>/dev/null || $(PYTHON) -m pip install --quiet scikit-rf
 	@$(PYTHON) -c 'import klayout.db' || { echo "setup: $(PYTHON) has no klayout module"; exit 1; }
@@ -78,13 +82,19 @@ check-layout: layout
 study-vcb: netlist
 	tclsh benches/vcb_common_mode.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/vcb_common_mode
 
-# Run the Tcl suites
+# Run the Tcl suites, keeping the runner's lines for the count
 test-tcl: netlist
-	tclsh tests/all.tcl
+	@mkdir -p $(BUILD)/tests
+	tclsh tests/all.tcl | tee $(BUILD)/tests/tcltest.out; exit $${PIPESTATUS[0]}
 
 # Run the Python suites, printing each test's progress as it runs
 test-python: setup
-	$(PYTHON) -m pytest -v -s tests
+	@mkdir -p $(BUILD)/tests
+	$(PYTHON) -m pytest -v -s --junitxml=$(BUILD)/tests/pytest.xml tests
+
+# Count the Tcl and Python tests of this run
+count-tests: test-tcl test-python
+	@$(PYTHON) tests/count_tests.py $(BUILD)/tests/tcltest.out $(BUILD)/tests/pytest.xml
 
 # Run the whole sign-off
 signoff: netlist layout

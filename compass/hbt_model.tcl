@@ -1,10 +1,5 @@
 # HBT small-signal models and closed forms
 
-# Equations are those of "On the Operation Configuration of SiGe HBTs Based
-# on Power Gain Analysis", section II, numbered as there. Each model takes a
-# bias point handle, so a point refused by the breakdown rule can't be
-# evaluated.
-
 namespace eval ::drive_compass::hbt_model {
     namespace path ::drive_compass
     variable pi [expr {acos(-1.0)}]
@@ -33,7 +28,10 @@ proc ::drive_compass::hbt_model::z2 {values omega} {
     }
 }
 
-# CE H-parameters, equations 1 to 4, Fig. 1(a)
+# CE H-parameters, equations 1 to 4 and Fig. 1(a) of "On the Operation
+# Configuration of SiGe HBTs Based on Power Gain Analysis"
+# Every model takes a bias point handle, never bare elements, so a point
+# that the breakdown rule refused can't be evaluated.
 proc ::drive_compass::hbt_model::ce_h {point frequency} {
     set values [bias_point::get_as $point ce]
     set omega [omega $frequency]

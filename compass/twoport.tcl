@@ -5,6 +5,20 @@ namespace eval ::drive_compass::twoport {
 
     # Kinds, with the name of each in messages
     variable kinds {h H y Y z Z abcd ABCD s S}
+
+    # Divisor, its name in messages, and the four numerators of each conversion
+    variable formulas {
+        z,h {p22 z22 {delta p12 -p21 one}}
+        h,z {p22 h22 {delta p12 -p21 one}}
+        y,h {p11 y11 {one -p12 p21 delta}}
+        h,y {p11 h11 {one -p12 p21 delta}}
+        z,abcd {p21 z21 {p11 delta one p22}}
+        y,abcd {p21 y21 {-p22 -one -delta -p11}}
+        h,abcd {p21 h21 {-delta -p11 -p22 -one}}
+        abcd,z {p21 C {p11 delta one p22}}
+        abcd,y {p12 B {p22 -delta -one p11}}
+        abcd,h {p22 D {p12 delta -one p21}}
+    }
 }
 
 # Check a kind
@@ -44,69 +58,32 @@ proc ::drive_compass::twoport::quotient {numerator denominator divisor to} {
 }
 
 # Convert between the immittance and chain kinds
+# Each conversion other than Z to Y and back divides four terms by one entry.
 proc ::drive_compass::twoport::direct {from to m} {
-    lassign $m p11 p12 p21 p22
-    set minus_one [complex::make -1.0]
-    set one [complex::make 1.0]
-    switch -- $from,$to {
-        z,y - y,z {
-            if {[catch {matrix::inverse $m} message]} {
-                error "twoport: the [name $from] matrix is singular, so the network has no [name $to]-parameters"
-            }
-            return $message
+    variable formulas
+    if {"$from,$to" in {z,y y,z}} {
+        if {[catch {matrix::inverse $m} inverse]} {
+            error "twoport: the [name $from] matrix is singular, so the network has no [name $to]-parameters"
         }
-        z,h {
-            set delta [matrix::det $m]
-            return [list [quotient $delta $p22 z22 h] [quotient $p12 $p22 z22 h] \
-                [quotient [complex::neg $p21] $p22 z22 h] [quotient $one $p22 z22 h]]
-        }
-        h,z {
-            set delta [matrix::det $m]
-            return [list [quotient $delta $p22 h22 z] [quotient $p12 $p22 h22 z] \
-                [quotient [complex::neg $p21] $p22 h22 z] [quotient $one $p22 h22 z]]
-        }
-        y,h {
-            set delta [matrix::det $m]
-            return [list [quotient $one $p11 y11 h] [quotient [complex::neg $p12] $p11 y11 h] \
-                [quotient $p21 $p11 y11 h] [quotient $delta $p11 y11 h]]
-        }
-        h,y {
-            set delta [matrix::det $m]
-            return [list [quotient $one $p11 h11 y] [quotient [complex::neg $p12] $p11 h11 y] \
-                [quotient $p21 $p11 h11 y] [quotient $delta $p11 h11 y]]
-        }
-        z,abcd {
-            set delta [matrix::det $m]
-            return [list [quotient $p11 $p21 z21 abcd] [quotient $delta $p21 z21 abcd] \
-                [quotient $one $p21 z21 abcd] [quotient $p22 $p21 z21 abcd]]
-        }
-        y,abcd {
-            set delta [matrix::det $m]
-            return [list [quotient [complex::neg $p22] $p21 y21 abcd] [quotient $minus_one $p21 y21 abcd] \
-                [quotient [complex::neg $delta] $p21 y21 abcd] [quotient [complex::neg $p11] $p21 y21 abcd]]
-        }
-        h,abcd {
-            set delta [matrix::det $m]
-            return [list [quotient [complex::neg $delta] $p21 h21 abcd] [quotient [complex::neg $p11] $p21 h21 abcd] \
-                [quotient [complex::neg $p22] $p21 h21 abcd] [quotient $minus_one $p21 h21 abcd]]
-        }
-        abcd,z {
-            set delta [matrix::det $m]
-            return [list [quotient $p11 $p21 C z] [quotient $delta $p21 C z] \
-                [quotient $one $p21 C z] [quotient $p22 $p21 C z]]
-        }
-        abcd,y {
-            set delta [matrix::det $m]
-            return [list [quotient $p22 $p12 B y] [quotient [complex::neg $delta] $p12 B y] \
-                [quotient $minus_one $p12 B y] [quotient $p11 $p12 B y]]
-        }
-        abcd,h {
-            set delta [matrix::det $m]
-            return [list [quotient $p12 $p22 D h] [quotient $delta $p22 D h] \
-                [quotient $minus_one $p22 D h] [quotient $p21 $p22 D h]]
-        }
+        return $inverse
     }
-    error "twoport: no direct conversion from [name $from] to [name $to]"
+    if {![dict exists $formulas $from,$to]} {
+        error "twoport: no direct conversion from [name $from] to [name $to]"
+    }
+    lassign [dict get $formulas $from,$to] divisor divisor_name numerators
+
+    # Name the terms, then divide each
+    lassign $m p11 p12 p21 p22
+    set terms [dict create one [complex::make 1.0] p11 $p11 p12 $p12 p21 $p21 p22 $p22 delta [matrix::det $m]]
+    set result {}
+    foreach numerator $numerators {
+        set term [dict get $terms [string trimleft $numerator -]]
+        if {[string match -* $numerator]} {
+            set term [complex::neg $term]
+        }
+        lappend result [quotient $term [dict get $terms $divisor] $divisor_name $to]
+    }
+    return $result
 }
 
 # Convert Z or Y to S at a real reference impedance

@@ -1,8 +1,5 @@
 # Invariants of one two-port for a test
 
-# Prints one line a figure, its name and its value, or its name and the
-# error that the package gives for it.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] compass]
 package require drive_compass
 namespace path ::drive_compass
@@ -32,6 +29,8 @@ foreach {name script} {
     }
 }
 
-# Print S at the reference impedance
-set s [twoport::convert $kind s $network $z0]
-puts "s [join [lmap entry $s {format {%.17g %.17g} {*}$entry}] { }]"
+# Print every kind, S at the reference impedance
+foreach target {h y z abcd s} {
+    set matrix [twoport::convert $kind $target $network $z0]
+    puts "$target [join [lmap entry $matrix {format {%.17g %.17g} {*}$entry}] { }]"
+}

@@ -1,8 +1,5 @@
 # Model H-parameters for a test
 
-# Prints one line a frequency, the frequency and then the real and
-# imaginary parts of h11, h12, h21 and h22, at full precision.
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] compass]
 package require drive_compass
 
@@ -13,7 +10,7 @@ if {[llength $argv] < 3} {
 }
 set frequencies [lassign $argv elements configuration]
 
-# Print the parameters
+# Print the frequency and the parts of h11, h12, h21 and h22 a line
 set point [::drive_compass::bias_point::read_file $elements $configuration]
 foreach frequency $frequencies {
     set values [list $frequency]

@@ -41,12 +41,12 @@ def tool_figures(kind, matrix):
         name, rest = line.split(" ", 1)
         if rest.startswith("error:"):
             figures[name] = rest
-        elif name == "s":
+        elif name in ("h", "y", "z", "abcd", "s"):
             values = [float(word) for word in rest.split()]
             figures[name] = (np.array(values[0::2]) + 1j * np.array(values[1::2])).reshape(2, 2)
         else:
             figures[name] = float(rest)
-    assert set(figures) == {"k", "msg", "u", "mu", "delta", "gma", "eq16", "s"}, result.stdout
+    assert set(figures) == {"k", "msg", "u", "mu", "delta", "gma", "eq16", "h", "y", "z", "abcd", "s"}, result.stdout
     return figures
 
 
@@ -110,3 +110,21 @@ def test_unstable_network_has_no_gma():
     s = skrf.network.y2s(y.reshape(1, 2, 2), z0=REFERENCE_OHM)[0]
     assert skrf_network(s).stability[0] < 1.0
 
+
+
+def test_conversions_against_skrf():
+    # Convert one network with four unequal complex entries both ways
+    h = np.array([[120 - 35j, 0.02 + 0.07j], [80 - 60j, 3e-4 + 2e-3j]])
+    figures = tool_figures("h", h)
+    s = skrf.network.h2s(h.reshape(1, 2, 2), z0=REFERENCE_OHM)[0]
+    references = {
+        "s": s,
+        "y": skrf.network.s2y(s.reshape(1, 2, 2), z0=REFERENCE_OHM)[0],
+        "z": skrf.network.s2z(s.reshape(1, 2, 2), z0=REFERENCE_OHM)[0],
+        "abcd": skrf.network.s2a(s.reshape(1, 2, 2), z0=REFERENCE_OHM)[0],
+        "h": skrf.network.s2h(s.reshape(1, 2, 2), z0=REFERENCE_OHM)[0],
+    }
+    for kind, reference in references.items():
+        error = np.max(np.abs(figures[kind] - reference) / np.abs(reference))
+        progress(f"H to {kind.upper()}: largest relative difference from scikit-rf {error:.2g}")
+        assert error < 1e-9, kind

@@ -29,6 +29,22 @@ test twoport-round-trip {every kind to every other and back agrees within 1e-12}
     expr {$worst < 1e-12}
 } -result 1
 
+test twoport-paths-agree {every conversion agrees with each path through a third kind} -body {
+    set worst 0.0
+    foreach from $kinds {
+        set start [twoport::convert h $from $network 50]
+        foreach to $kinds {
+            set direct [twoport::convert $from $to $start 50]
+            foreach middle $kinds {
+                set path [twoport::convert $middle $to [twoport::convert $from $middle $start 50] 50]
+                set worst [expr {max($worst, [matrix_error $direct $path])}]
+            }
+        }
+    }
+    puts "twoport: largest difference between direct conversions and paths through a third kind is [format %.2g $worst]"
+    expr {$worst < 1e-12}
+} -result 1
+
 test twoport-entries-differ {the network's entries are unequal in every kind} -body {
     set same {}
     foreach kind $kinds {
@@ -42,7 +58,7 @@ test twoport-entries-differ {the network's entries are unequal in every kind} -b
 
 test twoport-s-hand {S of a series 25 + j50 ohm at 75 ohm matches a hand calculation} -body {
     # Series impedance Z: A = 1, B = Z, C = 0, D = 1, so S11 = Z / (Z + 150)
-    # and S21 = 150 / (Z + 150). By hand, Z + 150 = 175 + j50, |.|^2 = 33125,
+    # and S21 = 150 / (Z + 150). Written out, Z + 150 = 175 + j50, |.|^2 = 33125,
     # S11 = (6875 + j7500) / 33125 and S21 = (26250 - j7500) / 33125.
     set chain [complex_matrix 1 0 25 50 0 0 1 0]
     set s [twoport::convert abcd s $chain 75]

@@ -13,7 +13,7 @@ You need two commands.
 | `make run` | compares CE and CB on the example element set, prints the table and the crossing frequency, and writes the plot `build/run/compare/compare.png` |
 | `make test` | builds every netlist and layout from source, runs the project's layout rules, the Tcl and Python tests and `signoff run` whole, and prints `signoff/pending` |
 
-Both install what they use when it is missing (gnuplot from Debian, pytest and scikit-rf for `$PYTHON_EXE`). CI runs `.ci/run`, which calls `make test`.
+`make run` installs gnuplot from Debian when it is missing, and `make test` also installs pytest and scikit-rf for `$PYTHON_EXE`. CI runs `.ci/run`, which calls `make test`.
 
 ## What the machine must have
 
@@ -165,6 +165,8 @@ Every target that runs a tool first checks the kit. When `PDK_ROOT` is unset or 
 ## Running the tests
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file, each in a tclsh of its own, and prints one line for each file with the count of its tests. A file fails when a test fails or is skipped, when it stops with an error, and when it exits before tcltest prints its count. The runner exits non-zero when any file fails and names the failing files on its last line. To run the files of another folder, give the folder as its argument. To run one file while you work, run it directly, as in `tclsh tests/pair.test`.
+
+`make test` ends its test part with one line, starting `tests:`, that counts the Tcl tests with their passes, failures, listed misses and skips, and the Python tests with theirs. The step fails the run when a Tcl test fails that is not a listed miss, or when a Python test fails, errs or is skipped.
 
 A test that fails for a known reason stays in the suite and is listed in `tests/misses`, one line each with the file, the test and the reason. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails on a failing test that is not listed, and on a listed test that no longer fails, so the list stays true.
 
