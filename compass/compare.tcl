@@ -40,6 +40,7 @@ proc ::drive_compass::compare::frequency_grid {start stop per_decade} {
     if {![string is integer -strict $per_decade] || $per_decade < 1} {
         error "compare: '$per_decade' points per decade is not a whole number from 1"
     }
+
     # Space the points evenly in log scale, ending on the stop frequency
     set decades [expr {log10(double($stop) / $start)}]
     set count [expr {max(1, int(round($decades * $per_decade)))}]
@@ -132,18 +133,25 @@ proc ::drive_compass::compare::bisect {command low high} {
 proc ::drive_compass::compare::crossings {rows command} {
     set found {}
     set previous ""
+    set zero_counted 0
     foreach row $rows {
         set ce [dict get $row ce gain_db]
         set cb [dict get $row cb gain_db]
         if {$ce eq "" || $cb eq ""} {
             set previous ""
+            set zero_counted 0
             continue
         }
         set current [list [dict get $row frequency] [expr {$ce - $cb}]]
         if {$previous ne ""} {
             lassign $previous low low_value
             lassign $current high high_value
-            if {$low_value * $high_value <= 0.0 && !($low_value == 0.0 && $high_value == 0.0)} {
+
+            # Count a zero on a grid point once
+            set ends_on_zero [expr {$high_value == 0.0 && $low_value != 0.0}]
+            set starts_on_zero [expr {$low_value == 0.0 && $high_value != 0.0 && !$zero_counted}]
+            set zero_counted $ends_on_zero
+            if {$low_value * $high_value < 0.0 || $ends_on_zero || $starts_on_zero} {
                 set result [bisect $command $low $high]
                 dict set result below [expr {$low_value > 0.0 || $high_value < 0.0 ? "CE" : "CB"}]
                 lappend found $result

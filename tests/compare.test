@@ -68,6 +68,13 @@ test compare-crossings-both-orders {the side that is higher below a crossing is 
         [dict get [lindex [compare::crossings $up falling] 0] below]
 } -result {CE CB}
 
+test compare-crossings-on-grid-point {a crossing on a grid point is found once, also on the first} -body {
+    set middle [compare::crossings [list [row 1e9 20 18] [row 3e9 15 15] [row 1e10 10 12]] rising]
+    set first [compare::crossings [list [row 3e9 15 15] [row 1e10 10 12]] rising]
+    list [llength $middle] [format %.4g [dict get [lindex $middle 0] frequency]] \
+        [llength $first] [format %.4g [dict get [lindex $first 0] frequency]]
+} -result {1 3e+09 1 3e+09}
+
 test compare-crossings-gap {a point with no gain breaks the bracket} -body {
     set rows [list [row 1e9 20 18] [row 3e9 "" 15] [row 1e10 10 12]]
     llength [compare::crossings $rows rising]
