@@ -135,6 +135,7 @@ Each row alternates ABBA groups, and the CE rows swap A and B from one row to th
 | `signoff/driver_2g4.limits.toml` | the locked specification, an exact copy |
 | `signoff/pending` | every open item, with its reason |
 | `tests/` | tcltest and pytest suites, inputs in `tests/cases/`, deliberate-bug patches in `tests/faults/` |
+| `tests/misses` | Tcl test cases that fail for a known reason, each with its reason |
 | `doc/design_review.rst` | the project's review table and the pair's hand calculation |
 
 Build outputs go to `build/`, which is never committed.
