@@ -75,7 +75,6 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
         if {$c_pi < 0.0} {
             error "bias_point: $device has a negative c_pi of $c_pi F"
         }
-
     }
 
     # Derive the current gains and the emitter resistance
@@ -120,12 +119,17 @@ proc ::drive_compass::bias_point::get_as {handle role} {
 # Read an element set and make a point of it
 # Each line is a name and a number in SI units, and # starts a comment.
 proc ::drive_compass::bias_point::read_file {path role} {
+    return [from_text [read_text $path] $role $path]
+}
+
+# Read the text of an element set
+proc ::drive_compass::bias_point::read_text {path} {
     if {[catch {open $path} handle]} {
         error "bias_point: can't read the element set $path"
     }
     set text [read $handle]
     close $handle
-    return [from_text $text $role $path]
+    return $text
 }
 
 # Make a point from the text of an element set

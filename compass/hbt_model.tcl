@@ -109,6 +109,17 @@ proc ::drive_compass::hbt_model::h_parameters {configuration point frequency} {
     error "hbt_model: unknown configuration '$configuration', expected ce or cb"
 }
 
+# Take the values of a point, refusing a zero divisor
+proc ::drive_compass::hbt_model::divisors_nonzero {point equation args} {
+    set values [bias_point::get $point]
+    foreach name $args {
+        if {[dict get $values $name] == 0.0} {
+            error "hbt_model: equation $equation needs $name above zero"
+        }
+    }
+    return $values
+}
+
 # Transit frequency gm / (2 pi (C_pi + C_mu))
 proc ::drive_compass::hbt_model::transit_frequency {point} {
     variable pi
@@ -130,22 +141,16 @@ proc ::drive_compass::hbt_model::msg_ce_eq11 {point frequency} {
 # MSG_b = alpha / (w r_b C_mu), equation 14
 proc ::drive_compass::hbt_model::msg_cb_eq14 {point frequency} {
     set omega [omega $frequency]
-    set values [bias_point::get $point]
+    set values [divisors_nonzero $point 14 rb]
     dict with values {
-        if {$rb == 0.0} {
-            error "hbt_model: equation 14 needs a base resistance above zero"
-        }
         return [expr {$alpha / ($omega * $rb * $c_mu)}]
     }
 }
 
 # MSG_b / MSG_e = alpha (r_ex + 1/gm) / r_b, equation 15
 proc ::drive_compass::hbt_model::msg_ratio_eq15 {point} {
-    set values [bias_point::get $point]
+    set values [divisors_nonzero $point 15 rb]
     dict with values {
-        if {$rb == 0.0} {
-            error "hbt_model: equation 15 needs a base resistance above zero"
-        }
         return [expr {$alpha * ($rex + 1.0 / $gm) / $rb}]
     }
 }
@@ -186,11 +191,8 @@ proc ::drive_compass::hbt_model::k_slope_cb_eq30 {point} {
 
 # Slope k_e of the CE stability factor, K = k_e w, equation 31
 proc ::drive_compass::hbt_model::k_slope_ce_eq31 {point} {
-    set values [bias_point::get $point]
+    set values [divisors_nonzero $point 31 rex]
     dict with values {
-        if {$rex == 0.0} {
-            error "hbt_model: equation 31 needs an emitter resistance above zero"
-        }
         return [expr {($rex + 2.0 * $rb) * $c_mu + $re * $c_pi * (1.0 + 2.0 * $rb / $rex)}]
     }
 }
@@ -198,11 +200,8 @@ proc ::drive_compass::hbt_model::k_slope_ce_eq31 {point} {
 # G_e,h = gm / (4 w^2 r_b C_mu (C_mu + C_pi)), equation 37
 proc ::drive_compass::hbt_model::gain_ce_high_eq37 {point frequency} {
     set omega [omega $frequency]
-    set values [bias_point::get $point]
+    set values [divisors_nonzero $point 37 rb]
     dict with values {
-        if {$rb == 0.0} {
-            error "hbt_model: equation 37 needs a base resistance above zero"
-        }
         return [expr {$gm / (4.0 * $omega ** 2 * $rb * $c_mu * ($c_mu + $c_pi))}]
     }
 }

@@ -157,6 +157,10 @@ test compare-command-garbled {a garbled element set fails the command with its l
     run_command $tclsh $tool compare --elements $path
 } -result {1 {drive-compass: bias_point: Q1 has gm = '0,0386', which is not a number}}
 
+test compare-command-missing-elements {a missing element set fails the command} -body {
+    run_command $tclsh $tool compare --elements [file join $run_folder no_such_elements.txt]
+} -result [list 1 "drive-compass: bias_point: can't read the element set [file join $run_folder no_such_elements.txt]"]
+
 test compare-command-usage {an unknown option or subcommand stops with the usage} -body {
     list [lindex [run_command $tclsh $tool compare --elemnts x] 0] \
         [lindex [split [lindex [run_command $tclsh $tool size] 1] \n] 0] \

@@ -80,6 +80,12 @@ test hbt-model-bad-frequency {a frequency of zero or not a number is refused} -b
 } -result [list "hbt_model: the frequency '0' is not a positive number of Hz" \
     "hbt_model: the frequency '2.4GHz' is not a positive number of Hz"]
 
+test hbt-model-zero-divisor {a closed form that divides by a zero rb or rex is refused} -body {
+    set elements {gm 0.0386 r_pi 13e3 c_pi 20e-15 c_mu 1.8e-15 rb 0 rex 0 rc 60 ro 680e3}
+    set point [bias_point::create Qzero ce 1.2 1e-3 $elements]
+    list [error_of {hbt_model::msg_cb_eq14 $point 5e9}] [error_of {hbt_model::k_slope_ce_eq31 $point}]
+} -result {{hbt_model: equation 14 needs rb above zero} {hbt_model: equation 31 needs rex above zero}}
+
 test hbt-model-eq11 {equation 11 gives MSG_e at 5 GHz within 1 percent} -body {
     within "MSG_e at 5 GHz (equation 11)" [hbt_model::msg_ce_eq11 $unit_ce 5e9] [exact_gain ce $unit_ce 5e9] 0.01
 } -result 1
