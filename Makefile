@@ -14,22 +14,23 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run pair-op test gnuplot setup kit netlist layout check-layout study-vcb test-tcl test-python count-tests signoff pending clean
+.PHONY: run pair-op test gnuplot setup kit netlist layout check-layout study-vcb test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
 .DELETE_ON_ERROR:
 
-# Compare CE and CB on the example element set and plot both curves
-run: gnuplot
-	tclsh bin/drive-compass compare --plot $(BUILD)/run/compare
+# Extract at tt, compare the three configurations, plot them and size a cascode
+run: gnuplot | kit
+	tclsh bin/drive-compass compare --extract --corner tt --plot $(BUILD)/run/compare
+	tclsh bin/drive-compass size --gain 16 --freq 2.4e9 --config cascode --folder $(BUILD)/run/size
 
 # Print the pair's operating point at tt
 pair-op: netlist | kit
 	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
 
 # Build everything, run every suite and the whole sign-off
-test: setup netlist layout check-layout test-tcl test-python count-tests signoff pending
+test: setup netlist layout check-layout test-tcl test-python proof count-tests signoff pending
 
 # Install gnuplot from Debian when it is missing
 gnuplot:
@@ -91,6 +92,10 @@ test-tcl: netlist
 test-python: setup
 	@mkdir -p $(BUILD)/tests
 	$(PYTHON) -m pytest -v -s --junitxml=$(BUILD)/tests/pytest.xml tests
+
+# Prove the tool's MSG and MAG against the kit's ngspice data
+proof: setup | kit
+	$(PYTHON) verify/proof.py
 
 # Count the Tcl and Python tests of this run
 count-tests: test-tcl test-python

@@ -1,6 +1,7 @@
 # Cascode pair operating point
 
-source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] compass]
+package require drive_compass
 
 namespace eval ::pair_op {
     # Testbench bias at tt, 27 C
@@ -148,7 +149,7 @@ proc ::pair_op::main {netlist folder} {
     set units [read_units $netlist]
     set deck [write_deck $netlist $folder $units]
     puts "pair_op: running ngspice on $deck"
-    set result [parse [::bench::run_ngspice $deck] $units]
+    set result [parse [::drive_compass::ngspice::run $deck] $units]
     puts [report $result $units]
     return $result
 }

@@ -1,6 +1,7 @@
 # Common-mode impedance study of the CB base node
 
-source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] compass]
+package require drive_compass
 
 namespace eval ::vcb_study {
     variable here [file dirname [file normalize [info script]]]
@@ -19,7 +20,7 @@ proc ::vcb_study::main {netlist folder} {
     file copy -force $netlist [file join $folder cascode_pair.spice]
 
     puts "vcb_common_mode: running ngspice in $folder"
-    set result [::bench::values [::bench::run_ngspice [file join $folder vcb_common_mode.sp]] $names]
+    set result [::drive_compass::ngspice::values [::drive_compass::ngspice::run [file join $folder vcb_common_mode.sp]] $names]
     puts [report $result]
     return $result
 }

@@ -10,6 +10,11 @@ namespace eval ::drive_compass::bias_point {
     variable element_names {gm r_pi c_pi c_mu rb rex rc ro}
     variable roles {ce cb follower}
 
+    # Optional elements beyond Fig. 1, with the value that leaves Fig. 1
+    # as drawn. c_mu_outer is the part of c_mu that sits at the outer
+    # base, ahead of rb.
+    variable optional_elements {c_mu_outer 0.0}
+
     # Points made so far, by handle
     variable points {}
     variable count 0
@@ -19,8 +24,8 @@ namespace eval ::drive_compass::bias_point {
 # The VCE is the difference of the device's terminal node voltages. The
 # intrinsic vbe and vbc of VBIC read lower, behind rb, re and rc.
 proc ::drive_compass::bias_point::create {device role vce ic elements} {
-    variable vce_limit
     variable element_names
+    variable optional_elements
     variable roles
     variable points
     variable count
@@ -32,14 +37,7 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
     if {$role ni $roles} {
         error "bias_point: $device has the role '$role', expected one of [join $roles {, }]"
     }
-    set vce [number $device vce $vce]
-    if {$vce > $vce_limit} {
-        error [format "bias_point: %s (%s) has a VCE of %.4g V, above the %.1f V limit of the breakdown rule" \
-            $device $role $vce $vce_limit]
-    }
-    if {!($vce > 0.0)} {
-        error "bias_point: $device ($role) has a VCE of $vce V, so it is not in forward operation"
-    }
+    set vce [check_vce $device $role $vce]
     set ic [number $device ic $ic]
     if {!($ic > 0.0)} {
         error "bias_point: $device ($role) has a collector current of $ic A, which must be positive"
@@ -50,7 +48,7 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
         error "bias_point: the elements of $device are not a list of names and values"
     }
     foreach name [dict keys $elements] {
-        if {$name ni $element_names} {
+        if {$name ni $element_names && ![dict exists $optional_elements $name]} {
             error "bias_point: $device has an unknown element '$name'"
         }
     }
@@ -60,6 +58,13 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
             error "bias_point: $device has no $name"
         }
         dict set values $name [number $device $name [dict get $elements $name]]
+    }
+    dict for {name default} $optional_elements {
+        if {[dict exists $elements $name]} {
+            dict set values $name [number $device $name [dict get $elements $name]]
+        } else {
+            dict set values $name $default
+        }
     }
     dict with values {
         foreach name {rb rex rc} {
@@ -75,6 +80,9 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
         if {$c_pi < 0.0} {
             error "bias_point: $device has a negative c_pi of $c_pi F"
         }
+        if {$c_mu_outer < 0.0 || !($c_mu_outer < $c_mu)} {
+            error "bias_point: $device has c_mu_outer = $c_mu_outer F, which must be from 0 to below c_mu = $c_mu F"
+        }
     }
 
     # Derive the current gains and the emitter resistance
@@ -88,6 +96,20 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
     set handle "bias_point[incr count]"
     dict set points $handle $values
     return $handle
+}
+
+# Check a DC VCE against the breakdown rule
+proc ::drive_compass::bias_point::check_vce {device role vce} {
+    variable vce_limit
+    set vce [number $device vce $vce]
+    if {$vce > $vce_limit} {
+        error [format "bias_point: %s (%s) has a VCE of %.4g V, above the %.1f V limit of the breakdown rule" \
+            $device $role $vce $vce_limit]
+    }
+    if {!($vce > 0.0)} {
+        error "bias_point: $device ($role) has a VCE of $vce V, so it is not in forward operation"
+    }
+    return $vce
 }
 
 # Check one number
@@ -135,7 +157,8 @@ proc ::drive_compass::bias_point::read_text {path} {
 # Make a point from the text of an element set
 proc ::drive_compass::bias_point::from_text {text role source} {
     variable element_names
-    set known [list device vce ic {*}$element_names]
+    variable optional_elements
+    set known [list device vce ic {*}$element_names {*}[dict keys $optional_elements]]
     set values {}
     set number 0
     foreach line [split $text \n] {

@@ -55,7 +55,16 @@ proc ::drive_compass::compare::frequency_grid {start stop per_decade} {
 # Where k >= 1 but |delta| >= 1 there is no stable gain, so the point has
 # no gain and no figure.
 proc ::drive_compass::compare::gain_at {point configuration frequency} {
-    set h [hbt_model::h_parameters $configuration $point $frequency]
+    return [gain_of [hbt_model::h_parameters $configuration $point $frequency] $frequency]
+}
+
+# Evaluate the cascode's gain figure at one frequency
+proc ::drive_compass::compare::cascode_gain_at {ce_point cb_point frequency} {
+    return [gain_of [twoport::convert abcd h [cascode_abcd $ce_point $cb_point $frequency]] $frequency]
+}
+
+# Take the gain figure of H-parameters
+proc ::drive_compass::compare::gain_of {h frequency} {
     set k [invariants::rollett_k h $h]
     set size [complex::abs [invariants::delta h $h]]
     set result [dict create frequency $frequency k $k delta $size figure none gain_db "" eq16_db ""]
@@ -70,14 +79,23 @@ proc ::drive_compass::compare::gain_at {point configuration frequency} {
     return $result
 }
 
-# Sweep both configurations over a grid
+# Sweep the three configurations over a grid
+# The cascode is the CE stage into a CB stage of the same device and current.
 proc ::drive_compass::compare::sweep {ce_point cb_point grid} {
     set rows {}
     foreach frequency $grid {
         lappend rows [dict create frequency $frequency \
-            ce [gain_at $ce_point ce $frequency] cb [gain_at $cb_point cb $frequency]]
+            ce [gain_at $ce_point ce $frequency] cb [gain_at $cb_point cb $frequency] \
+            cascode [cascode_gain_at $ce_point $cb_point $frequency]]
     }
     return $rows
+}
+
+# Form the cascode's ABCD matrix, the CE stage into the CB stage
+proc ::drive_compass::compare::cascode_abcd {ce_point cb_point frequency} {
+    set ce [twoport::convert h abcd [hbt_model::h_parameters ce $ce_point $frequency]]
+    set cb [twoport::convert h abcd [hbt_model::h_parameters cb $cb_point $frequency]]
+    return [matrix::mul $ce $cb]
 }
 
 # Take the CE gain over the CB gain in dB
@@ -188,10 +206,11 @@ proc ::drive_compass::compare::report {ce_point cb_point rows found title} {
     }
     puts "Gain is MSG where k < 1 and G_MA where k >= 1 and |delta| < 1. Equation 16 is printed beside G_MA only."
     puts ""
-    puts [format "%10s  %-5s %8s %8s %8s   %-5s %8s %8s %8s" freq_ghz ce ce_db ce_k ce_eq16 cb cb_db cb_k cb_eq16]
+    puts [format "%10s  %-5s %8s %8s %8s   %-5s %8s %8s %8s   %-5s %8s %8s %8s" freq_ghz \
+        ce ce_db ce_k ce_eq16 cb cb_db cb_k cb_eq16 casc casc_db casc_k casc_eq16]
     foreach row $rows {
         set line [format "%10.4g" [expr {[dict get $row frequency] / 1e9}]]
-        foreach configuration {ce cb} {
+        foreach configuration {ce cb cascode} {
             dict with row $configuration {
                 append line [format "  %-5s %8s %8.4g %8s " $figure [decibels $gain_db] $k [decibels $eq16_db]]
             }
@@ -241,10 +260,10 @@ proc ::drive_compass::compare::plot {rows marks folder title} {
 
     # Write the curves, NaN where a point has no gain
     set handle [open $data w]
-    puts $handle "# freq_ghz ce_db cb_db"
+    puts $handle "# freq_ghz ce_db cb_db cascode_db"
     foreach row $rows {
         set values [list [expr {[dict get $row frequency] / 1e9}]]
-        foreach configuration {ce cb} {
+        foreach configuration {ce cb cascode} {
             set gain [dict get $row $configuration gain_db]
             lappend values [expr {$gain eq "" ? "NaN" : $gain}]
         }
@@ -276,7 +295,8 @@ proc ::drive_compass::compare::plot {rows marks folder title} {
         "set key bottom left" \
         {*}$lines \
         "plot '[file normalize $data]' using 1:2 with lines linewidth 2 title 'CE', \\" \
-        "     '' using 1:3 with lines linewidth 2 title 'CB'"] \n]
+        "     '' using 1:3 with lines linewidth 2 title 'CB', \\" \
+        "     '' using 1:4 with lines linewidth 2 title 'cascode'"] \n]
     close $handle
     if {[catch {exec gnuplot $script 2>@1} message]} {
         error "compare: gnuplot failed on $script: $message"

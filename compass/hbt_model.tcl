@@ -37,6 +37,7 @@ proc ::drive_compass::hbt_model::ce_h {point frequency} {
     set omega [omega $frequency]
     set z1 [z1 $values $omega]
     dict with values {}
+    set c_mu [expr {$c_mu - $c_mu_outer}]
 
     # Form the terms shared by the four equations
     set cmu_impedance [complex::j [expr {-1.0 / ($omega * $c_mu)}]]
@@ -68,6 +69,7 @@ proc ::drive_compass::hbt_model::cb_h {point frequency} {
     set omega [omega $frequency]
     set z2 [z2 $values $omega]
     dict with values {}
+    set c_mu [expr {$c_mu - $c_mu_outer}]
 
     # Form the terms shared by the four equations
     set one [complex::make 1.0]
@@ -96,17 +98,35 @@ proc ::drive_compass::hbt_model::cb_h {point frequency} {
     return [list $h11 $h12 $h21 $h22]
 }
 
-# H-parameters of a configuration
+# H-parameters of a configuration, with the outer part of C_mu
+# The outer part joins the base and collector terminals. In CE it bridges
+# the two ports, and in CB, where the base is common, it shunts the output.
 proc ::drive_compass::hbt_model::h_parameters {configuration point frequency} {
     switch -- $configuration {
         ce {
-            return [ce_h $point $frequency]
+            set h [ce_h $point $frequency]
         }
         cb {
-            return [cb_h $point $frequency]
+            set h [cb_h $point $frequency]
+        }
+        default {
+            error "hbt_model: unknown configuration '$configuration', expected ce or cb"
         }
     }
-    error "hbt_model: unknown configuration '$configuration', expected ce or cb"
+    set outer [dict get [bias_point::get $point] c_mu_outer]
+    if {$outer == 0.0} {
+        return $h
+    }
+
+    # Add the outer part as an admittance in parallel
+    set admittance [complex::j [expr {[omega $frequency] * $outer}]]
+    set zero [complex::make 0.0]
+    if {$configuration eq "ce"} {
+        set bridge [matrix::make $admittance [complex::neg $admittance] [complex::neg $admittance] $admittance]
+    } else {
+        set bridge [matrix::make $zero $zero $zero $admittance]
+    }
+    return [twoport::convert y h [matrix::add [twoport::convert h y $h] $bridge]]
 }
 
 # Take the values of a point, refusing a zero divisor

@@ -163,8 +163,9 @@ test compare-command-missing-elements {a missing element set fails the command} 
 
 test compare-command-usage {an unknown option or subcommand stops with the usage} -body {
     list [lindex [run_command $tclsh $tool compare --elemnts x] 0] \
-        [lindex [split [lindex [run_command $tclsh $tool size] 1] \n] 0] \
+        [lindex [split [lindex [run_command $tclsh $tool sizes] 1] \n] 0] \
+        [lindex [split [lindex [run_command $tclsh $tool size --gain 16] 1] \n] 0] \
         [lindex [run_command $tclsh $tool] 0]
-} -result {2 {drive-compass: unknown subcommand 'size'} 2}
+} -result {2 {drive-compass: unknown subcommand 'sizes'} {drive-compass: size needs --freq} 2}
 
 cleanupTests

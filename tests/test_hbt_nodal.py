@@ -78,8 +78,11 @@ def ce_nodal(e, frequency):
     stamp(matrix, base, inner_base, 1 / e["rb"])
     stamp(matrix, inner_base, inner_emitter, 1 / e["r_pi"] + 1j * omega * e["c_pi"])
     stamp(matrix, inner_emitter, None, 1 / e["rex"])
-    stamp(matrix, inner_base, inner_collector, 1j * omega * e["c_mu"])
+    stamp(matrix, inner_base, inner_collector, 1j * omega * (e["c_mu"] - e.get("c_mu_outer", 0.0)))
     stamp(matrix, inner_collector, collector, 1 / e["rc"])
+
+    # Join the outer part of C_mu from the base terminal to the collector terminal
+    stamp(matrix, base, collector, 1j * omega * e.get("c_mu_outer", 0.0))
 
     # Place ro across the external collector and emitter, as equation 4 does
     stamp(matrix, collector, None, 1 / e["ro"])
@@ -97,9 +100,12 @@ def cb_nodal(e, frequency):
     # Z2 is r_e in parallel with C_pi, with r_e = 1 / (gm + 1/r_pi)
     stamp(matrix, inner_emitter, inner_base, e["gm"] + 1 / e["r_pi"] + 1j * omega * e["c_pi"])
     stamp(matrix, inner_base, None, 1 / e["rb"])
-    stamp(matrix, inner_base, inner_collector, 1j * omega * e["c_mu"])
+    stamp(matrix, inner_base, inner_collector, 1j * omega * (e["c_mu"] - e.get("c_mu_outer", 0.0)))
     stamp(matrix, inner_collector, collector, 1 / e["rc"])
     transconductance(matrix, inner_collector, inner_base, inner_base, inner_emitter, e["gm"])
+
+    # Join the outer part of C_mu from the common base to the collector terminal
+    stamp(matrix, collector, None, 1j * omega * e.get("c_mu_outer", 0.0))
 
     # Place ro from the inner collector to the inner emitter, as equation 6 does
     stamp(matrix, inner_collector, inner_emitter, 1 / e["ro"])
@@ -152,3 +158,12 @@ def test_cb_h_parameters_match_t_circuit(name):
     # few 1e-4 dB, far inside the tolerance
     failures = hold_against_nodal(name, "cb", cb_nodal)
     assert not failures, "CB equations 5 to 8 differ from the T circuit of Fig. 1(b): " + "; ".join(failures)
+
+
+@pytest.mark.parametrize("configuration", ["ce", "cb"])
+def test_outer_c_mu_matches_nodal_solution(configuration):
+    # The outer part of C_mu joins the base and collector terminals
+    solve = ce_nodal if configuration == "ce" else cb_nodal
+    failures = hold_against_nodal("elements_outer.txt", configuration, solve)
+    assert not failures, "; ".join(failures)
+

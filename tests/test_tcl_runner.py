@@ -149,5 +149,5 @@ def test_planted_bench_bug_fails_make_test_tcl():
     assert any(re.fullmatch(r"tcltest: FAIL pair\.test ran \d+ tests, \d+ passed, [1-9]\d* failed, 0 skipped, "
                             r"unlisted: .+", line)
                for line in lines), output
-    assert "invalid command name \"::bench::run_ngspice\"" in output, output
+    assert "invalid command name \"::drive_compass::ngspice::run\"" in output, output
     assert lines[-1].endswith("; failing files: pair.test"), output

@@ -1,0 +1,481 @@
+# npn13G2 small-signal extraction
+
+namespace eval ::drive_compass::extract {
+    namespace path ::drive_compass
+
+    # Sections of cornerHBT.lib, and the names a designer also types
+    variable corners {typ bcs wcs}
+    variable aliases {tt typ}
+
+    # Frequencies of the CE and CB .sp runs
+    variable sweep {lin 20 1e9 20e9}
+
+    # VCE step of the output conductance check
+    variable vce_step 0.01
+
+    # Steps of the bias search, and its relative error at the end
+    variable search_steps 40
+    variable search_error 1e-7
+
+    # Boltzmann constant over the electron charge
+    variable volt_per_kelvin 8.617333262e-5
+
+    # Instance and model values read from the .op run
+    variable instance_values {gm go gpi gx cbe cbc cbcx cbep cbcp}
+    variable model_values {cbco re rbx rbi rcx rci xre xrbx xrbi xrcx xrci tnom}
+}
+
+# Take the section name of a corner
+proc ::drive_compass::extract::corner {name} {
+    variable corners
+    variable aliases
+    if {[dict exists $aliases $name]} {
+        set name [dict get $aliases $name]
+    }
+    if {$name ni $corners} {
+        error "extract: unknown corner '$name', expected one of [join $corners {, }]"
+    }
+    return $name
+}
+
+# Check the settings of one extraction
+proc ::drive_compass::extract::settings {arguments} {
+    set settings [dict create corner typ temp 27 nx 1 ic "" vbe "" vce 1.2 folder "" kit ""]
+    foreach {name value} $arguments {
+        if {![dict exists $settings $name]} {
+            error "extract: unknown setting '$name'"
+        }
+        dict set settings $name $value
+    }
+    dict set settings corner [corner [dict get $settings corner]]
+    dict with settings {}
+
+    # Check the numbers
+    if {![string is double -strict $temp] || $temp < -55.0 || $temp > 150.0} {
+        error "extract: the temperature '$temp' is not a number of degrees C from -55 to 150"
+    }
+    if {![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
+        error "extract: Nx '$nx' is not a whole number from 1 to 10"
+    }
+    if {($ic eq "") == ($vbe eq "")} {
+        error "extract: give a collector current or a VBE, not both or neither"
+    }
+    if {$ic ne "" && (![string is double -strict $ic] || !($ic > 0.0) || $ic > 1.0)} {
+        error "extract: the collector current '$ic' is not a positive number of A"
+    }
+    if {$vbe ne "" && (![string is double -strict $vbe] || $vbe < 0.0 || $vbe > 1.2)} {
+        error "extract: the VBE '$vbe' is not a number of V from 0 to 1.2"
+    }
+    if {$folder eq ""} {
+        error "extract: no run folder"
+    }
+
+    # Refuse a VCE that the breakdown rule refuses before any run
+    bias_point::check_vce Q1 ce $vce
+    return $settings
+}
+
+# Write the lines that load the corner
+proc ::drive_compass::extract::header {title settings} {
+    dict with settings {
+        return [list $title \
+            ".lib cornerHBT.lib hbt_$corner" \
+            ".lib cornerRES.lib res_$corner" \
+            ".temp $temp" \
+            ".csparam Rbase=50"]
+    }
+}
+
+# Write the control lines that find VBE for the collector current
+# Each print names one vector, because ngspice prints nothing at all for
+# a list of vectors that belong to different plots.
+# The search is a secant on ln(Ic), which converges in a few steps
+# because ln(Ic) is nearly straight in VBE.
+proc ::drive_compass::extract::search_lines {settings} {
+    variable search_steps
+    variable search_error
+    dict with settings {}
+    if {$vbe ne ""} {
+        return [list "let vbase = $vbe" "alter vbias dc = vbase" "op"]
+    }
+    set start [expr {0.85 + 0.026 * log($ic / (0.6e-3 * $nx))}]
+    return [list \
+        "let vbase = $start" \
+        "let target = $ic" \
+        "let steps = 0" \
+        "let vlast = 0" \
+        "let llast = 0" \
+        "let miss = 1" \
+        "while steps < $search_steps" \
+        "  alter vbias dc = vbase" \
+        "  op" \
+        "  let lnow = ln(-i(vcollector) / target)" \
+        "  let miss = abs(lnow)" \
+        "  if miss < $search_error" \
+        "    break" \
+        "  end" \
+        "  let slope = 1 / 0.026" \
+        "  if steps > 0" \
+        "    if abs(lnow - llast) > 1e-12" \
+        "      let slope = (lnow - llast) / (vbase - vlast)" \
+        "    end" \
+        "  end" \
+        "  let vnext = vbase - lnow / slope" \
+        "  if vnext > vbase + 0.05" \
+        "    let vnext = vbase + 0.05" \
+        "  end" \
+        "  if vnext < vbase - 0.05" \
+        "    let vnext = vbase - 0.05" \
+        "  end" \
+        "  let vlast = vbase" \
+        "  let llast = lnow" \
+        "  let vbase = vnext" \
+        "  let steps = steps + 1" \
+        "end" \
+        "print miss"]
+}
+
+# Write the CE deck: bias search, operating point and .sp run
+proc ::drive_compass::extract::ce_deck {settings} {
+    variable sweep
+    variable instance_values
+    variable model_values
+    set nx [dict get $settings nx]
+    set lines [header "npn13G2 CE extraction" $settings]
+
+    # Bias through ideal tees, which exist only in this testbench
+    lappend lines \
+        "Vcollector vc 0 [dict get $settings vce]" \
+        "Vbias vb 0 0.85" \
+        "Lbase vb b 1" \
+        "Lcollector vc c 1" \
+        "Cbase p1 b 1" \
+        "Ccollector p2 c 1" \
+        "Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
+        "Vport2 p2 0 dc 0 ac 1 portnum 2 z0 50" \
+        "X1 c b 0 0 npn13G2 Nx=$nx" \
+        ".control" \
+        "set num_threads=1" \
+        "option numdgt=7"
+    lappend lines {*}[search_lines $settings]
+
+    # Print the terminal bias, the heating and the VBIC values
+    lappend lines \
+        "let ic = -i(vcollector)" \
+        "let ib = -i(vbias)" \
+        "let rise = v(x1.t)"
+    foreach name {vbase ic ib rise} {
+        lappend lines "print $name"
+    }
+    foreach name $instance_values {
+        lappend lines "print @q.x1.qnpn13g2\[$name\]"
+    }
+    foreach name $model_values {
+        lappend lines "print @x1:npn13g2_nx_vbic\[$name\]"
+    }
+    lappend lines "sp $sweep" "wrs2p ce.s2p" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Write a .sp deck at the VBE that the CE deck found
+# An isothermal deck switches self-heating off and gives the heating of
+# the .op run as dtemp, so that the device sits at the same junction
+# temperature with no thermal loop in its small-signal data.
+proc ::drive_compass::extract::two_port_deck {configuration settings vbe {rise ""}} {
+    variable sweep
+    set device "npn13G2 Nx=[dict get $settings nx]"
+    set name $configuration
+    if {$rise ne ""} {
+        append device " selft=0 dtemp=$rise"
+        append name _isothermal
+    }
+    set lines [header "npn13G2 $name extraction" $settings]
+    lappend lines "Vcollector vc 0 [dict get $settings vce]" "Lcollector vc c 1" "Ccollector p2 c 1"
+
+    # Drive the base in CE and the emitter in CB
+    if {$configuration eq "ce"} {
+        lappend lines "Vbias vb 0 $vbe" "Lbase vb b 1" "Cbase p1 b 1" "X1 c b 0 0 $device"
+    } else {
+        lappend lines "Vbase b 0 $vbe" "Lemitter e 0 1" "Cemitter p1 e 1" "X1 c b e 0 $device"
+    }
+    lappend lines \
+        "Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
+        "Vport2 p2 0 dc 0 ac 1 portnum 2 z0 50" \
+        ".control" \
+        "set num_threads=1" \
+        "option numdgt=7" \
+        "op" \
+        "let ic = -i(vcollector)" \
+        "print ic" \
+        "sp $sweep" \
+        "wrs2p $name.s2p" \
+        ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Run a .sp deck and check that it sits at the CE deck's current
+proc ::drive_compass::extract::run_two_port {folder configuration settings op {rise ""}} {
+    set kit [dict get $settings kit]
+    set name [expr {$rise eq "" ? $configuration : "${configuration}_isothermal"}]
+    set deck [ngspice::write_deck $folder $name.sp [two_port_deck $configuration $settings [dict get $op vbase] $rise] $kit]
+    set log [file join $folder $name.log]
+    set ic [dict get [read_values [ngspice::run $deck $kit] ic $log] ic]
+    if {abs($ic / [dict get $op ic] - 1.0) > 1e-3} {
+        error "extract: the $name deck carries $ic A against [dict get $op ic] A in the CE deck, see $log"
+    }
+    set path [file join $folder $name.s2p]
+    if {![file isfile $path]} {
+        error "extract: ngspice wrote no $name.s2p, see $log"
+    }
+    return $path
+}
+
+# Write the deck of the output conductance check
+# Self-heating is switched off and the heating of the .op run is given
+# as dtemp, because the thermal feedback of a DC step would otherwise
+# add hundreds of uS to an output conductance of a few uS. Two copies of
+# the device, each with its own sources, take the VCE step in one run.
+proc ::drive_compass::extract::difference_deck {settings vbe rise} {
+    variable vce_step
+    set vce [dict get $settings vce]
+    set nx [dict get $settings nx]
+    set lines [header "npn13G2 output conductance check" $settings]
+    foreach {name collector} [list low [expr {$vce - $vce_step / 2.0}] high [expr {$vce + $vce_step / 2.0}]] {
+        lappend lines \
+            "Vc_$name c_$name 0 $collector" \
+            "Vb_$name b_$name 0 $vbe" \
+            "X_$name c_$name b_$name 0 0 npn13G2 Nx=$nx selft=0 dtemp=$rise"
+    }
+    lappend lines ".control" "set num_threads=1" "option numdgt=9" "op"
+    foreach name {low high} {
+        lappend lines "let ic_$name = -i(vc_$name)" "print ic_$name"
+    }
+    lappend lines ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Read values from a log, naming the log on failure
+proc ::drive_compass::extract::read_values {text names log} {
+    if {[catch {ngspice::values $text $names} found]} {
+        error "extract: $found, see $log"
+    }
+    return $found
+}
+
+# Scale a model resistance to the device temperature
+proc ::drive_compass::extract::at_temperature {value exponent kelvin nominal_kelvin} {
+    return [expr {$value * ($kelvin / $nominal_kelvin) ** $exponent}]
+}
+
+# Map the VBIC values to the elements of Fig. 1
+proc ::drive_compass::extract::elements {op} {
+    dict with op {}
+
+    # VBIC books go against the internal base-collector voltage
+    set output_conductance [expr {-$go}]
+    if {!($output_conductance > 0.0)} {
+        error [format "extract: VBIC gives go = %.4g S, so the output conductance -go is not positive" $go]
+    }
+
+    # Scale the model card's resistances to the heated device
+    set kelvin [expr {$temp + $rise + 273.15}]
+    set nominal [expr {$tnom + 273.15}]
+    set rbx_hot [at_temperature $rbx $xrbx $kelvin $nominal]
+    set rcx_hot [at_temperature $rcx $xrcx $kelvin $nominal]
+    set rci_hot [at_temperature $rci $xrci $kelvin $nominal]
+
+    # Take the intrinsic base resistance as modulated at the bias
+    if {!($gx > 0.0)} {
+        error "extract: VBIC gives gx = $gx S, so the intrinsic base resistance is unknown"
+    }
+    return [dict create \
+        gm [expr {$gm + $go}] \
+        r_pi [expr {1.0 / $gpi}] \
+        c_pi $cbe \
+        c_mu [expr {$cbc + $cbcx + $cbep + $cbco}] \
+        c_mu_outer [expr {$cbco + $cbep * (1.0 / $gx) / ($rbx_hot + 1.0 / $gx)}] \
+        rb [expr {$rbx_hot + 1.0 / $gx}] \
+        rex [at_temperature $re $xre $kelvin $nominal] \
+        rc [expr {$rcx_hot + $rci_hot}] \
+        ro [expr {1.0 / $output_conductance}]]
+}
+
+# Convert the S data of a Touchstone file to another kind
+proc ::drive_compass::extract::touchstone_as {path kind} {
+    set data [touchstone::read $path]
+    set rows {}
+    foreach row [dict get $data rows] {
+        lassign $row frequency s
+        lappend rows [list $frequency [twoport::convert s $kind $s [dict get $data reference]]]
+    }
+    return $rows
+}
+
+# Find C_mu as -Im(Y12)/w at the first frequency of the CE data
+proc ::drive_compass::extract::c_mu_of_y12 {path} {
+    lassign [lindex [touchstone_as $path y] 0] frequency y
+    set omega [hbt_model::omega $frequency]
+    return [expr {-[complex::im [matrix::entry $y 1 2]] / $omega}]
+}
+
+# Find f_T as f |h21| at the last frequency of the CE data
+proc ::drive_compass::extract::transit_frequency_of_h21 {path} {
+    lassign [lindex [touchstone_as $path h] end] frequency h
+    return [expr {$frequency * [complex::abs [matrix::entry $h 2 1]]}]
+}
+
+# Extract one npn13G2 and write its element set into the run folder
+proc ::drive_compass::extract::run {args} {
+    variable instance_values
+    variable model_values
+    variable vce_step
+    set settings [settings $args]
+    set folder [file normalize [dict get $settings folder]]
+    set kit [dict get $settings kit]
+    file mkdir $folder
+    dict set settings folder $folder
+
+    # Run the CE deck
+    set deck [ngspice::write_deck $folder ce.sp [ce_deck $settings] $kit]
+    set text [ngspice::run $deck $kit]
+    set log [file join $folder ce.log]
+    set names [list vbase ic ib rise]
+    foreach name $instance_values {
+        lappend names "@q.x1.qnpn13g2\[$name\]"
+    }
+    foreach name $model_values {
+        lappend names "@x1:npn13g2_nx_vbic\[$name\]"
+    }
+    if {[dict get $settings ic] ne ""} {
+        lappend names miss
+    }
+    set printed [read_values $text $names $log]
+    if {[dict exists $printed miss] && [dict get $printed miss] > 1e-6} {
+        error "extract: the bias search ended [dict get $printed miss] in ln(Ic) from [dict get $settings ic] A, see $log"
+    }
+
+    # Gather the operating point under short names
+    set op [dict create temp [dict get $settings temp]]
+    foreach name $names {
+        regsub {^@[^\[]*\[(\w+)\]$} $name {\1} short
+        dict set op $short [dict get $printed $name]
+    }
+    if {![file isfile [file join $folder ce.s2p]]} {
+        error "extract: ngspice wrote no ce.s2p, see $log"
+    }
+
+    # Run CB at the same terminal voltages, and both without the thermal loop
+    set cb_path [run_two_port $folder cb $settings $op]
+    foreach configuration {ce cb} {
+        set isothermal($configuration) [run_two_port $folder $configuration $settings $op [dict get $op rise]]
+    }
+
+    # Step VCE at fixed terminal voltages
+    set deck [ngspice::write_deck $folder difference.sp \
+        [difference_deck $settings [dict get $op vbase] [dict get $op rise]] $kit]
+    set text [ngspice::run $deck $kit]
+    set currents [read_values $text {ic_low ic_high} [file join $folder difference.log]]
+    dict with currents {}
+    set terminal_conductance [expr {($ic_high - $ic_low) / $vce_step}]
+    if {!($terminal_conductance > 0.0)} {
+        error "extract: a VCE step gives a terminal output conductance of $terminal_conductance S, which is not positive, see [file join $folder difference.log]"
+    }
+
+    # Map the values and make the bias point
+    set elements [elements $op]
+    set point [bias_point::create Q1 ce [dict get $settings vce] [dict get $op ic] $elements]
+
+    # Gather the figures beside the elements
+    set ce_path [file join $folder ce.s2p]
+    set result [dict merge $settings [dict create \
+        point $point \
+        elements $elements \
+        vbe [dict get $op vbase] \
+        ic [dict get $op ic] \
+        beta [expr {[dict get $op ic] / [dict get $op ib]}] \
+        f_t [transit_frequency_of_h21 $ce_path] \
+        f_t_model [hbt_model::transit_frequency $point] \
+        rise [dict get $op rise] \
+        go [dict get $op go] \
+        terminal_conductance $terminal_conductance \
+        model_conductance [model_output_conductance $point] \
+        c_mu_parts [dict create cbc [dict get $op cbc] cbcx [dict get $op cbcx] \
+            cbep [dict get $op cbep] cbco [dict get $op cbco]] \
+        c_mu_y12 [c_mu_of_y12 $ce_path] \
+        ce_touchstone $ce_path \
+        cb_touchstone $cb_path \
+        ce_isothermal_touchstone $isothermal(ce) \
+        cb_isothermal_touchstone $isothermal(cb)]]
+    write_elements [file join $folder elements.txt] $result
+    write_prediction [file join $folder prediction.txt] $result
+    return $result
+}
+
+# Take the model's output conductance at DC with VBE held at the terminals
+proc ::drive_compass::extract::model_output_conductance {point} {
+    set y [twoport::convert h y [hbt_model::ce_h $point 1.0]]
+    return [complex::re [matrix::entry $y 2 2]]
+}
+
+# Write the element set that compare --elements reads
+proc ::drive_compass::extract::write_elements {path result} {
+    set lines [list "# npn13G2 element set written by drive-compass extract" \
+        [format "# corner %s, %s C, Nx %d, VBE %.6f V, beta %.1f, f_T %.4g Hz" \
+            [dict get $result corner] [dict get $result temp] [dict get $result nx] \
+            [dict get $result vbe] [dict get $result beta] [dict get $result f_t]] \
+        "device Q1" \
+        "vce [dict get $result vce]" \
+        [format "ic %.7g" [dict get $result ic]]]
+    dict for {name value} [dict get $result elements] {
+        lappend lines [format "%s %.7g" $name $value]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Write the tool's gain figures at the frequencies of the .sp data
+proc ::drive_compass::extract::write_prediction {path result} {
+    set text [bias_point::read_text [file join [file dirname $path] elements.txt]]
+    lassign [compare::points $text "the extracted element set"] ce_point cb_point
+    set lines [list "# drive-compass prediction from elements.txt of this folder, written by drive-compass extract" \
+        "frequency_hz configuration figure gain_db msg_db k"]
+    foreach row [dict get [touchstone::read [dict get $result ce_touchstone]] rows] {
+        set frequency [lindex $row 0]
+        foreach configuration {ce cb} point [list $ce_point $cb_point] {
+            set gain [compare::gain_at $point $configuration $frequency]
+            set h [hbt_model::h_parameters $configuration $point $frequency]
+            set figure [dict get $gain figure]
+            if {$figure eq "none"} {
+                error "extract: the $configuration model has k >= 1 and |delta| >= 1 at $frequency Hz, so it has no gain figure"
+            }
+            lappend lines [format "%.7g %s %s %.6f %.6f %.6f" $frequency $configuration $figure \
+                [dict get $gain gain_db] [invariants::db [invariants::msg h $h]] [dict get $gain k]]
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Print the extracted elements and their checks
+proc ::drive_compass::extract::report {result} {
+    dict with result {}
+    puts [format "drive-compass extract: npn13G2 Nx=%d, corner %s, %s C, VCE %.3g V" $nx $corner $temp $vce]
+    puts [format "bias: Ic %.4g mA, VBE %.5f V, beta %.1f, self-heating %.2f K" \
+        [expr {$ic * 1e3}] $vbe $beta $rise]
+    puts ""
+    set units {gm S r_pi ohm c_pi F c_mu F c_mu_outer F rb ohm rex ohm rc ohm ro ohm}
+    puts [format "%-12s %14s %s" element value unit]
+    dict for {name value} $elements {
+        puts [format "%-12s %14.5g %s" $name $value [dict get $units $name]]
+    }
+    puts ""
+    puts [format "f_T, f |h21| of the CE data at its last frequency: %.4g GHz" [expr {$f_t / 1e9}]]
+    puts [format "f_T, gm over 2 pi (C_pi + C_mu): %.4g GHz" [expr {$f_t_model / 1e9}]]
+    puts [format "C_mu, cbc + cbcx + cbep + cbco: %.4g fF, and -Im(Y12)/w of the CE data: %.4g fF" \
+        [expr {[dict get $elements c_mu] * 1e15}] [expr {$c_mu_y12 * 1e15}]]
+    puts [format "output conductance, -go: %.4g uS, and a VCE step at the terminals: %.4g uS" \
+        [expr {1e6 / [dict get $elements ro]}] [expr {$terminal_conductance * 1e6}]]
+    puts "files: $folder"
+}

@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, with the `drive-compass compare` command, and the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the per-corner extraction of one npn13G2 from ngspice, the proof of the tool's gain figures against the kit's own data, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ You need two commands.
 
 | command | what it does |
 | --- | --- |
-| `make run` | compares CE and CB on the example element set, prints the table and the crossing frequency, and writes the plot `build/run/compare/compare.png` |
+| `make run` | extracts one npn13G2 at tt, 27 C and 1 mA, compares CE, CB and the cascode, prints the table and the crossing frequency, writes the plot `build/run/compare/compare.png`, and sizes a cascode for 16 dB at 2.4 GHz |
 | `make test` | builds every netlist and layout from source, runs the project's layout rules, the Tcl and Python tests and `signoff run` whole, and prints `signoff/pending` |
 
 `make run` installs gnuplot from Debian when it is missing, and `make test` also installs pytest and scikit-rf for `$PYTHON_EXE`. CI runs `.ci/run`, which calls `make test`.
@@ -24,27 +24,62 @@ You need two commands.
 | gnuplot | the plot of `drive-compass compare` |
 | xschem | netlisting the schematics |
 | Magic | drawing the layouts from Tcl scripts |
-| ngspice | the operating point of `make pair-op` and the benches |
-| `$PYTHON_EXE` with KLayout, numpy and scikit-rf | the project's own layout checks and the Python tests |
+| ngspice | the extraction, the operating point of `make pair-op` and the benches |
+| `$PYTHON_EXE` with KLayout, numpy and scikit-rf | the project's own layout checks, the proof and the Python tests |
 | patch | planting the deliberate bugs of the tests in a copy |
 | `signoff` | the project's sign-off command |
 
 `signoff` is the tool that judges the design: DRC, LVS, extraction, the specification over corners and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which is not a sign-off.
 
-## Comparing CE and CB
+## Extracting an npn13G2
 
-`drive-compass compare` evaluates the small-signal models of one HBT in CE and in CB over a frequency grid and prints the gain of each, the frequency where the two curves cross, and the paper's closed forms beside them.
+`drive-compass extract` biases one npn13G2 in ngspice and turns the kit's VBIC values into the elements of Fig. 1 of "On the Operation Configuration of SiGe HBTs Based on Power Gain Analysis".
 
-    bin/drive-compass compare [--elements FILE] [--from HZ] [--to HZ] [--per-decade N] [--plot FOLDER]
+    bin/drive-compass extract [--corner typ|bcs|wcs] [--temp C] [--nx N] [--ic A | --vbe V] [--vce V] [--folder FOLDER]
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--corner` | typ | the section of `cornerHBT.lib`, with `cornerRES.lib` at the same corner; `tt` is taken for typ |
+| `--temp` | 27 | the ambient temperature in C |
+| `--nx` | 1 | emitter stripes of the device, 1 to 10 |
+| `--ic` or `--vbe` | 1 mA | the collector current, found by a secant search on VBE, or a fixed VBE |
+| `--vce` | 1.2 | the DC collector-emitter voltage, refused above 1.5 V |
+| `--folder` | a folder under `build/extract/` named after the settings | the run folder |
+
+Each extraction runs four decks in its run folder, each beside a copy of the kit's `.spiceinit`, with one thread. The CE deck finds the bias, prints the instance and model values at the operating point and writes the CE `.sp` data. The CB deck writes the CB data at the same terminal voltages. A third deck steps VCE at fixed terminal voltages, and a fourth pair of `.sp` runs repeats CE and CB with self-heating held at the junction temperature of the operating point. The folder then holds `elements.txt`, which `compare --elements` reads, the Touchstone files `ce.s2p`, `cb.s2p`, `ce_isothermal.s2p` and `cb_isothermal.s2p`, and `prediction.txt`, the tool's own gain figures at the frequencies of the data. An ngspice error, a missing value or an unparsed line stops the command with the path of the log.
+
+| element | taken from |
+| --- | --- |
+| `gm` | VBIC's gm + go, because VBIC's go is a derivative against the internal base-collector voltage |
+| `ro` | 1 / (-go). A non-positive -go is refused, and so is a VCE step at the terminals that gives a non-positive slope |
+| `r_pi` | 1 / gpi |
+| `c_pi` | cbe |
+| `c_mu` | cbc + cbcx + cbep + the model card's cbco |
+| `c_mu_outer` | cbco + cbep rbi / (rbx + rbi), the part of `c_mu` that the model puts ahead of rb |
+| `rb` | rbx at the junction temperature + 1 / gx, the intrinsic part as the bias modulates it |
+| `rex`, `rc` | re, and rcx + rci, at the junction temperature |
+
+The junction temperature is the ambient plus the self-heating of the kit's thermal network, which the command prints. The command also prints two checks beside the elements. The summed C_mu is held against -Im(Y12)/w of the CE data, and -go against the slope of the VCE step.
+
+`c_mu_outer` is the one element that the tool adds to Fig. 1. In VBIC, cbco joins the outer base and the collector, and cbep sits at the extrinsic base between rbx and rbi. A model with all of C_mu behind rb puts far too much feedback through rb into CB and misses the kit's CB MSG by about 4 dB. The tool therefore joins `c_mu_outer` from the base terminal to the collector terminal, and gives cbep the share of rb that lies on its inner side. Equations 1 to 8 then take `c_mu - c_mu_outer` as their C_mu. An element set without `c_mu_outer` is Fig. 1 as drawn.
+
+## Comparing CE, CB and the cascode
+
+`drive-compass compare` evaluates the small-signal models of one HBT in CE, in CB and as a cascode over a frequency grid and prints the gain of each, the frequency where the CE and CB curves cross, and the paper's closed forms beside them.
+
+    bin/drive-compass compare [--elements FILE | --extract [EXTRACT OPTIONS]] [--from HZ] [--to HZ] [--per-decade N] [--plot FOLDER]
 
 | option | default | meaning |
 | --- | --- | --- |
 | `--elements FILE` | the example set | the element set of the HBT |
+| `--extract` | off | extracts first, with the options of `extract`, and compares the extracted set |
 | `--from HZ`, `--to HZ` | 1e8, 2e11 | the frequency grid |
 | `--per-decade N` | 20 | grid points per decade |
 | `--plot FOLDER` | no plot | writes `compare.png`, with its data and gnuplot script, into the folder |
 
 The models are equations 1 to 8 of "On the Operation Configuration of SiGe HBTs Based on Power Gain Analysis", section II, the hybrid-pi model for CE and the T model for CB. At each frequency the gain is MSG where Rollett's k is below 1, and G_MA = MSG (k - sqrt(k^2 - 1)) where k is at least 1 and the absolute value of delta is below 1. The stable gain of equation 16 equals MSG/(2k), so it is printed beside G_MA and never used in its place. A point where k is at least 1 but delta is not below 1 has no gain and prints a dash.
+
+The cascode is the CE stage into a CB stage of the same device at the same current, the product of their ABCD matrices.
 
 The crossing is found on the grid and refined by bisection. Where the difference of the two curves keeps a gap of more than 0.01 dB however narrow the bracket, the command prints a step, not a crossing. The lines after the table give f_T = gm / (2 pi (C_pi + C_mu)), f_A = f_T / (4 alpha) of equation 38 and f_B of equation 39.
 
@@ -62,10 +97,11 @@ An element set is a text file with one name and one number in SI units on each l
 | `c_pi`, `c_mu` | F | base-emitter and base-collector capacitance |
 | `rb`, `rex`, `rc` | ohm | base, emitter and collector resistance |
 | `ro` | ohm | output resistance |
+| `c_mu_outer` | F | optional, the part of `c_mu` at the outer base, 0 by default |
 
-Every name must be given once. A missing or unknown name, a garbled number, a negative resistance and a non-positive gm, r_pi, ro or c_mu stop the command with the line or name at fault.
+Every name but `c_mu_outer` must be given, and each once. A missing or unknown name, a garbled number, a negative resistance and a non-positive gm, r_pi, ro or c_mu stop the command with the line or name at fault.
 
-The example set, which `make run` uses, holds round values of the size of one npn13G2 of Nx = 1 near 1 mA. It is an example for trying the command, not an extraction of the kit's model.
+The example set, which `compare` takes when you give no element set, holds round values of the size of one npn13G2 of Nx = 1 near 1 mA. It is an example for trying the command, not an extraction of the kit's model.
 
 | name | value |
 | --- | --- |
@@ -74,7 +110,54 @@ The example set, which `make run` uses, holds round values of the size of one np
 | `c_pi`, `c_mu` | 20 fF, 1.8 fF |
 | `rb`, `rex`, `rc`, `ro` | 100 ohm, 28.5 ohm, 60 ohm, 680 kohm |
 
-On this set, `make run` prints that CE is higher up to the crossing at 59.37 GHz, beside f_A at 70.59 GHz. At 2.4 GHz both configurations are below k = 1, and CE's MSG lies about 2.6 dB above CB's. Because this set has rb above rex + re, CE holds the lead from low frequency up to near f_T/4, as section II of the paper predicts.
+On this set, `bin/drive-compass compare` prints that CE is higher up to the crossing at 59.37 GHz, beside f_A at 70.59 GHz. At 2.4 GHz both configurations are below k = 1, and CE's MSG lies about 2.6 dB above CB's. Because this set has rb above rex + re, CE holds the lead from low frequency up to near f_T/4, as section II of the paper predicts.
+
+The kit's device answers differently. On the set that `make run` extracts at tt, 27 C and 1 mA, the CE and CB curves cross at 0.1352 GHz, and CB is higher above it, far below f_A at 106.7 GHz. Nearly two thirds of the npn13G2's C_mu sits ahead of most of rb, so little of it feeds back through rb into CB, which is the feedback that equations 14 and 39 rest on. The kit's own `.sp` data agree, with CB's MSG 2.0 dB above CE's at 1 GHz. At 2.4 GHz the cascode's MSG is far above both, because its reverse isolation is the product of the two stages'.
+
+## Sizing a stage
+
+`drive-compass size` returns the device size, the count of devices and the collector current that reach a target transducer gain between a source and a load resistance at an output power.
+
+    bin/drive-compass size --gain DB --freq HZ --config ce|cb|cascode [--source OHM] [--load OHM] [--power DBM] [--corner C] [--temp C] [--vce V] [--folder FOLDER]
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--gain` | required | the target transducer gain G_T in dB |
+| `--freq` | required | the frequency in Hz |
+| `--config` | required | ce, cb or cascode |
+| `--source`, `--load` | 50, 50 | the source and load resistance in ohm |
+| `--power` | 0 | the output power into the load in dBm |
+| `--corner`, `--temp` | typ, 27 | the corner and temperature of the extractions |
+| `--vce` | 1.2 | the DC VCE of each HBT, raised where the swing needs more |
+| `--folder` | a folder under `build/size/` | the run folder of the extractions |
+
+The command works as a designer would by hand.
+
+1. The collector current is the peak signal current into the load times a class-A margin of 1.25. The VCE must leave 0.4 V at the bottom of the swing, and a VCE above 1.5 V is refused by the breakdown rule.
+2. The current per stripe of peak f_T comes from extractions of an Nx = 1 device on a grid from 1 to 5 mA. The stage never runs a stripe above it.
+3. At each count of stripes, the command extracts one device at its share of the current and finds the emitter degeneration that brings G_T down to the target. rex must stay at or below 10 percent of degeneration + re + rex, so the count of stripes rises until it does. A bisection finds the least count that holds.
+4. The stripes go into the fewest devices whose total is within 25 percent of the count, because each device is a route of its own in the layout. Nx is at most 10, and the emitter length is Nx x 0.90 um.
+5. Where no degeneration is needed and G_T still falls short, the current rises in steps of 25 percent, eight times at most. Where the target is still out of reach, the command stops with the highest G_T it found.
+
+N devices at N times the current scale every Y-parameter by N and leave MSG unchanged, which is why sizing holds G_T between the given resistances and never MSG. The CB stage is the same device at the same current as the CE stage, and the degeneration sits in the CE emitter only.
+
+For 16 dB at 2.4 GHz between 50 ohm with 0 dBm out, `make run` returns a cascode at tt, 27 C with these figures.
+
+| quantity | value |
+| --- | --- |
+| Nx, emitter length | 10, 9 um |
+| devices | 2 |
+| collector current | 7.906 mA |
+| emitter degeneration | 10.4 ohm |
+| peak f_T of one stripe | 349.6 GHz at 2.5 mA |
+
+A CB stage between 50 ohm can't reach 16 dB, since its gain is bounded by about 4 RL / Rs, and the command says so with the highest G_T it found.
+
+## The proof
+
+`make proof` runs `verify/proof.py`. It extracts one npn13G2 of Nx = 1 at 0.3, 1 and 3 mA, VCE 1.2 V and 27 C at typ, bcs and wcs, reduces the kit's CE and CB Touchstone data to MSG and MAG with numpy and scikit-rf, and holds the tool's figures in `prediction.txt` against them at every GHz from 1 to 20 GHz. A point is met within 1 dB. It prints one table row for every point, with the error against the isothermal data beside it.
+
+Each point outside 1 dB is a row of `signoff/pending` with its error and reason, keyed `brief:proof:CORNER_CONFIG_CURRENTmA_FREQUENCYGHz`. The proof fails on a miss that is not listed, and on a listed row whose point now meets 1 dB.
 
 ### The breakdown rule
 
@@ -91,7 +174,11 @@ The package `drive_compass` lives in `compass/`, one file for each job.
 | `invariants.tcl` | MSG, the stable gain of equation 16, Rollett's k, G_MA, Mason's U, the Edwards-Sinsky mu and delta |
 | `bias_point.tcl` | the bias point constructor with the breakdown rule, and the element set reader |
 | `hbt_model.tcl` | the CE and CB H-parameters of equations 1 to 8 and the closed forms 11, 14, 15, 21, 26, 27, 30, 31, 37, 38 and 39 |
-| `compare.tcl` | the frequency grid, the gain curves, the crossing search and the plot |
+| `compare.tcl` | the frequency grid, the CE, CB and cascode gain curves, the crossing search and the plot |
+| `ngspice.tcl` | writes a deck beside the kit's `.spiceinit`, runs ngspice with one thread and reads its printed values and tables |
+| `touchstone.tcl` | reads the two-port Touchstone files that ngspice's `wrs2p` writes |
+| `extract.tcl` | the per-corner extraction of one npn13G2 |
+| `size.tcl` | the sizing on transducer gain with the swing, density and rex rules |
 
 k, MSG, U and G_MA come out the same from Y, Z and H. Equation 3 of the avalanche paper gives U as written for Y and Z, but not for H, so the package takes U in H with the sign of the reverse terms changed. mu and delta depend on the reference impedance, 50 ohm unless you give another.
 
@@ -131,6 +218,7 @@ Each row alternates ABBA groups, and the CE rows swap A and B from one row to th
 | `benches/pair_dc.sp` | the sign-off bench of the pair's largest VCE |
 | `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
 | `checks/layout_rules.py` | the project's own layout rules (guard ring) |
+| `verify/proof.py` | the proof of the tool's gain figures against the kit's `.sp` data |
 | `signoff/driver_2g4.toml` | the sign-off configuration |
 | `signoff/driver_2g4.limits.toml` | the locked specification, an exact copy |
 | `signoff/pending` | every open item, with its reason |
@@ -157,6 +245,7 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
+| `make proof` | runs the proof at the three corners and prints its table |
 | `make signoff` | runs `signoff run signoff/driver_2g4.toml` |
 
 While you work, `signoff run signoff/driver_2g4.toml --only drc,lvs,pex` judges the layout alone, and `signoff sim signoff/driver_2g4.toml pair --corner tt` prints what the pair bench measures.
