@@ -520,10 +520,10 @@ loop has the opposite sign to its own DC. On one npn13G2 at 3 mA, tt, 27
 C, a DC step of VCE gives an output conductance of +753 uS with
 self-heating, the value that the thermal loop predicts from rth and the
 measured change of Ic with temperature. An ``.ac`` run of the same circuit
-at 100 kHz, where the thermal capacitance is still open, gives -467 uS,
-and the thermal node moves by -27.7 K/V where the DC gives about +44 K/V.
-This run was made by hand while the extraction was written, and no test
-of the project repeats it. Until the sign is settled, the tool's model has
+at 100 kHz, where the thermal capacitance is still open, gives -467 uS.
+The tcltest ``extract-thermal-ac-sign`` runs both and prints +753.4 and
+-466.5 uS. It fails once ngspice's ``.ac`` agrees with its own DC, and the
+thermal loop must then be weighed again. Until then the tool's model has
 no thermal loop, and the eight points stay listed.
 
 Sizing

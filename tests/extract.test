@@ -237,4 +237,47 @@ test extract-bias-search-3ma {the extracted ic at 3 mA equals the request within
     expr {[relative_error 3e-3 [dict get $result ic]] <= 1e-6}
 } -result 1
 
+puts "extract.test: the kit's thermal loop in ngspice"
+
+# Record the sign of ngspice's small-signal self-heating against its DC
+# The tool's model has no thermal loop while these two disagree, so this
+# test fails once ngspice's .ac agrees with its own DC slope, and the
+# thermal loop must then be weighed again.
+test extract-thermal-ac-sign {at 3 mA the .ac output conductance at 100 kHz has the opposite sign to the DC slope with self-heating} -body {
+    set bias [extraction extract-thermal-ac-sign corner typ temp 27 nx 1 ic 3e-3 vce 1.2]
+    set vbe [dict get $bias vbe]
+    set deck [join [list "npn13G2 self-heating at DC and at 100 kHz" \
+        ".lib cornerHBT.lib hbt_typ" \
+        ".temp 27" \
+        "Vlow c_low 0 1.195" \
+        "Blow_base b_low 0 V=$vbe" \
+        "Xlow c_low b_low 0 0 npn13G2 Nx=1" \
+        "Vhigh c_high 0 1.205" \
+        "Bhigh_base b_high 0 V=$vbe" \
+        "Xhigh c_high b_high 0 0 npn13G2 Nx=1" \
+        "Vac c_ac 0 1.2 ac 1" \
+        "Bac_base b_ac 0 V=$vbe" \
+        "Xac c_ac b_ac 0 0 npn13G2 Nx=1" \
+        ".control" \
+        "set num_threads=1" \
+        "option numdgt=9" \
+        "let dc_slope = 0" \
+        "let ac_conductance = 0" \
+        "op" \
+        "let dc_slope = (i(vlow) - i(vhigh)) / 0.01" \
+        "ac lin 1 1e5 1e5" \
+        "let ac_conductance = real(-i(vac))" \
+        "print dc_slope" \
+        "print ac_conductance" \
+        ".endc" ".end" ""] \n]
+    set folder [file join $::runs extract-thermal-ac-sign deck]
+    set text [ngspice::run [ngspice::write_deck $folder thermal.sp $deck]]
+    set values [ngspice::values $text {dc_slope ac_conductance}]
+    set slope [dict get $values dc_slope]
+    set conductance [dict get $values ac_conductance]
+    puts [format "extract.test: output conductance with self-heating, DC slope %+.4g uS, .ac at 100 kHz %+.4g uS" \
+        [expr {$slope * 1e6}] [expr {$conductance * 1e6}]]
+    list [expr {$slope > 0.0}] [expr {$conductance < 0.0}]
+} -result {1 1}
+
 cleanupTests
