@@ -28,16 +28,22 @@ proc ::drive_compass::hbt_model::z2 {values omega} {
     }
 }
 
+# Take a point's values with the C_mu of Fig. 1, the part behind rb
+proc ::drive_compass::hbt_model::inner_values {point role} {
+    set values [bias_point::get_as $point $role]
+    dict set values c_mu [expr {[dict get $values c_mu] - [dict get $values c_mu_outer]}]
+    return $values
+}
+
 # CE H-parameters, equations 1 to 4 and Fig. 1(a) of "On the Operation
 # Configuration of SiGe HBTs Based on Power Gain Analysis"
 # Every model takes a bias point handle, never bare elements, so a point
 # that the breakdown rule refused can't be evaluated.
 proc ::drive_compass::hbt_model::ce_h {point frequency} {
-    set values [bias_point::get_as $point ce]
+    set values [inner_values $point ce]
     set omega [omega $frequency]
     set z1 [z1 $values $omega]
     dict with values {}
-    set c_mu [expr {$c_mu - $c_mu_outer}]
 
     # Form the terms shared by the four equations
     set cmu_impedance [complex::j [expr {-1.0 / ($omega * $c_mu)}]]
@@ -65,11 +71,10 @@ proc ::drive_compass::hbt_model::ce_h {point frequency} {
 
 # CB H-parameters, equations 5 to 8, Fig. 1(b)
 proc ::drive_compass::hbt_model::cb_h {point frequency} {
-    set values [bias_point::get_as $point cb]
+    set values [inner_values $point cb]
     set omega [omega $frequency]
     set z2 [z2 $values $omega]
     dict with values {}
-    set c_mu [expr {$c_mu - $c_mu_outer}]
 
     # Form the terms shared by the four equations
     set one [complex::make 1.0]

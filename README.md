@@ -131,7 +131,7 @@ The kit's device answers differently. On the set that `make run` extracts at tt,
 | `--vce` | 1.2 | the DC VCE of each HBT, raised where the swing needs more |
 | `--folder` | a folder under `build/size/` | the run folder of the extractions |
 
-The command works as a designer would by hand.
+The command takes these steps.
 
 1. The collector current is the peak signal current into the load times a class-A margin of 1.25. The VCE must leave 0.4 V at the bottom of the swing, and a VCE above 1.5 V is refused by the breakdown rule.
 2. The current per stripe of peak f_T comes from extractions of an Nx = 1 device on a grid from 1 to 5 mA. The stage never runs a stripe above it.
