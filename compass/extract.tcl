@@ -398,7 +398,6 @@ proc ::drive_compass::extract::run {args} {
         rise [dict get $op rise] \
         go [dict get $op go] \
         terminal_conductance $terminal_conductance \
-        model_conductance [model_output_conductance $point] \
         c_mu_parts [dict create cbc [dict get $op cbc] cbcx [dict get $op cbcx] \
             cbep [dict get $op cbep] cbco [dict get $op cbco]] \
         c_mu_y12 [c_mu_of_y12 $ce_path] \
@@ -409,12 +408,6 @@ proc ::drive_compass::extract::run {args} {
     write_elements [file join $folder elements.txt] $result
     write_prediction [file join $folder prediction.txt] $result
     return $result
-}
-
-# Take the model's output conductance at DC with VBE held at the terminals
-proc ::drive_compass::extract::model_output_conductance {point} {
-    set y [twoport::convert h y [hbt_model::ce_h $point 1.0]]
-    return [complex::re [matrix::entry $y 2 2]]
 }
 
 # Write the element set that compare --elements reads
