@@ -14,7 +14,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run pair-op test gnuplot setup kit netlist layout check-layout study-vcb test-tcl test-python proof count-tests signoff pending clean
+.PHONY: run pair-op test gnuplot setup kit netlist layout check-layout study-vcb study-saturation test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -82,6 +82,10 @@ check-layout: layout
 # Study the common-mode impedance into the CB base node
 study-vcb: netlist
 	tclsh benches/vcb_common_mode.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/vcb_common_mode
+
+# Study where one npn13G2 enters quasi-saturation
+study-saturation: | kit
+	tclsh benches/quasi_saturation.tcl $(BUILD)/run/quasi_saturation
 
 # Run the Tcl suites, keeping the runner's lines for the count
 test-tcl: netlist

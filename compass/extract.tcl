@@ -21,8 +21,17 @@ namespace eval ::drive_compass::extract {
     variable volt_per_kelvin 8.617333262e-5
 
     # Instance and model values read from the .op run
-    variable instance_values {gm go gpi gx cbe cbc cbcx cbep cbcp}
+    variable instance_values {gm go gpi gx cbe cbc cbcx cbep cbcp vbc}
     variable model_values {cbco re rbx rbi rcx rci xre xrbx xrbi xrcx xrci tnom}
+
+    # Largest share by which the summed C_mu may miss -Im(Y12)/w
+    variable c_mu_tolerance 0.05
+
+    # Largest forward bias of the intrinsic base-collector junction
+    # Past 0.4 V the npn13G2 is deep in quasi-saturation. f_T has fallen
+    # about a fifth from its peak, and a little further on the summed C_mu
+    # leaves the .sp data.
+    variable forward_bias_limit 0.4
 }
 
 # Take the section name of a corner
@@ -86,19 +95,14 @@ proc ::drive_compass::extract::header {title settings} {
     }
 }
 
-# Write the control lines that find VBE for the collector current
+# Write the control lines that find VBE for a collector current
 # Each print names one vector, because ngspice prints nothing at all for
 # a list of vectors that belong to different plots.
 # The search is a secant on ln(Ic), which converges in a few steps
 # because ln(Ic) is nearly straight in VBE.
-proc ::drive_compass::extract::search_lines {settings} {
+proc ::drive_compass::extract::search_lines {ic start} {
     variable search_steps
     variable search_error
-    dict with settings {}
-    if {$vbe ne ""} {
-        return [list "let vbase = $vbe" "alter vbias dc = vbase" "op"]
-    }
-    set start [expr {0.85 + 0.026 * log($ic / (0.6e-3 * $nx))}]
     return [list \
         "let vbase = $start" \
         "let target = $ic" \
@@ -135,6 +139,11 @@ proc ::drive_compass::extract::search_lines {settings} {
         "print miss"]
 }
 
+# Guess VBE from the current per stripe
+proc ::drive_compass::extract::start_vbe {settings} {
+    return [expr {0.85 + 0.026 * log([dict get $settings ic] / (0.6e-3 * [dict get $settings nx]))}]
+}
+
 # Write the CE deck: bias search, operating point and .sp run
 proc ::drive_compass::extract::ce_deck {settings} {
     variable sweep
@@ -157,7 +166,11 @@ proc ::drive_compass::extract::ce_deck {settings} {
         ".control" \
         "set num_threads=1" \
         "option numdgt=7"
-    lappend lines {*}[search_lines $settings]
+    if {[dict get $settings vbe] ne ""} {
+        lappend lines "let vbase = [dict get $settings vbe]" "alter vbias dc = vbase" "op"
+    } else {
+        lappend lines {*}[search_lines [dict get $settings ic] [start_vbe $settings]]
+    }
 
     # Print the terminal bias, the heating and the VBIC values
     lappend lines \
@@ -177,11 +190,13 @@ proc ::drive_compass::extract::ce_deck {settings} {
     return [join $lines \n]
 }
 
-# Write a .sp deck at the VBE that the CE deck found
+# Write a .sp deck at the CE deck's bias
 # An isothermal deck switches self-heating off and gives the heating of
-# the .op run as dtemp, so that the device sits at the same junction
-# temperature with no thermal loop in its small-signal data.
-proc ::drive_compass::extract::two_port_deck {configuration settings vbe {rise ""}} {
+# the .op run as dtemp. Away from the model's tnom, such a device carries
+# up to a few tenths of a percent more current than the self-heated one at
+# the same VBE, so the isothermal CE deck finds its own VBE for the CE
+# deck's current, and the isothermal CB deck takes that VBE.
+proc ::drive_compass::extract::two_port_deck {configuration settings vbe {rise ""} {current ""}} {
     variable sweep
     set device "npn13G2 Nx=[dict get $settings nx]"
     set name $configuration
@@ -196,16 +211,24 @@ proc ::drive_compass::extract::two_port_deck {configuration settings vbe {rise "
     if {$configuration eq "ce"} {
         lappend lines "Vbias vb 0 $vbe" "Lbase vb b 1" "Cbase p1 b 1" "X1 c b 0 0 $device"
     } else {
-        lappend lines "Vbase b 0 $vbe" "Lemitter e 0 1" "Cemitter p1 e 1" "X1 c b e 0 $device"
+        lappend lines "Vbias b 0 $vbe" "Lemitter e 0 1" "Cemitter p1 e 1" "X1 c b e 0 $device"
     }
     lappend lines \
         "Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
         "Vport2 p2 0 dc 0 ac 1 portnum 2 z0 50" \
         ".control" \
         "set num_threads=1" \
-        "option numdgt=7" \
-        "op" \
+        "option numdgt=7"
+
+    # Find the bias, or take it
+    if {$current ne ""} {
+        lappend lines {*}[search_lines $current $vbe]
+    } else {
+        lappend lines "let vbase = $vbe" "op"
+    }
+    lappend lines \
         "let ic = -i(vcollector)" \
+        "print vbase" \
         "print ic" \
         "sp $sweep" \
         "wrs2p $name.s2p" \
@@ -214,20 +237,35 @@ proc ::drive_compass::extract::two_port_deck {configuration settings vbe {rise "
 }
 
 # Run a .sp deck and check that it sits at the CE deck's current
-proc ::drive_compass::extract::run_two_port {folder configuration settings op {rise ""}} {
+# The deck searches its own VBE where a current is given, and the search
+# must then have converged.
+proc ::drive_compass::extract::run_two_port {folder configuration settings vbe ce_current {rise ""} {current ""}} {
     set kit [dict get $settings kit]
     set name [expr {$rise eq "" ? $configuration : "${configuration}_isothermal"}]
-    set deck [ngspice::write_deck $folder $name.sp [two_port_deck $configuration $settings [dict get $op vbase] $rise] $kit]
+    set deck [ngspice::write_deck $folder $name.sp [two_port_deck $configuration $settings $vbe $rise $current] $kit]
     set log [file join $folder $name.log]
-    set ic [dict get [read_values [ngspice::run $deck $kit] ic $log] ic]
-    if {abs($ic / [dict get $op ic] - 1.0) > 1e-3} {
-        error "extract: the $name deck carries $ic A against [dict get $op ic] A in the CE deck, see $log"
+    set names [expr {$current eq "" ? {vbase ic} : {vbase ic miss}}]
+    set printed [read_values [ngspice::run $deck $kit] $names $log]
+    if {$current ne ""} {
+        check_search [dict get $printed miss] $current $log
+    }
+    set ic [dict get $printed ic]
+    if {!(abs($ic / $ce_current - 1.0) <= 1e-3)} {
+        error "extract: the $name deck carries $ic A against $ce_current A in the CE deck, see $log"
     }
     set path [file join $folder $name.s2p]
     if {![file isfile $path]} {
         error "extract: ngspice wrote no $name.s2p, see $log"
     }
-    return $path
+    return [dict create path $path vbe [dict get $printed vbase]]
+}
+
+# Check that a bias search converged
+# The comparison is written so that a value that is not a number fails.
+proc ::drive_compass::extract::check_search {miss current log} {
+    if {!($miss <= 1e-6)} {
+        error "extract: the bias search ended $miss in ln(Ic) from $current A, see $log"
+    }
 }
 
 # Write the deck of the output conductance check
@@ -235,12 +273,14 @@ proc ::drive_compass::extract::run_two_port {folder configuration settings op {r
 # as dtemp, because the thermal feedback of a DC step would otherwise
 # add hundreds of uS to an output conductance of a few uS. Two copies of
 # the device, each with its own sources, take the VCE step in one run.
+# The step goes down from the requested VCE, so that no deck puts an HBT
+# above the breakdown rule's limit.
 proc ::drive_compass::extract::difference_deck {settings vbe rise} {
     variable vce_step
     set vce [dict get $settings vce]
     set nx [dict get $settings nx]
     set lines [header "npn13G2 output conductance check" $settings]
-    foreach {name collector} [list low [expr {$vce - $vce_step / 2.0}] high [expr {$vce + $vce_step / 2.0}]] {
+    foreach {name collector} [list low [expr {$vce - $vce_step}] high $vce] {
         lappend lines \
             "Vc_$name c_$name 0 $collector" \
             "Vb_$name b_$name 0 $vbe" \
@@ -252,6 +292,25 @@ proc ::drive_compass::extract::difference_deck {settings vbe rise} {
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Refuse a forward-biased intrinsic base-collector junction
+proc ::drive_compass::extract::check_junction {vbc log} {
+    variable forward_bias_limit
+    if {!($vbc <= $forward_bias_limit)} {
+        set message [format "extract: the intrinsic base-collector junction is forward-biased by %.3f V, above the %.3g V that the tool accepts, so the device is in quasi-saturation, see %s" \
+            $vbc $forward_bias_limit $log]
+        error $message "" {DRIVE_COMPASS QUASI_SATURATION}
+    }
+}
+
+# Hold the summed C_mu against -Im(Y12)/w
+proc ::drive_compass::extract::check_c_mu {summed measured log} {
+    variable c_mu_tolerance
+    if {!(abs($summed - $measured) <= $c_mu_tolerance * abs($measured))} {
+        error [format "extract: the summed C_mu is %.4g fF and -Im(Y12)/w of the CE data %.4g fF, more than %.0f percent apart, see %s" \
+            [expr {$summed * 1e15}] [expr {$measured * 1e15}] [expr {100.0 * $c_mu_tolerance}] $log]
+    }
 }
 
 # Read values from a log, naming the log on failure
@@ -350,8 +409,8 @@ proc ::drive_compass::extract::run {args} {
         lappend names miss
     }
     set printed [read_values $text $names $log]
-    if {[dict exists $printed miss] && [dict get $printed miss] > 1e-6} {
-        error "extract: the bias search ended [dict get $printed miss] in ln(Ic) from [dict get $settings ic] A, see $log"
+    if {[dict get $settings ic] ne ""} {
+        check_search [dict get $printed miss] [dict get $settings ic] $log
     }
 
     # Gather the operating point under short names
@@ -360,51 +419,60 @@ proc ::drive_compass::extract::run {args} {
         regsub {^@[^\[]*\[(\w+)\]$} $name {\1} short
         dict set op $short [dict get $printed $name]
     }
-    if {![file isfile [file join $folder ce.s2p]]} {
+    check_junction [dict get $op vbc] $log
+    set ce_path [file join $folder ce.s2p]
+    if {![file isfile $ce_path]} {
         error "extract: ngspice wrote no ce.s2p, see $log"
     }
 
+    # Hold the summed C_mu against the CE data
+    set elements [elements $op]
+    set c_mu_y12 [c_mu_of_y12 $ce_path]
+    check_c_mu [dict get $elements c_mu] $c_mu_y12 $log
+
     # Run CB at the same terminal voltages, and both without the thermal loop
-    set cb_path [run_two_port $folder cb $settings $op]
-    foreach configuration {ce cb} {
-        set isothermal($configuration) [run_two_port $folder $configuration $settings $op [dict get $op rise]]
-    }
+    set vbe [dict get $op vbase]
+    set ce_current [dict get $op ic]
+    set rise [dict get $op rise]
+    set cb_path [dict get [run_two_port $folder cb $settings $vbe $ce_current] path]
+    set isothermal_ce [run_two_port $folder ce $settings $vbe $ce_current $rise $ce_current]
+    set isothermal_vbe [dict get $isothermal_ce vbe]
+    set isothermal_cb [run_two_port $folder cb $settings $isothermal_vbe $ce_current $rise]
 
     # Step VCE at fixed terminal voltages
-    set deck [ngspice::write_deck $folder difference.sp \
-        [difference_deck $settings [dict get $op vbase] [dict get $op rise]] $kit]
-    set text [ngspice::run $deck $kit]
-    set currents [read_values $text {ic_low ic_high} [file join $folder difference.log]]
+    set log [file join $folder difference.log]
+    set deck [ngspice::write_deck $folder difference.sp [difference_deck $settings $isothermal_vbe $rise] $kit]
+    set currents [read_values [ngspice::run $deck $kit] {ic_low ic_high} $log]
     dict with currents {}
     set terminal_conductance [expr {($ic_high - $ic_low) / $vce_step}]
     if {!($terminal_conductance > 0.0)} {
-        error "extract: a VCE step gives a terminal output conductance of $terminal_conductance S, which is not positive, see [file join $folder difference.log]"
+        error "extract: a VCE step gives a terminal output conductance of $terminal_conductance S, which is not positive, see $log"
     }
 
-    # Map the values and make the bias point
-    set elements [elements $op]
-    set point [bias_point::create Q1 ce [dict get $settings vce] [dict get $op ic] $elements]
+    # Make the bias point
+    set point [bias_point::create Q1 ce [dict get $settings vce] $ce_current $elements]
 
     # Gather the figures beside the elements
-    set ce_path [file join $folder ce.s2p]
     set result [dict merge $settings [dict create \
         point $point \
         elements $elements \
-        vbe [dict get $op vbase] \
-        ic [dict get $op ic] \
+        vbe $vbe \
+        isothermal_vbe $isothermal_vbe \
+        vbc [dict get $op vbc] \
+        ic $ce_current \
         beta [expr {[dict get $op ic] / [dict get $op ib]}] \
         f_t [transit_frequency_of_h21 $ce_path] \
         f_t_model [hbt_model::transit_frequency $point] \
-        rise [dict get $op rise] \
+        rise $rise \
         go [dict get $op go] \
         terminal_conductance $terminal_conductance \
         c_mu_parts [dict create cbc [dict get $op cbc] cbcx [dict get $op cbcx] \
             cbep [dict get $op cbep] cbco [dict get $op cbco]] \
-        c_mu_y12 [c_mu_of_y12 $ce_path] \
+        c_mu_y12 $c_mu_y12 \
         ce_touchstone $ce_path \
         cb_touchstone $cb_path \
-        ce_isothermal_touchstone $isothermal(ce) \
-        cb_isothermal_touchstone $isothermal(cb)]]
+        ce_isothermal_touchstone [dict get $isothermal_ce path] \
+        cb_isothermal_touchstone [dict get $isothermal_cb path]]]
     write_elements [file join $folder elements.txt] $result
     write_prediction [file join $folder prediction.txt] $result
     return $result
@@ -457,6 +525,9 @@ proc ::drive_compass::extract::report {result} {
     puts [format "drive-compass extract: npn13G2 Nx=%d, corner %s, %s C, VCE %.3g V" $nx $corner $temp $vce]
     puts [format "bias: Ic %.4g mA, VBE %.5f V, beta %.1f, self-heating %.2f K" \
         [expr {$ic * 1e3}] $vbe $beta $rise]
+    puts [format "intrinsic VBC: %+.4f V, refused above %+.2f V" $vbc $::drive_compass::extract::forward_bias_limit]
+    puts [format "isothermal decks: VBE %.5f V for the same Ic with self-heating off at %.2f K of dtemp" \
+        $isothermal_vbe $rise]
     puts ""
     set units {gm S r_pi ohm c_pi F c_mu F c_mu_outer F rb ohm rex ohm rc ohm ro ohm}
     puts [format "%-12s %14s %s" element value unit]

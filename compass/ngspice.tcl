@@ -94,6 +94,13 @@ proc ::drive_compass::ngspice::first_error {text} {
     return "no error line in the log"
 }
 
+# Tell a finite number from nan, inf and words
+# Tcl takes nan and inf for doubles, and nan compares false with anything.
+proc ::drive_compass::ngspice::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value
+        && abs($value) <= 1.7976931348623157e308}]
+}
+
 # Read named values printed as "name = number" from a log
 # ngspice puts the plot's name before a vector of an older plot, as in
 # op6.ic, so that prefix is dropped.
@@ -108,6 +115,9 @@ proc ::drive_compass::ngspice::values {text names} {
         }
         if {![string is double -strict $value]} {
             error "unparsed value in '[string trim $line]'"
+        }
+        if {![finite $value]} {
+            error "a value that is not finite in '[string trim $line]'"
         }
         if {[dict exists $found $name]} {
             error "$name is printed twice"
@@ -153,6 +163,9 @@ proc ::drive_compass::ngspice::table {text names} {
         foreach column $columns value [lrange $words 1 end] {
             if {![string is double -strict $value]} {
                 error "unparsed value '$value' in table row '[string trim $line]'"
+            }
+            if {![finite $value]} {
+                error "a value that is not finite, '$value', in table row '[string trim $line]'"
             }
             if {[dict exists $rows $index $column] && [dict get $rows $index $column] != $value} {
                 error "the table gives $column two values at index $index"

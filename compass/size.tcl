@@ -78,12 +78,23 @@ proc ::drive_compass::size::swing {power_dbm load} {
 }
 
 # Find the current per stripe of peak f_T on the grid
+# The grid ends at the first current that drives the device into
+# quasi-saturation, since f_T only falls from there on.
 proc ::drive_compass::size::peak_density {settings} {
     variable density_grid
     set best ""
     set rows {}
     foreach current $density_grid {
-        set result [extract_at $settings 1 $current]
+        try {
+            set result [extract_at $settings 1 $current]
+        } trap {DRIVE_COMPASS QUASI_SATURATION} {message} {
+            if {$best eq ""} {
+                error "size: the least current of the f_T grid is refused. $message"
+            }
+            puts [format "size: the f_T grid ends below %.4g mA per stripe, where the extraction refuses quasi-saturation" \
+                [expr {$current * 1e3}]]
+            break
+        }
         set f_t [dict get $result f_t]
         lappend rows [list $current $f_t]
         if {$best eq "" || $f_t > [lindex $best 1]} {

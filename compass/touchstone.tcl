@@ -46,8 +46,8 @@ proc ::drive_compass::touchstone::read {path} {
             error "touchstone: $path line $number has [llength $words] numbers, and a two-port row has 9"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
-                error "touchstone: $path line $number has '$word', which is not a number"
+            if {![ngspice::finite $word]} {
+                error "touchstone: $path line $number has '$word', which is not a finite number"
             }
         }
         lassign $words frequency s11r s11i s21r s21i s12r s12i s22r s22i

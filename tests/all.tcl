@@ -4,7 +4,8 @@
 # its top level, exits early or crashes can't hide behind the counts of the
 # others. tcltest prints no count for such a file, and that is what fails it.
 # A failing test passes the run only when the folder's misses file lists it
-# with a reason, and a listed test that doesn't fail is an error.
+# with how it fails and a reason. A listed test that fails another way, or
+# doesn't fail, is an error.
 
 set here [file dirname [file normalize [info script]]]
 set folder [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $here}]
@@ -23,9 +24,11 @@ if {![file isdirectory $folder]} {
 # Run one file and return its outcome as a dict
 proc run_file {file verbose} {
     set name [file tail $file]
-    set outcome [dict create name $name started 0 summary {} error {} failed {}]
+    set outcome [dict create name $name started 0 summary {} error {} failed {} reports {}]
     set previous ""
     set trace ""
+    set current ""
+    set report {}
 
     # Stream the child's lines as they come, keeping its count line aside
     set command [list | [info nameofexecutable] $file -verbose $verbose 2>@1]
@@ -39,8 +42,18 @@ proc run_file {file verbose} {
         if {[string match {---- * start} $line]} {
             dict incr outcome started
         }
+
+        # Keep each failed test's report, from its header to its closing line
         if {[regexp {^==== (\S+) FAILED$} $line -> test]} {
             dict lappend outcome failed $test
+            set kept [expr {[dict exists $outcome reports $test] ? [dict get $outcome reports $test] : {}}]
+            dict set outcome reports $test [concat $kept [expr {$test eq $current ? $report : {}}]]
+            set current ""
+        } elseif {[regexp {^==== (\S+) .* FAILED$} $line -> test]} {
+            set current $test
+            set report {}
+        } elseif {$current ne ""} {
+            lappend report $line
         }
 
         # Keep the message above the last Tcl error trace
@@ -64,7 +77,100 @@ proc count {number noun} {
     return "$number $noun[expr {$number == 1 ? {} : $plural}]"
 }
 
-# Read the listed misses of a folder as a dict of file, test and reason
+# Read how a failed test failed
+# Only a report that holds both halves of tcltest's result mismatch and
+# nothing else is a failure by the result. Any other report line that
+# starts with four dashes counts as another way, so that a report the
+# runner can't read never passes as a miss.
+proc read_report {report} {
+    set ways {}
+    set messages {}
+    set result_was 0
+    set result_should 0
+    foreach line $report {
+        switch -regexp -matchvar match -- $line {
+            {^---- Result was:} {
+                set result_was 1
+            }
+            {^---- Result should have been} {
+                set result_should 1
+            }
+            {^---- Error testing result: (.*)$} {
+                lappend ways "by an error in its result match"
+                lappend messages [lindex $match 1]
+            }
+            {^---- Test generated error; Return code was: 1$} {
+                lappend ways "by an error"
+            }
+            {^---- .*; Return code was: (\S+)$} {
+                lappend ways "by return code [lindex $match 1]"
+            }
+            {^---- errorInfo(?:\((?:setup|cleanup)\))?: (.*)$} {
+                if {[lindex $match 1] ne ""} {
+                    lappend messages [lindex $match 1]
+                }
+            }
+            {^---- Test setup failed:} {
+                lappend ways "in its setup"
+            }
+            {^---- Test cleanup failed:} {
+                lappend ways "in its cleanup"
+            }
+            {^---- (?:Output was:|Error testing output:)} {
+                lappend ways "by its output"
+            }
+            {^---- (?:Error output was:|Error testing errorOutput:)} {
+                lappend ways "by its error output"
+            }
+            {^---- Error code was:} {
+                lappend ways "by its error code"
+            }
+            {^---- Core file produced} {
+                lappend ways "by leaving a core file"
+            }
+            {^---- (?:Return code should|Error code should|Output should|Error output should|errorCode)} {
+                # Pass over the second line of a pair
+            }
+            {^---- } {
+                lappend ways "by a report line the runner can't read"
+                lappend messages $line
+            }
+        }
+    }
+
+    # Take one half of a result mismatch as a report the runner can't read
+    set result [expr {$result_was && $result_should}]
+    if {$result_was != $result_should} {
+        lappend ways "by a result report the runner can't read"
+    }
+    if {!$result && [llength $ways] == 0} {
+        lappend ways "in a way the runner can't read"
+    }
+    return [dict create result $result ways $ways messages $messages]
+}
+
+# Check a failure against its misses line
+proc failed_as_listed {outcome test how} {
+    if {![dict exists $outcome reports $test]} {
+        return 0
+    }
+    set found [read_report [dict get $outcome reports $test]]
+    return [expr {$how eq "result" && [dict get $found result] && [llength [dict get $found ways]] == 0}]
+}
+
+# Describe a listed test's other failure
+proc wrong_way {outcome test} {
+    set report [expr {[dict exists $outcome reports $test] ? [dict get $outcome reports $test] : {}}]
+    set found [read_report $report]
+    set line "$test failed [join [dict get $found ways] { and }]"
+    append line [expr {[dict get $found result] ? ", as well as by its result" : ", not by its result"}]
+    if {[llength [dict get $found messages]] > 0} {
+        append line ": [join [dict get $found messages] {; }]"
+    }
+    return $line
+}
+
+# Read the listed misses of a folder as a dict of file, test, how and reason
 proc read_misses {folder} {
     set path [file join $folder misses]
     set misses {}
@@ -78,11 +184,18 @@ proc read_misses {folder} {
         if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
             continue
         }
-        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> file test reason]} {
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S.*)$} $line -> file test how reason]} {
             close $handle
-            error "misses line $number is not a file, a test and a reason: '$line'"
+            error "misses line $number is not a file, a test, how it fails and a reason: '$line'"
         }
-        dict set misses $file $test $reason
+
+        # Refuse any way of failing but the test's own result
+        if {$how ne "result"} {
+            close $handle
+            error "misses line $number is not a file, a test, how it fails and a reason,\
+                as how it fails must be result, not '$how': '$line'"
+        }
+        dict set misses $file $test [dict create how $how reason $reason]
     }
     close $handle
     return $misses
@@ -112,14 +225,25 @@ proc judge {outcome listed} {
         }
     }
 
-    # Hold the failed tests against the listed misses
+    # Hold the failed tests against the listed misses and how they fail
     set unlisted [lmap test $names {expr {[dict exists $listed $test] ? [continue] : $test}}]
     set stale [lmap test [dict keys $listed] {expr {$test in $names ? [continue] : $test}}]
-    if {[llength $unlisted] > 0} {
-        return [list 0 "FAIL $name ran $counts, unlisted: [join $unlisted {, }]"]
+    set wrong {}
+    foreach test [dict keys $listed] {
+        if {$test in $names && ![failed_as_listed $outcome $test [dict get $listed $test how]]} {
+            lappend wrong [wrong_way $outcome $test]
+        }
     }
+    set problems {}
+    if {[llength $unlisted] > 0} {
+        lappend problems "unlisted: [join $unlisted {, }]"
+    }
+    lappend problems {*}$wrong
     if {[llength $stale] > 0} {
-        return [list 0 "FAIL $name ran $counts, listed as misses but not failing: [join $stale {, }]"]
+        lappend problems "listed as misses but not failing: [join $stale {, }]"
+    }
+    if {[llength $problems] > 0} {
+        return [list 0 "FAIL $name ran $counts, [join $problems {; }]"]
     }
     if {[llength $names] > 0} {
         return [list 1 "PASS $name ran $counts, each failure a listed miss"]
@@ -159,10 +283,10 @@ foreach file $files {
         lappend failed_files [file tail $file]
     }
 
-    # Print each listed miss that failed, with its reason
-    dict for {test reason} $listed {
-        if {$test in [dict get $outcome failed]} {
-            set line "MISS [file tail $file] $test: $reason"
+    # Print each listed miss that failed as listed, with its reason
+    dict for {test miss} $listed {
+        if {$test in [dict get $outcome failed] && [failed_as_listed $outcome $test [dict get $miss how]]} {
+            set line "MISS [file tail $file] $test: [dict get $miss reason]"
             puts "tcltest: $line"
             lappend lines $line
             incr total(misses)

@@ -93,6 +93,158 @@ proc vbic_op {go} {
         xre -0.42 xrbx 0.9 xrbi 0.0 xrcx 0.245 xrci 0.0 tnom 27.0
 }
 
+# Join two nodes that an inductor shorts at DC
+proc join_nodes {parents_name first second} {
+    upvar $parents_name parents
+    set first [node_root parents $first]
+    set second [node_root parents $second]
+    if {$first ne $second} {
+        dict set parents $first $second
+    }
+}
+
+# Find the node that stands for a group of shorted nodes
+proc node_root {parents_name node} {
+    upvar $parents_name parents
+    while {[dict exists $parents $node]} {
+        set node [dict get $parents $node]
+    }
+    return $node
+}
+
+# Find the DC collector-emitter voltage of every npn13G2 in a deck
+# Only what the tool's decks hold is read: DC voltage sources, inductors as
+# shorts, capacitors and resistors as parts that fix no voltage, ports and
+# the npn13G2 instances. Anything
+# else, a node that no source fixes, and a source that the control script
+# alters on a collector or emitter leave the voltage undecided, which is an
+# error, never a pass.
+proc deck_vce {path} {
+    set handle [open $path]
+    set lines [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set parents {}
+    set sources {}
+    set devices {}
+    set altered {}
+    set control 0
+    set number 1
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set where "[file tail $path] line $number"
+
+        # Read the control script for alter lines only
+        if {[lindex $words 0] eq ".control"} {
+            set control 1
+            continue
+        }
+        if {[lindex $words 0] eq ".endc"} {
+            set control 0
+            continue
+        }
+        if {$control} {
+            if {[lindex $words 0] eq "alter"} {
+                lappend altered [lindex $words 1]
+            }
+            continue
+        }
+        if {[llength $words] == 0 || [string match {[*.]*} [lindex $words 0]]} {
+            continue
+        }
+
+        # Read one element
+        switch -glob -- [lindex $words 0] {
+            v* {
+                lassign $words name positive negative
+                set value [lindex $words 3]
+                if {$value eq "dc"} {
+                    set value [lindex $words 4]
+                }
+                if {![string is double -strict $value]} {
+                    error "$where: the source $name has no DC value that can be read"
+                }
+                lappend sources [list $name $positive $negative $value]
+            }
+            l* {
+                join_nodes parents [lindex $words 1] [lindex $words 2]
+            }
+            c* - r* {}
+            x* {
+                set model [lsearch -exact $words npn13g2]
+                if {$model < 4} {
+                    error "$where: an instance that is not an npn13G2 with its nodes"
+                }
+                lappend devices [list [lindex $words 0] [lindex $words 1] [lindex $words 3]]
+            }
+            default {
+                error "$where: '[string trim $line]' is no element that the reader knows"
+            }
+        }
+    }
+
+    # Solve the node voltages from the sources
+    set voltages [dict create [node_root parents 0] 0.0]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach source $sources {
+            lassign $source name positive negative value
+            set positive [node_root parents $positive]
+            set negative [node_root parents $negative]
+            if {[dict exists $voltages $negative] && ![dict exists $voltages $positive]} {
+                dict set voltages $positive [expr {[dict get $voltages $negative] + $value}]
+                set changed 1
+            } elseif {[dict exists $voltages $positive] && ![dict exists $voltages $negative]} {
+                dict set voltages $negative [expr {[dict get $voltages $positive] - $value}]
+                set changed 1
+            }
+        }
+    }
+
+    # Take each device's VCE
+    set found {}
+    foreach device $devices {
+        lassign $device name collector emitter
+        foreach node [list $collector $emitter] {
+            set root [node_root parents $node]
+            if {![dict exists $voltages $root]} {
+                error "[file tail $path]: no source fixes node $node of $name"
+            }
+            foreach source $sources {
+                lassign $source source_name positive negative
+                set ends [list [node_root parents $positive] [node_root parents $negative]]
+                if {$source_name in $altered && $root ne [node_root parents 0] && $root in $ends} {
+                    error "[file tail $path]: the control script alters $source_name, which drives node $node of $name"
+                }
+            }
+        }
+        lappend found $name [expr {[dict get $voltages [node_root parents $collector]] - [dict get $voltages [node_root parents $emitter]]}]
+    }
+    if {[llength $found] == 0} {
+        error "[file tail $path]: no npn13G2 in the deck"
+    }
+    return $found
+}
+
+# Find the largest VCE over every deck of a folder
+proc largest_vce {folder} {
+    set decks [lsort [glob -nocomplain -directory $folder *.sp]]
+    if {[llength $decks] == 0} {
+        error "no deck in $folder"
+    }
+    set largest ""
+    foreach deck $decks {
+        foreach {name vce} [deck_vce $deck] {
+            puts [format "extract.test: %s %s has a VCE of %.4f V" [file tail $deck] $name $vce]
+            if {$largest eq "" || $vce > [lindex $largest 2]} {
+                set largest [list [file tail $deck] $name $vce]
+            }
+        }
+    }
+    return $largest
+}
+
 puts "extract.test: C_mu against the .sp data"
 
 test extract-cmu-y12 {the summed C_mu at 1 mA is within 5 percent of -Im(Y12)/w of the CE data} -body {
@@ -239,45 +391,171 @@ test extract-bias-search-3ma {the extracted ic at 3 mA equals the request within
 
 puts "extract.test: the kit's thermal loop in ngspice"
 
-# Record the sign of ngspice's small-signal self-heating against its DC
-# The tool's model has no thermal loop while these two disagree, so this
-# test fails once ngspice's .ac agrees with its own DC slope, and the
-# thermal loop must then be weighed again.
-test extract-thermal-ac-sign {at 3 mA the .ac output conductance at 100 kHz has the opposite sign to the DC slope with self-heating} -body {
-    set bias [extraction extract-thermal-ac-sign corner typ temp 27 nx 1 ic 3e-3 vce 1.2]
+# Record the output conductance of a hot device three ways
+# ngspice's DC and transient solutions agree, and its .ac linearizes the
+# self-heating with the opposite sign (finding R21). The test fails, and
+# says so, once a later ngspice makes .ac agree with its own DC.
+# The transient runs with tight tolerances, because the step moves Ic by
+# about a thousandth and the default reltol is as large.
+test extract-thermal-three-ways {at 3 mA the DC and transient output conductances agree within 1 percent and the .ac one at 1 kHz has the opposite sign} -body {
+    set bias [extraction extract-thermal-three-ways corner typ temp 27 nx 1 ic 3e-3 vce 1.2]
     set vbe [dict get $bias vbe]
-    set deck [join [list "npn13G2 self-heating at DC and at 100 kHz" \
+    set lines [list "npn13G2 output conductance from DC, a transient step and .ac" \
         ".lib cornerHBT.lib hbt_typ" \
-        ".temp 27" \
-        "Vlow c_low 0 1.195" \
-        "Blow_base b_low 0 V=$vbe" \
-        "Xlow c_low b_low 0 0 npn13G2 Nx=1" \
-        "Vhigh c_high 0 1.205" \
-        "Bhigh_base b_high 0 V=$vbe" \
-        "Xhigh c_high b_high 0 0 npn13G2 Nx=1" \
-        "Vac c_ac 0 1.2 ac 1" \
-        "Bac_base b_ac 0 V=$vbe" \
-        "Xac c_ac b_ac 0 0 npn13G2 Nx=1" \
+        ".temp 27"]
+    foreach {name collector} {low "1.195" high "1.2" step "pwl(0 1.195 10n 1.195 11n 1.2)" ac "1.2 ac 1"} {
+        lappend lines "V$name c_$name 0 $collector" "Vbase_$name b_$name 0 $vbe" "X$name c_$name b_$name 0 0 npn13G2 Nx=1"
+    }
+    lappend lines \
+        ".options reltol=1e-7 abstol=1e-15 vntol=1e-10" \
         ".control" \
         "set num_threads=1" \
-        "option numdgt=9" \
-        "let dc_slope = 0" \
-        "let ac_conductance = 0" \
+        "option numdgt=12" \
         "op" \
-        "let dc_slope = (i(vlow) - i(vhigh)) / 0.01" \
-        "ac lin 1 1e5 1e5" \
-        "let ac_conductance = real(-i(vac))" \
+        "let dc_slope = (i(vlow) - i(vhigh)) / 0.005" \
         "print dc_slope" \
+        "tran 0.1n 400n 0 0.2n" \
+        "let last = length(time) - 1" \
+        "let transient_slope = (i(vstep)\[0\] - i(vstep)\[last\]) / 0.005" \
+        "print transient_slope" \
+        "ac lin 1 1e3 1e3" \
+        "let ac_conductance = real(-i(vac))" \
         "print ac_conductance" \
-        ".endc" ".end" ""] \n]
-    set folder [file join $::runs extract-thermal-ac-sign deck]
-    set text [ngspice::run [ngspice::write_deck $folder thermal.sp $deck]]
-    set values [ngspice::values $text {dc_slope ac_conductance}]
-    set slope [dict get $values dc_slope]
-    set conductance [dict get $values ac_conductance]
-    puts [format "extract.test: output conductance with self-heating, DC slope %+.4g uS, .ac at 100 kHz %+.4g uS" \
-        [expr {$slope * 1e6}] [expr {$conductance * 1e6}]]
-    list [expr {$slope > 0.0}] [expr {$conductance < 0.0}]
-} -result {1 1}
+        ".endc" ".end" ""
+    set folder [file join $::runs extract-thermal-three-ways deck]
+    set text [ngspice::run [ngspice::write_deck $folder thermal.sp [join $lines \n]]]
+    set values [ngspice::values $text {dc_slope transient_slope ac_conductance}]
+    dict with values {}
+    puts [format "extract.test: output conductance with self-heating, DC step %+.5g uS, 5 mV transient step %+.5g uS, .ac at 1 kHz %+.5g uS" \
+        [expr {$dc_slope * 1e6}] [expr {$transient_slope * 1e6}] [expr {$ac_conductance * 1e6}]]
+    set sign [expr {$ac_conductance < 0.0 ? "opposite" : "ngspice's .ac now has the sign of its DC slope, so finding R21 no longer holds"}]
+    list [expr {$dc_slope > 0.0}] [expr {abs($transient_slope / $dc_slope - 1.0) <= 0.01}] $sign
+} -result {1 1 opposite}
+
+puts "extract.test: temperatures away from 27 C"
+
+# Away from tnom the isothermal device carries a little more current than
+# the self-heated one at the same VBE, so its decks find their own VBE.
+test extract-temperatures {at 0, 60 and 85 C the extraction writes its element set and prediction, with the isothermal VBE within 1 mV} -body {
+    set outcome {}
+    foreach temp {0 60 85} {
+        set result [extraction [file join extract-temperatures $temp] corner typ temp $temp nx 1 ic 1e-3 vce 1.2]
+        set shift [expr {1e3 * ([dict get $result isothermal_vbe] - [dict get $result vbe])}]
+        puts [format "extract.test: %s C, VBE %.5f V, isothermal VBE %.5f V, %+.3f mV apart" \
+            $temp [dict get $result vbe] [dict get $result isothermal_vbe] $shift]
+        set folder [dict get $result folder]
+        lappend outcome [expr {abs($shift) <= 1.0 && [file isfile [file join $folder elements.txt]]
+            && [file isfile [file join $folder prediction.txt]]}]
+    }
+    set outcome
+} -result {1 1 1}
+
+puts "extract.test: the breakdown rule in every deck"
+
+test extract-decks-vce-1.5 {no deck of an extraction at VCE 1.5 V puts an HBT above 1.5 V} -body {
+    set result [extraction extract-decks-vce-1.5 corner typ temp 27 nx 1 ic 1e-3 vce 1.5]
+    lassign [largest_vce [dict get $result folder]] deck name vce
+    puts [format "extract.test: the largest VCE is %.4f V, of %s in %s" $vce $name $deck]
+    list [llength [glob -directory [dict get $result folder] *.sp]] [expr {$vce <= 1.5}] [expr {$vce >= 1.5 - 1e-12}]
+} -result {5 1 1}
+
+test extract-decks-reader {the deck reader finds 1.505 V and 1.51 V, the larger of two decks in both orders, and fails where it can't decide} -body {
+    set folder [file join $cases vce_decks]
+    puts "extract.test: deck reader cases in $folder"
+    list [deck_vce [file join $folder step_upward.sp]] [deck_vce [file join $folder emitter_lifted.sp]] \
+        [largest_vce [file join $folder order_a]] [largest_vce [file join $folder order_b]] \
+        [error_of {deck_vce [file join $folder through_resistor.sp]}] \
+        [error_of {deck_vce [file join $folder altered_collector.sp]}] \
+        [error_of {deck_vce [file join $folder continued_line.sp]}] \
+        [regsub {^.*/} [error_of {largest_vce [file join $folder no_such_folder]}] {}]
+} -result {{x_low 1.495 x_high 1.505} {x1 1.51} {b.sp xhigh 1.45} {a.sp xhigh 1.45} {through_resistor.sp: no source fixes node c of x1} {altered_collector.sp: the control script alters vcollector, which drives node c of x1} {continued_line.sp line 6: an instance that is not an npn13G2 with its nodes} no_such_folder}
+
+puts "extract.test: quasi-saturation and the C_mu rule"
+
+test extract-quasi-saturation {11 mA at Nx=1 is refused as quasi-saturation, 1 mA at Nx=1 and 9 mA at Nx=10 pass} -body {
+    set message [error_of {extraction extract-quasi-saturation/refused corner typ temp 27 nx 1 ic 0.011 vce 1.2}]
+    puts "extract.test: $message"
+    set passed {}
+    foreach {nx ic} {1 1e-3 10 9e-3} {
+        set result [extraction extract-quasi-saturation/nx$nx corner typ temp 27 nx $nx ic $ic vce 1.2]
+        puts [format "extract.test: Nx=%d at %.3g mA, intrinsic VBC %+.4f V, summed C_mu %.4g fF against %.4g fF" \
+            $nx [expr {$ic * 1e3}] [dict get $result vbc] [expr {[dict get $result elements c_mu] * 1e15}] \
+            [expr {[dict get $result c_mu_y12] * 1e15}]]
+        lappend passed [expr {[dict get $result vbc] < 0.0}]
+    }
+    list [string match "extract: the intrinsic base-collector junction is forward-biased by 0.8* V, above the 0.4 V that the tool accepts, so the device is in quasi-saturation, see *ce.log" $message] \
+        [dict get $::errorCode] {*}$passed
+} -result {1 {DRIVE_COMPASS QUASI_SATURATION} 1 1}
+
+test extract-junction-limit {the intrinsic VBC is accepted at 0.4 V and refused just past it} -body {
+    puts "extract.test: VBC 0.4 V and 0.401 V"
+    list [extract::check_junction 0.4 ce.log] [error_of {extract::check_junction 0.401 ce.log}] \
+        [catch {extract::check_junction nan ce.log}]
+} -result {{} {extract: the intrinsic base-collector junction is forward-biased by 0.401 V, above the 0.4 V that the tool accepts, so the device is in quasi-saturation, see ce.log} 1}
+
+test extract-c-mu-rule {a summed C_mu 4.9 percent off passes and 5.1 percent off fails, above and below} -body {
+    puts "extract.test: summed C_mu of 1.949, 2.051, 2.102 and 1.898 fF against 2 fF"
+    list [extract::check_c_mu 2.098e-15 2e-15 ce.log] [extract::check_c_mu 1.902e-15 2e-15 ce.log] \
+        [error_of {extract::check_c_mu 2.102e-15 2e-15 ce.log}] [error_of {extract::check_c_mu 1.898e-15 2e-15 ce.log}]
+} -result {{} {} {extract: the summed C_mu is 2.102 fF and -Im(Y12)/w of the CE data 2 fF, more than 5 percent apart, see ce.log} {extract: the summed C_mu is 1.898 fF and -Im(Y12)/w of the CE data 2 fF, more than 5 percent apart, see ce.log}}
+
+puts "extract.test: the bias search and its settings"
+
+test extract-gx-refused {a VBIC gx of zero or below is refused} -body {
+    puts "extract.test: gx of 0 and -1e-3 S"
+    list [error_of {extract::elements [dict replace [vbic_op -2.458568e-06] gx 0.0]}] \
+        [error_of {extract::elements [dict replace [vbic_op -2.458568e-06] gx -1e-3]}]
+} -result {{extract: VBIC gives gx = 0.0 S, so the intrinsic base resistance is unknown} {extract: VBIC gives gx = -1e-3 S, so the intrinsic base resistance is unknown}}
+
+test extract-current-range {a collector current of zero, below zero, just over 1 A or garbled is refused, and 1 A passes the settings} -body {
+    puts "extract.test: --ic 0, -1e-3, 1.01, 1e-3x and 1"
+    set messages [lmap ic {0 -1e-3 1.01 1e-3x} {
+        error_of {extract::settings [list ic $ic folder unused]}
+    }]
+    lappend messages [dict get [extract::settings {ic 1 folder unused}] ic]
+} -result {{extract: the collector current '0' is not a positive number of A} {extract: the collector current '-1e-3' is not a positive number of A} {extract: the collector current '1.01' is not a positive number of A} {extract: the collector current '1e-3x' is not a positive number of A} 1}
+
+test extract-search-unconverged {a bias search that runs out of steps stops the extraction} -setup {
+    set saved $::drive_compass::extract::search_steps
+    set ::drive_compass::extract::search_steps 1
+} -body {
+    puts "extract.test: a search of one step"
+    set message [error_of {extraction extract-search-unconverged corner typ temp 27 nx 1 ic 1e-3 vce 1.2}]
+    string match "extract: the bias search ended * in ln(Ic) from 1e-3 A, see *ce.log" $message
+} -cleanup {
+    set ::drive_compass::extract::search_steps $saved
+} -result 1
+
+test extract-search-nan {a search whose miss is not a number fails} -body {
+    puts "extract.test: a miss of nan"
+    error_of {extract::check_search nan 1e-3 ce.log}
+} -result {extract: the bias search ended nan in ln(Ic) from 1e-3 A, see ce.log}
+
+puts "extract.test: the command"
+
+test extract-default-folder {the default run folder names the current or the VBE that was given} -body {
+    set tool [file join $root bin drive-compass]
+    set folders {}
+    foreach option {{--ic 1e-3} {--vbe 0.87}} {
+        lassign [run_command [info nameofexecutable] $tool extract {*}$option] status output
+        puts "extract.test: drive-compass extract $option exited $status"
+        regexp -line {^files: (.*)$} $output -> folder
+        lappend folders $status [file tail $folder]
+    }
+    set folders
+} -result {0 typ_27C_nx1_vce1.2_ic1e-3 0 typ_27C_nx1_vce1.2_vbe0.87}
+
+# Hold the printout line by line, with the run folder left out
+test extract-printout {the printout of one extraction at typ, 27 C and 1 mA is held line by line} -body {
+    set result [extraction extract-printout corner typ temp 27 nx 1 ic 1e-3 vce 1.2]
+    lassign [capture_stdout {extract::report $result}] code value printed
+    set printed [string map [list [dict get $result folder] FOLDER] [string trimright $printed \n]]
+    set expected [join [lsearch -all -inline -not [split [read_case extract_printout.txt] \n] "#*"] \n]
+    set differences [line_differences $expected $printed]
+    foreach difference $differences {
+        puts "extract.test: $difference"
+    }
+    list $code [llength [split $printed \n]] $differences
+} -result {0 21 {}}
 
 cleanupTests

@@ -40,6 +40,17 @@ test values-garbled {a garbled value is refused} -body {
     ngspice::values "ac_r_ohm = -1.0e3ohm\nac_x_ohm = 2" {ac_r_ohm ac_x_ohm}
 } -returnCodes error -result "unparsed value in 'ac_r_ohm = -1.0e3ohm'"
 
+test values-not-finite {a nan or an inf is refused, although Tcl reads both as numbers} -body {
+    puts "ngspice.test: miss = nan, ic = inf and ic = -1e999"
+    list [error_of {ngspice::values "miss = nan" {miss}}] [error_of {ngspice::values "ic = inf" {ic}}] \
+        [error_of {ngspice::values "ic = -1e999" {ic}}] [dict get [ngspice::values "ic = -1.7e308" {ic}] ic]
+} -result {{a value that is not finite in 'miss = nan'} {a value that is not finite in 'ic = inf'} {a value that is not finite in 'ic = -1e999'} -1.7e308}
+
+test table-not-finite {a nan in a table row is refused} -body {
+    puts "ngspice.test: a table row with -nan"
+    ngspice::table "Index   frequency   gain\n0\t1.0e9\t-nan\n" {frequency gain}
+} -returnCodes error -result "a value that is not finite, '-nan', in table row '0\t1.0e9\t-nan'"
+
 test values-missing {a missing value is refused} -body {
     ngspice::values "ac_r_ohm = -1.0e3" {ac_r_ohm ac_x_ohm}
 } -returnCodes error -result "no value for ac_x_ohm"

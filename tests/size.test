@@ -148,6 +148,21 @@ test size-cascode-run {a cascode for 16 dB at 2.4 GHz meets the gain, holds the 
     list [expr {abs($gain_db - 16.0) < 0.01}] [expr {$share <= 0.1}] [expr {[llength $decks] > 0}] $marked
 } -result {1 1 1 {}}
 
+test size-grid-ends {the f_T grid ends at the first current that the extraction refuses as quasi-saturation} -setup {
+    set saved $::drive_compass::size::density_grid
+} -body {
+    set settings [dict create corner typ temp 27 vce 1.2 kit "" folder [file join $run_folder grid]]
+    set ::drive_compass::size::density_grid {1e-3 2.5e-3 0.011 2e-3}
+    lassign [capture_stdout {size::peak_density $settings}] code peak printed
+    set ::drive_compass::size::density_grid {0.011 1e-3}
+    set message [error_of {size::peak_density $settings}]
+    puts "size.test: [string trim $printed]"
+    list $code [llength [dict get $peak rows]] [dict get $peak density] [string match "*ends below 11 mA per stripe*" $printed] \
+        [string match "size: the least current of the f_T grid is refused. extract: the intrinsic base-collector junction is forward-biased by *" $message]
+} -cleanup {
+    set ::drive_compass::size::density_grid $saved
+} -result {0 2 2.5e-3 1 1}
+
 test size-cb-unreachable {a CB stage between 50 ohm can't reach 16 dB, and the command says so} -body {
     set result [run_command $tclsh $tool size --gain 16 --freq 2.4e9 --config cb --folder [file join $run_folder cb]]
     list [lindex $result 0] [regexp {no cb stage reaches 16 dB at 2.4 GHz between 50 and 50 ohm, and the highest G_T found is [0-9.]+ dB} [lindex $result 1]]

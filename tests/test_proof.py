@@ -33,12 +33,12 @@ def network_of(s):
 def point_with_errors(msg_error_db, gain_error_db, frequency_hz=1_000_000_000):
     # Build one point whose tool figures sit the given errors above 20 dB
     tool = proof.Prediction("MSG", 20.0 + gain_error_db, 20.0 + msg_error_db, 0.2)
-    return proof.Point(corner="typ", configuration="cb", current_ma=1.0, frequency_hz=frequency_hz, tool=tool,
+    return proof.Point(corner="typ", temperature_c=27, configuration="cb", current_ma=1.0, frequency_hz=frequency_hz, tool=tool,
                        data_msg_db=20.0, data_gain_db=20.0, data_figure="MSG", data_k=0.2, isothermal_error_db=0.0)
 
 
 def case_points():
-    return proof.compare_folder(RUN, "typ", 1.0)
+    return proof.compare_folder(RUN, "typ", 27, 1.0)
 
 
 def judge_case(pending_name):
@@ -144,21 +144,23 @@ def test_case_run_with_its_miss_listed():
     misses = sorted(key for key, verdict in verdicts.items() if verdict != "ok")
     progress(f"case run: {len(verdicts)} points, not ok: {', '.join(misses)}, {len(failures)} failures")
     assert len(verdicts) == 40
-    assert misses == ["brief:proof:typ_cb_1mA_1GHz"]
-    assert verdicts["brief:proof:typ_cb_1mA_1GHz"] == "MISS listed"
+    assert misses == ["brief:proof:typ_27C_cb_1mA_1GHz"]
+    assert verdicts["brief:proof:typ_27C_cb_1mA_1GHz"] == "MISS listed"
     assert failures == []
 
 
 @pytest.mark.parametrize("pending_name, expected", [
-    ("pending_none", ["typ_cb_1mA_1GHz misses by +1.35 dB and is not listed"]),
-    ("pending_stale", ["typ_cb_1mA_2GHz is listed in signoff/pending but lies within 1 dB"]),
-    ("pending_garbled", ["line 2: 'brief:proof:typ_cb_1mA' is not", "line 3: brief:proof:typ_cb_1mA_1GHz has no reason",
-                         "line 4: brief:proof:typ_cb_1mA_1GHz has no reason",
-                         "typ_cb_1mA_1GHz misses by +1.35 dB and is not listed"]),
-    ("pending_twice", ["line 3: brief:proof:typ_cb_1mA_1GHz is listed twice"]),
-    ("pending_unknown", ["lists brief:proof:tt_cb_1mA_1GHz, which is no point",
-                         "lists brief:proof:typ_cb_1mA_25GHz, which is no point"]),
-    ("pending_wrong_error", ["typ_cb_1mA_1GHz is listed with 2.35 dB, and the run gives +1.35 dB"]),
+    ("pending_none", ["typ_27C_cb_1mA_1GHz misses by +1.35 dB and is not listed"]),
+    ("pending_stale", ["typ_27C_cb_1mA_2GHz is listed in signoff/pending but lies within 1 dB"]),
+    ("pending_garbled", ["line 2: 'brief:proof:typ_27C_cb_1mA' is not",
+                         "line 3: brief:proof:typ_27C_cb_1mA_1GHz has no reason",
+                         "line 4: brief:proof:typ_27C_cb_1mA_1GHz has no reason",
+                         "typ_27C_cb_1mA_1GHz misses by +1.35 dB and is not listed"]),
+    ("pending_twice", ["line 3: brief:proof:typ_27C_cb_1mA_1GHz is listed twice"]),
+    ("pending_unknown", ["lists brief:proof:tt_27C_cb_1mA_1GHz, which is no point",
+                         "lists brief:proof:typ_27C_cb_1mA_25GHz, which is no point",
+                         "lists brief:proof:typ_60C_cb_1mA_1GHz, which is no point"]),
+    ("pending_wrong_error", ["typ_27C_cb_1mA_1GHz is listed with 2.35 dB, and the run gives +1.35 dB"]),
 ])
 def test_pending_rows_that_fail(pending_name, expected):
     verdicts, failures = judge_case(pending_name)
@@ -177,12 +179,13 @@ def test_pending_rows_that_fail(pending_name, expected):
     ([("cb.s2p", "without_20GHz.s2p")], [], "cb.s2p against the prediction, lacks 20 GHz"),
     ([], ["prediction.txt"], "prediction.txt is missing"),
     ([("prediction.txt", "prediction_garbled.txt")], [], "prediction.txt line 6 holds a garbled number"),
+    ([("prediction.txt", "prediction_short_line.txt")], [], "prediction.txt line 6 has 5 fields, not 6"),
     ([("prediction.txt", "prediction_without_20GHz.txt")], [], "the prediction of ce lacks 20 GHz"),
 ])
 def test_broken_run_files_fail(tmp_path, replacements, removals, expected):
     folder = run_copy(tmp_path, replacements, removals)
     with pytest.raises(proof.ProofError) as error:
-        proof.compare_folder(folder, "typ", 1.0)
+        proof.compare_folder(folder, "typ", 27, 1.0)
     progress(f"{' '.join(removals) or replacements[0][1]}: {error.value}")
     assert expected in str(error.value)
 
@@ -198,7 +201,7 @@ def test_empty_touchstone_fails(tmp_path):
 
 def test_failed_extraction_fails(tmp_path):
     with pytest.raises(proof.ProofError) as error:
-        proof.extract("xyz", 1.0, tmp_path / "xyz_1mA")
+        proof.extract("xyz", 27, 1.0, tmp_path / "xyz_27C_1mA")
     progress(f"extraction of corner xyz: {error.value}")
     assert "unknown corner 'xyz'" in str(error.value)
 
@@ -208,7 +211,7 @@ def test_missing_pending_fails(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     progress(f"missing pending file: exit {code}, {lines[0]}")
     assert code == 1
-    assert lines[-1] == "proof: 0 points, 0 listed misses, 1 failure"
+    assert lines[-1] == "proof: 0 points at 0, 27 and 85 C, 0 listed misses, 1 failure"
     assert not (tmp_path / "build").exists()
 
 
@@ -220,6 +223,6 @@ def test_whole_proof_on_typ(tmp_path):
     lines = result.stdout.splitlines()
     progress(f"exit {result.returncode}, last line: {lines[-1] if lines else 'no output'}")
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    assert sum(1 for line in lines if line.startswith("proof: extracted typ")) == 3
-    assert lines[-1].startswith("proof: 120 points of typ only, ")
+    assert sum(1 for line in lines if line.startswith("proof: extracted typ")) == 9
+    assert lines[-1].startswith("proof: 360 points at 0, 27 and 85 C of typ only, ")
     assert lines[-1].endswith(", 0 failures")

@@ -60,6 +60,8 @@ FAILING_FILES = {
     "runner_failing_test": ("failing.test", "ran 2 tests, 1 passed, 1 failed, 0 skipped, unlisted: failing-two"),
     "runner_stale_miss": ("second.test", "ran 1 test, 1 passed, 0 failed, 0 skipped, "
                           "listed as misses but not failing: second-one"),
+    "runner_listed_error": ("erring.test", "ran 2 tests, 1 passed, 1 failed, 0 skipped, erring-two failed by an "
+                            "error, not by its result: can't read \"one\": no such variable"),
     "runner_early_exit": ("early_exit.test", "printed no test count, so it stopped after 1 test started"),
     "runner_no_test": ("no_test.test", "ran no test"),
     "runner_skipped_test": ("skipped.test", "ran 2 tests, 1 passed, 0 failed, 1 skipped"),
@@ -94,9 +96,32 @@ def test_listed_miss_passes_and_is_printed():
     assert lines[-1] == "tcltest: 1 file, 2 tests counted, 1 passed, 1 failed, 0 skipped, 1 listed miss", output
 
 
+def test_listed_tests_failing_other_ways_fail():
+    progress("listed tests that fail other ways than by their result")
+    status, lines, output = run_runner(CASES / "runner_listed_other_ways")
+    assert status == 1, output
+    assert "tcltest: MISS" not in output, output
+    assert lines[1] == ("tcltest: FAIL other_ways.test ran 7 tests, 0 passed, 7 failed, 0 skipped, "
+                        "ways-setup failed in its setup, not by its result: the setup of the case fails; "
+                        "ways-cleanup failed in its cleanup, not by its result: the cleanup of the case fails; "
+                        "ways-code failed by return code 3, not by its result; "
+                        "ways-output failed by its output, not by its result; "
+                        "ways-output-and-result failed by its output, as well as by its result; "
+                        "ways-error-output failed by its error output, not by its result; "
+                        "ways-normal-return failed by return code 0, not by its result"), output
+    assert lines[-1] == ("tcltest: 1 file, 7 tests counted, 0 passed, 7 failed, 0 skipped, 0 listed misses; "
+                         "failing files: other_ways.test"), output
+
+
 @pytest.mark.parametrize("case, message", [
-    ("runner_garbled_misses", "tcltest: FAIL misses line 2 is not a file, a test and a reason: "
+    ("runner_garbled_misses", "tcltest: FAIL misses line 2 is not a file, a test, how it fails and a reason: "
                               "'failing.test failing-two'"),
+    ("runner_misses_other_how", "tcltest: FAIL misses line 2 is not a file, a test, how it fails and a reason, "
+                                "as how it fails must be result, not 'error': "
+                                "'failing.test failing-two error The case gives a way of failing the runner refuses.'"),
+    ("runner_misses_without_how", "tcltest: FAIL misses line 2 is not a file, a test, how it fails and a reason, "
+                                  "as how it fails must be result, not 'The': "
+                                  "'failing.test failing-two The case fails on purpose, to show a listed miss.'"),
     ("runner_miss_of_absent_file", "tcltest: FAIL misses lists absent.test, which is not a test file of "
                                    + str(CASES / "runner_miss_of_absent_file")),
 ])
@@ -120,9 +145,9 @@ def test_folder_without_tests_fails(case):
     assert lines == [expected], output
 
 
-def test_planted_bench_bug_fails_make_test_tcl():
-    progress("make test-tcl on a copy whose pair_op bench lost its runner")
-    copy = OUTPUT / "planted_bug"
+def run_planted(name, patch):
+    # Run make test-tcl on a copy of the project with one planted bug
+    copy = OUTPUT / name
     shutil.rmtree(copy, ignore_errors=True)
     copy.mkdir(parents=True)
 
@@ -137,17 +162,36 @@ def test_planted_bench_bug_fails_make_test_tcl():
     shutil.copytree(CASES, copy / "tests" / "cases")
 
     # Plant the bug
-    patch = REPOSITORY / "tests" / "faults" / "pair_op_without_runner.patch"
-    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True, capture_output=True)
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(REPOSITORY / "tests" / "faults" / patch)],
+                   check=True, capture_output=True)
 
+    progress(f"{name}: make test-tcl on the copy")
     result = subprocess.run(["make", "-C", str(copy), "test-tcl"], capture_output=True, text=True, timeout=900,
                             env=make_environment())
     output = result.stdout + result.stderr
     lines = [line for line in result.stdout.splitlines() if line.startswith("tcltest: ")]
-    progress(f"exit {result.returncode}, {lines[-1] if lines else 'no closing line'}")
-    assert result.returncode != 0, output
+    progress(f"{name}: exit {result.returncode}, {lines[-1] if lines else 'no closing line'}")
+    return result.returncode, lines, output
+
+
+def test_planted_bench_bug_fails_make_test_tcl():
+    progress("make test-tcl on a copy whose pair_op bench lost its runner")
+    status, lines, output = run_planted("planted_bug", "pair_op_without_runner.patch")
+    assert status != 0, output
     assert any(re.fullmatch(r"tcltest: FAIL pair\.test ran \d+ tests, \d+ passed, [1-9]\d* failed, 0 skipped, "
                             r"unlisted: .+", line)
                for line in lines), output
     assert "invalid command name \"::drive_compass::ngspice::run\"" in output, output
     assert lines[-1].endswith("; failing files: pair.test"), output
+
+
+def test_planted_error_in_listed_miss_fails_make_test_tcl():
+    progress("make test-tcl on a copy whose equation 37 lost its omega")
+    status, lines, output = run_planted("planted_eq37_omega", "eq37_omega_removed.patch")
+    assert status != 0, output
+    assert any(re.fullmatch(r"tcltest: FAIL hbt_model\.test ran \d+ tests, \d+ passed, [1-9]\d* failed, 0 skipped, "
+                            r"hbt-model-eq37 failed by an error, not by its result: "
+                            r"can't read \"omega\": no such variable", line)
+               for line in lines), output
+    assert not any(line.startswith("tcltest: MISS hbt_model.test hbt-model-eq37:") for line in lines), output
+    assert lines[-1].endswith("; failing files: hbt_model.test"), output

@@ -25,11 +25,11 @@ test touchstone-missing {a missing file fails} -body {
     error_of {touchstone::read [file join $folder no_such_file.s2p]}
 } -match glob -result {touchstone: can't read *no_such_file.s2p}
 
-test touchstone-garbled {a garbled number, another format, a short row, no option line, a falling frequency and no data each fail} -body {
-    lmap name {garbled_number other_format short_row no_option falling no_data} {
+test touchstone-garbled {a garbled number, a nan, another format, a short row, no option line, a falling frequency and no data each fail} -body {
+    lmap name {garbled_number not_finite other_format short_row no_option falling no_data} {
         regsub {^.*/} [error_of {touchstone::read [file join $folder $name.s2p]}] {}
     }
-} -result {{garbled_number.s2p line 3 has '-0.5x', which is not a number} {other_format.s2p line 2 is '# GHz S MA R 50', and only '# Hz S RI R <ohm>' is read} {short_row.s2p line 3 has 7 numbers, and a two-port row has 9} {no_option.s2p line 2 comes before the option line} {falling.s2p line 4 does not rise in frequency} {no_data.s2p holds no data}}
+} -result {{garbled_number.s2p line 3 has '-0.5x', which is not a finite number} {not_finite.s2p line 4 has 'nan', which is not a finite number} {other_format.s2p line 2 is '# GHz S MA R 50', and only '# Hz S RI R <ohm>' is read} {short_row.s2p line 3 has 7 numbers, and a two-port row has 9} {no_option.s2p line 2 comes before the option line} {falling.s2p line 4 does not rise in frequency} {no_data.s2p holds no data}}
 
 puts "touchstone.test: the outer part of C_mu"
 

@@ -22,7 +22,7 @@ CORNERS = ("typ", "bcs", "wcs")
 CURRENTS_MA = (0.3, 1.0, 3.0)
 CONFIGURATIONS = ("ce", "cb")
 FREQUENCIES_HZ = tuple(int(step * 1e9) for step in range(1, 21))
-TEMPERATURE_C = 27
+TEMPERATURES_C = (0, 27, 85)
 NX = 1
 VCE_V = 1.2
 
@@ -36,7 +36,7 @@ FIGURES = ("MSG", "G_MA")
 PREDICTION_HEADER = ["frequency_hz", "configuration", "figure", "gain_db", "msg_db", "k"]
 TOUCHSTONE_OPTIONS = ["#", "hz", "s", "ri", "r"]
 ROW_PREFIX = "brief:proof:"
-ROW_KEY = re.compile(r"brief:proof:([a-z]+)_([a-z]+)_(\d+(?:\.\d+)?)mA_(\d+(?:\.\d+)?)GHz")
+ROW_KEY = re.compile(r"brief:proof:([a-z]+)_(\d+)C_([a-z]+)_(\d+(?:\.\d+)?)mA_(\d+(?:\.\d+)?)GHz")
 REASON_FIGURE = re.compile(r"([+-]?\d+(?:\.\d+)?) dB\b")
 
 EXIT_PASS = 0
@@ -58,6 +58,7 @@ class Prediction:
 @dataclass
 class Point:
     corner: str
+    temperature_c: int
     configuration: str
     current_ma: float
     frequency_hz: int
@@ -86,7 +87,7 @@ class Point:
 
     @property
     def key(self):
-        return point_key(self.corner, self.configuration, self.current_ma, self.frequency_hz)
+        return point_key(self.corner, self.temperature_c, self.configuration, self.current_ma, self.frequency_hz)
 
 
 def progress(message):
@@ -98,13 +99,14 @@ def number_text(value):
     return f"{value:g}"
 
 
-def point_key(corner, configuration, current_ma, frequency_hz):
-    return f"{ROW_PREFIX}{corner}_{configuration}_{number_text(current_ma)}mA_{number_text(frequency_hz / 1e9)}GHz"
+def point_key(corner, temperature_c, configuration, current_ma, frequency_hz):
+    return (f"{ROW_PREFIX}{corner}_{temperature_c}C_{configuration}_{number_text(current_ma)}mA_"
+            f"{number_text(frequency_hz / 1e9)}GHz")
 
 
-def plan_keys(corners=CORNERS, currents_ma=CURRENTS_MA):
-    return {point_key(corner, configuration, current, frequency)
-            for corner in corners for current in currents_ma
+def plan_keys(corners=CORNERS, temperatures_c=TEMPERATURES_C, currents_ma=CURRENTS_MA):
+    return {point_key(corner, temperature, configuration, current, frequency)
+            for corner in corners for temperature in temperatures_c for current in currents_ma
             for configuration in CONFIGURATIONS for frequency in FREQUENCIES_HZ}
 
 
@@ -126,18 +128,18 @@ def shown(path):
     return str(path.relative_to(REPOSITORY)) if path.is_relative_to(REPOSITORY) else str(path)
 
 
-def run_folder(build, corner, current_ma):
-    return Path(build) / f"{corner}_{number_text(current_ma)}mA"
+def run_folder(build, corner, temperature_c, current_ma):
+    return Path(build) / f"{corner}_{temperature_c}C_{number_text(current_ma)}mA"
 
 
 # Run one extraction
-def extract(corner, current_ma, folder):
+def extract(corner, temperature_c, current_ma, folder):
     # Remove the last run, so that a file the tool fails to write can't survive
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.parent.mkdir(parents=True, exist_ok=True)
 
-    command = ["tclsh", str(TOOL), "extract", "--corner", corner, "--temp", str(TEMPERATURE_C),
+    command = ["tclsh", str(TOOL), "extract", "--corner", corner, "--temp", str(temperature_c),
                "--nx", str(NX), "--ic", f"{current_ma * 1e-3:g}", "--vce", str(VCE_V), "--folder", str(folder)]
     try:
         result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT_S)
@@ -147,7 +149,7 @@ def extract(corner, current_ma, folder):
         raise ProofError(f"{' '.join(command)} timed out after {EXTRACT_TIMEOUT_S} s")
     if result.returncode != 0:
         message = (result.stderr.strip() or result.stdout.strip() or "no message").splitlines()
-        raise ProofError(f"extraction {corner} {number_text(current_ma)} mA exited {result.returncode}: "
+        raise ProofError(f"extraction {corner} {temperature_c} C {number_text(current_ma)} mA exited {result.returncode}: "
                          + "\n".join(message[-10:]))
     return result.stdout
 
@@ -268,8 +270,8 @@ def check_frequencies(label, found, expected):
 
 
 # Compare one configuration's prediction with its data
-def compare_configuration(corner, configuration, current_ma, prediction, data, isothermal, expected_hz=None,
-                          label=""):
+def compare_configuration(corner, temperature_c, configuration, current_ma, prediction, data, isothermal,
+                          expected_hz=None, label=""):
     frequencies = sorted(prediction)
     if expected_hz is not None:
         check_frequencies(f"{label}the prediction of {configuration}", frequencies, expected_hz)
@@ -283,7 +285,7 @@ def compare_configuration(corner, configuration, current_ma, prediction, data, i
         index = int(np.flatnonzero(data["frequency_hz"] == frequency_hz)[0])
         iso = int(np.flatnonzero(isothermal["frequency_hz"] == frequency_hz)[0])
         points.append(Point(
-            corner=corner, configuration=configuration, current_ma=current_ma, frequency_hz=frequency_hz,
+            corner=corner, temperature_c=temperature_c, configuration=configuration, current_ma=current_ma, frequency_hz=frequency_hz,
             tool=tool,
             data_msg_db=float(data["msg_db"][index]),
             data_gain_db=float(data["gain_db"][index]),
@@ -296,14 +298,14 @@ def compare_configuration(corner, configuration, current_ma, prediction, data, i
 
 
 # Compare one extraction folder
-def compare_folder(folder, corner, current_ma, expected_hz=FREQUENCIES_HZ):
+def compare_folder(folder, corner, temperature_c, current_ma, expected_hz=FREQUENCIES_HZ):
     folder = Path(folder)
     prediction = read_prediction(folder / "prediction.txt")
     points = []
     for configuration in CONFIGURATIONS:
         data = reduce_network(read_touchstone(folder / f"{configuration}.s2p"))
         isothermal = reduce_network(read_touchstone(folder / f"{configuration}_isothermal.s2p"))
-        points += compare_configuration(corner, configuration, current_ma, prediction[configuration],
+        points += compare_configuration(corner, temperature_c, configuration, current_ma, prediction[configuration],
                                         data, isothermal, expected_hz, label=f"{shown(folder)}: ")
     return points
 
@@ -319,7 +321,7 @@ def read_pending(text):
         key = words[0]
         reason = words[1].strip() if len(words) > 1 else ""
         if not ROW_KEY.fullmatch(key):
-            failures.append(f"pending line {number}: '{key}' is not brief:proof:CORNER_CONFIGURATION_ImA_FGHz")
+            failures.append(f"pending line {number}: '{key}' is not brief:proof:CORNER_TC_CONFIGURATION_ImA_FGHz")
         elif not REASON_FIGURE.search(reason):
             failures.append(f"pending line {number}: {key} has no reason that states the error in dB")
         elif key in rows:
@@ -376,12 +378,12 @@ def figure_text(point):
 
 
 def print_table(points, verdicts):
-    header = (f"{'corner':<6} {'config':<6} {'Ic mA':>5} {'f GHz':>5} {'figure':<8} "
+    header = (f"{'corner':<6} {'T C':>3} {'config':<6} {'Ic mA':>5} {'f GHz':>5} {'figure':<8} "
               f"{'tool MSG':>9} {'data MSG':>9} {'error':>7} {'tool gain':>9} {'data gain':>9} {'error':>7} "
               f"{'data k':>7} {'iso error':>9}  verdict")
     print(header)
     for point in points:
-        print(f"{point.corner:<6} {point.configuration:<6} {number_text(point.current_ma):>5} "
+        print(f"{point.corner:<6} {point.temperature_c:>3} {point.configuration:<6} {number_text(point.current_ma):>5} "
               f"{number_text(point.frequency_hz / 1e9):>5} {figure_text(point):<8} "
               f"{point.tool.msg_db:9.3f} {point.data_msg_db:9.3f} {point.msg_error_db:+7.3f} "
               f"{point.tool.gain_db:9.3f} {point.data_gain_db:9.3f} {point.gain_error_db:+7.3f} "
@@ -398,15 +400,25 @@ def summary(points, verdicts, failures, scope=""):
              f"{count(len(failures), 'failure')}")
 
 
+def temperatures_text(temperatures):
+    words = [str(temperature) for temperature in temperatures]
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Proof of the tool's MSG and MAG against ngspice's data")
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="run this corner only, given once for each corner (default: all)")
+    parser.add_argument("--temp", action="append", type=int, choices=TEMPERATURES_C,
+                        help="run this temperature in C only, given once for each (default: all)")
     parser.add_argument("--build", default=str(BUILD), help="folder of the extractions")
     parser.add_argument("--pending", default=str(PENDING), help="the open items file")
     options = parser.parse_args(arguments)
     corners = tuple(options.corner) if options.corner else CORNERS
-    scope = "" if corners == CORNERS else f" of {', '.join(corners)} only"
+    temperatures = tuple(options.temp) if options.temp else TEMPERATURES_C
+    scope = f" at {temperatures_text(temperatures)} C"
+    if corners != CORNERS:
+        scope += f" of {', '.join(corners)} only"
 
     # Read the listed rows
     pending = Path(options.pending)
@@ -420,17 +432,18 @@ def main(arguments=None):
     # Extract and compare each run in turn
     points = []
     for corner in corners:
-        for current_ma in CURRENTS_MA:
-            folder = run_folder(options.build, corner, current_ma)
-            started = time.monotonic()
-            try:
-                extract(corner, current_ma, folder)
-                progress(f"extracted {corner} at {number_text(current_ma)} mA into {shown(folder)} "
-                         f"in {time.monotonic() - started:.1f} s")
-                points += compare_folder(folder, corner, current_ma)
-            except ProofError as error:
-                progress(f"FAIL {error}")
-                failures.append(str(error))
+        for temperature in temperatures:
+            for current_ma in CURRENTS_MA:
+                folder = run_folder(options.build, corner, temperature, current_ma)
+                started = time.monotonic()
+                try:
+                    extract(corner, temperature, current_ma, folder)
+                    progress(f"extracted {corner} at {temperature} C and {number_text(current_ma)} mA into "
+                             f"{shown(folder)} in {time.monotonic() - started:.1f} s")
+                    points += compare_folder(folder, corner, temperature, current_ma)
+                except ProofError as error:
+                    progress(f"FAIL {error}")
+                    failures.append(str(error))
 
     # Judge and print every point
     verdicts, judged_failures, unjudged = judge(points, rows, plan_keys())

@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the per-corner extraction of one npn13G2 from ngspice, the proof of the tool's gain figures against the kit's own data, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -40,13 +40,25 @@ You need two commands.
 | option | default | meaning |
 | --- | --- | --- |
 | `--corner` | typ | the section of `cornerHBT.lib`, with `cornerRES.lib` at the same corner; `tt` is taken for typ |
-| `--temp` | 27 | the ambient temperature in C |
+| `--temp` | 27 | the ambient temperature in C, proved from 0 to 85 C |
 | `--nx` | 1 | emitter stripes of the device, 1 to 10 |
 | `--ic` or `--vbe` | 1 mA | the collector current, found by a secant search on VBE, or a fixed VBE |
 | `--vce` | 1.2 | the DC collector-emitter voltage, refused above 1.5 V |
 | `--folder` | a folder under `build/extract/` named after the settings | the run folder |
 
-Each extraction runs four decks in its run folder, each beside a copy of the kit's `.spiceinit`, with one thread. The CE deck finds the bias, prints the instance and model values at the operating point and writes the CE `.sp` data. The CB deck writes the CB data at the same terminal voltages. A third deck steps VCE at fixed terminal voltages, and a fourth pair of `.sp` runs repeats CE and CB with self-heating held at the junction temperature of the operating point. The folder then holds `elements.txt`, which `compare --elements` reads, the Touchstone files `ce.s2p`, `cb.s2p`, `ce_isothermal.s2p` and `cb_isothermal.s2p`, and `prediction.txt`, the tool's own gain figures at the frequencies of the data. An ngspice error, a missing value or an unparsed line stops the command with the path of the log.
+Each extraction runs five decks in its run folder, each beside a copy of the kit's `.spiceinit`, with one thread.
+
+| deck | what it does |
+| --- | --- |
+| `ce.sp` | finds the bias, prints the instance and model values at the operating point and writes the CE `.sp` data |
+| `cb.sp` | writes the CB data at the same terminal voltages |
+| `ce_isothermal.sp` | switches self-heating off, holds the device at the junction temperature of the operating point with `dtemp`, finds its own VBE for the CE deck's current and writes the CE data |
+| `cb_isothermal.sp` | writes the CB data at that VBE, with self-heating off in the same way |
+| `difference.sp` | steps VCE 10 mV down from the requested VCE at the isothermal VBE |
+
+The isothermal decks find their own VBE because the kit's npn13G2 with self-heating off carries a little more current at the same VBE and junction temperature once the ambient is away from 27 C, 0.3 percent at 60 C and 1 mA. They hold the CE deck's current within 0.1 percent, and the command stops where they don't. No deck puts an HBT above the VCE that you request, so none passes the breakdown rule.
+
+The folder then holds `elements.txt`, which `compare --elements` reads, the Touchstone files `ce.s2p`, `cb.s2p`, `ce_isothermal.s2p` and `cb_isothermal.s2p`, and `prediction.txt`, the tool's own gain figures at the frequencies of the data. An ngspice error, a missing value, a value that is not finite (ngspice prints `nan` where a run fails to converge) or an unparsed line stops the command with the path of the log.
 
 | element | taken from |
 | --- | --- |
@@ -60,6 +72,15 @@ Each extraction runs four decks in its run folder, each beside a copy of the kit
 | `rex`, `rc` | re, and rcx + rci, at the junction temperature |
 
 The junction temperature is the ambient plus the self-heating of the kit's thermal network, which the command prints. The command also prints two checks beside the elements. The summed C_mu is held against -Im(Y12)/w of the CE data, and -go against the slope of the VCE step.
+
+Two rules stop an extraction whose elements would be wrong while every value still parses.
+
+| rule | why |
+| --- | --- |
+| the summed C_mu within 5 percent of -Im(Y12)/w of the CE data | a device driven into saturation has a feedback capacitance that the operating point books wrongly, by a factor of 7 at 11 mA for Nx = 1 |
+| the intrinsic base-collector voltage, VBIC's `vbc`, at most +0.4 V | past it the device is deep in quasi-saturation, its f_T has fallen about a fifth from the peak, and a little further on the C_mu rule fails |
+
+`make study-saturation` extracts one npn13G2 of Nx = 1 at VCE 1.2 V from 1 to 8 mA at each corner and at 0, 27 and 85 C, with the second rule lifted, and prints VBC, f_T, the C_mu check and the rule's verdict for each. Peak f_T falls at 2.5 to 3 mA, where VBC crosses zero. The C_mu rule stops the extraction first at wcs, 85 C and 6 mA, one step above +0.42 V of VBC at 5 mA. Sizing takes the first refused current of its f_T grid as the end of the grid.
 
 `c_mu_outer` is the one element that the tool adds to Fig. 1. In VBIC, cbco joins the outer base and the collector, and cbep sits at the extrinsic base between rbx and rbi. A model with all of C_mu behind rb puts far too much feedback through rb into CB and misses the kit's CB MSG by about 4 dB. The tool therefore joins `c_mu_outer` from the base terminal to the collector terminal, and gives cbep the share of rb that lies on its inner side. Equations 1 to 8 then take `c_mu - c_mu_outer` as their C_mu. An element set without `c_mu_outer` is Fig. 1 as drawn.
 
@@ -134,7 +155,7 @@ The kit's device answers differently. On the set that `make run` extracts at tt,
 The command takes these steps.
 
 1. The collector current is the peak signal current into the load times a class-A margin of 1.25. The VCE must leave 0.4 V at the bottom of the swing, and a VCE above 1.5 V is refused by the breakdown rule.
-2. The current per stripe of peak f_T comes from extractions of an Nx = 1 device on a grid from 1 to 5 mA. The stage never runs a stripe above it.
+2. The current per stripe of peak f_T comes from extractions of an Nx = 1 device on a grid from 1 to 5 mA. The grid ends below the first current that the extraction refuses as quasi-saturation, which at wcs is 5 mA. The stage never runs a stripe above the peak's current.
 3. At each count of stripes, the command extracts one device at its share of the current and finds the emitter degeneration that brings G_T down to the target. rex must stay at or below 10 percent of degeneration + re + rex, so the count of stripes rises until it does. A bisection finds the least count that holds.
 4. The stripes go into the fewest devices whose total is within 25 percent of the count, because each device is a route of its own in the layout. Nx is at most 10, and the emitter length is Nx x 0.90 um.
 5. Where no degeneration is needed and G_T still falls short, the current rises in steps of 25 percent, eight times at most. Where the target is still out of reach, the command stops with the highest G_T it found.
@@ -155,9 +176,11 @@ A CB stage between 50 ohm can't reach 16 dB, since its gain is bounded by about 
 
 ## The proof
 
-`make proof` runs `verify/proof.py`. It extracts one npn13G2 of Nx = 1 at 0.3, 1 and 3 mA, VCE 1.2 V and 27 C at typ, bcs and wcs, reduces the kit's CE and CB Touchstone data to MSG and MAG with numpy and scikit-rf, and holds the tool's figures in `prediction.txt` against them at every GHz from 1 to 20 GHz. A point is met within 1 dB. It prints one table row for every point, with the error against the isothermal data beside it.
+`make proof` runs `verify/proof.py`. It extracts one npn13G2 of Nx = 1 at 0.3, 1 and 3 mA and VCE 1.2 V, at typ, bcs and wcs, each at 0, 27 and 85 C. It reduces the kit's CE and CB Touchstone data to MSG and MAG with numpy and scikit-rf, and holds the tool's figures in `prediction.txt` against them at every GHz from 1 to 20 GHz, 1080 points in all. A point is met within 1 dB. The proof prints one table row for every point, with the error against the isothermal data beside it, and ends with a line that counts the points, the listed misses and the failures. `--corner` and `--temp` run a part of it while you work.
 
-Each point outside 1 dB is a row of `signoff/pending` with its error and reason, keyed `brief:proof:CORNER_CONFIG_CURRENTmA_FREQUENCYGHz`. The proof fails on a miss that is not listed, and on a listed row whose point now meets 1 dB.
+Each point outside 1 dB is a row of `signoff/pending` with its error and reason, keyed `brief:proof:CORNER_TEMPERATUREC_CONFIG_CURRENTmA_FREQUENCYGHz`. The proof fails on a miss that is not listed, on a listed row whose error is not the one its reason states, and on a listed row whose point now meets 1 dB.
+
+All 22 misses of the last run are CB points at 1 and 2 GHz, at 1 and 3 mA. In each, the tool agrees with the isothermal data within 0.03 dB. ngspice's `.ac` and `.sp` linearize VBIC's self-heating with the wrong sign, while its DC and transient solutions are right (finding R21 of the design review). The test `extract-thermal-three-ways` records this at 3 mA, tt and 27 C, with an output conductance of +751.0 uS from a DC step, +751.0 uS from a 5 mV transient step and -466.5 uS from `.ac` at 1 kHz. It fails once a later ngspice makes `.ac` agree.
 
 ### The breakdown rule
 
@@ -217,13 +240,14 @@ Each row alternates ABBA groups, and the CE rows swap A and B from one row to th
 | `benches/pair_op.tcl` | the operating point that `make pair-op` prints |
 | `benches/pair_dc.sp` | the sign-off bench of the pair's largest VCE |
 | `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
+| `benches/quasi_saturation.tcl` | the quasi-saturation study of one npn13G2 |
 | `checks/layout_rules.py` | the project's own layout rules (guard ring) |
 | `verify/proof.py` | the proof of the tool's gain figures against the kit's `.sp` data |
 | `signoff/driver_2g4.toml` | the sign-off configuration |
 | `signoff/driver_2g4.limits.toml` | the locked specification, an exact copy |
 | `signoff/pending` | every open item, with its reason |
 | `tests/` | tcltest and pytest suites, inputs in `tests/cases/`, deliberate-bug patches in `tests/faults/` |
-| `tests/misses` | Tcl test cases that fail for a known reason, each with its reason |
+| `tests/misses` | Tcl test cases that fail for a known reason, each with how it fails and its reason |
 | `doc/design_review.rst` | the project's review table and the pair's hand calculation |
 
 Build outputs go to `build/`, which is never committed.
@@ -245,7 +269,8 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
-| `make proof` | runs the proof at the three corners and prints its table |
+| `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
+| `make proof` | runs the proof at the three corners and three temperatures and prints its table |
 | `make signoff` | runs `signoff run signoff/driver_2g4.toml` |
 
 While you work, `signoff run signoff/driver_2g4.toml --only drc,lvs,pex` judges the layout alone, and `signoff sim signoff/driver_2g4.toml pair --corner tt` prints what the pair bench measures.
@@ -258,6 +283,6 @@ Every target that runs a tool first checks the kit. When `PDK_ROOT` is unset or 
 
 `make test` ends its test part with one line, starting `tests:`, that counts the Tcl tests with their passes, failures, listed misses and skips, and the Python tests with theirs. The step fails the run when a Tcl test fails that is not a listed miss, or when a Python test fails, errs or is skipped.
 
-A test that fails for a known reason stays in the suite and is listed in `tests/misses`, one line each with the file, the test and the reason. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails on a failing test that is not listed, and on a listed test that no longer fails, so the list stays true.
+A test that fails for a known reason stays in the suite and is listed in `tests/misses`. Each line gives the file, the test, how it fails and the reason, as in `extract.test extract-ft result f_T of the .sp data ...`. How it fails is always `result`, which means that the test fails by its own result check. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails the run on a failing test that is not listed, and on a listed test that no longer fails. It also fails the run on a listed test that fails any other way, such as an error in its body, a wrong return code, a failed setup or cleanup, or wrong output, and the file's FAIL line then names the test and the first line of the error. A new bug in a listed test therefore can't hide behind its old reason.
 
 The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants against scikit-rf, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
