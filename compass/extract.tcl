@@ -144,33 +144,47 @@ proc ::drive_compass::extract::start_vbe {settings} {
     return [expr {0.85 + 0.026 * log([dict get $settings ic] / (0.6e-3 * [dict get $settings nx]))}]
 }
 
+# Write the testbench of a .sp deck up to its bias
+# The deck searches VBE for a current where one is given, and otherwise
+# runs at the VBE given.
+proc ::drive_compass::extract::bench {title configuration settings vbe device current} {
+    set lines [header $title $settings]
+    lappend lines "Vcollector vc 0 [dict get $settings vce]" "Lcollector vc c 1" "Ccollector p2 c 1"
+
+    # Drive the base in CE and the emitter in CB
+    # The bias tees are ideal and exist only in this testbench.
+    if {$configuration eq "ce"} {
+        lappend lines "Vbias vb 0 $vbe" "Lbase vb b 1" "Cbase p1 b 1" "X1 c b 0 0 $device"
+    } else {
+        lappend lines "Vbias b 0 $vbe" "Lemitter e 0 1" "Cemitter p1 e 1" "X1 c b e 0 $device"
+    }
+    lappend lines \
+        "Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
+        "Vport2 p2 0 dc 0 ac 1 portnum 2 z0 50" \
+        ".control" \
+        "set num_threads=1" \
+        "option numdgt=7"
+
+    # Find the bias, or take it
+    if {$current ne ""} {
+        lappend lines {*}[search_lines $current $vbe]
+    } else {
+        lappend lines "let vbase = $vbe" "op"
+    }
+    return $lines
+}
+
 # Write the CE deck: bias search, operating point and .sp run
 proc ::drive_compass::extract::ce_deck {settings} {
     variable sweep
     variable instance_values
     variable model_values
-    set nx [dict get $settings nx]
-    set lines [header "npn13G2 CE extraction" $settings]
-
-    # Bias through ideal tees, which exist only in this testbench
-    lappend lines \
-        "Vcollector vc 0 [dict get $settings vce]" \
-        "Vbias vb 0 0.85" \
-        "Lbase vb b 1" \
-        "Lcollector vc c 1" \
-        "Cbase p1 b 1" \
-        "Ccollector p2 c 1" \
-        "Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
-        "Vport2 p2 0 dc 0 ac 1 portnum 2 z0 50" \
-        "X1 c b 0 0 npn13G2 Nx=$nx" \
-        ".control" \
-        "set num_threads=1" \
-        "option numdgt=7"
-    if {[dict get $settings vbe] ne ""} {
-        lappend lines "let vbase = [dict get $settings vbe]" "alter vbias dc = vbase" "op"
-    } else {
-        lappend lines {*}[search_lines [dict get $settings ic] [start_vbe $settings]]
+    set vbe [dict get $settings vbe]
+    if {$vbe eq ""} {
+        set vbe [start_vbe $settings]
     }
+    set lines [bench "npn13G2 CE extraction" ce $settings $vbe \
+        "npn13G2 Nx=[dict get $settings nx]" [dict get $settings ic]]
 
     # Print the terminal bias, the heating and the VBIC values
     lappend lines \
@@ -204,28 +218,7 @@ proc ::drive_compass::extract::two_port_deck {configuration settings vbe {rise "
         append device " selft=0 dtemp=$rise"
         append name _isothermal
     }
-    set lines [header "npn13G2 $name extraction" $settings]
-    lappend lines "Vcollector vc 0 [dict get $settings vce]" "Lcollector vc c 1" "Ccollector p2 c 1"
-
-    # Drive the base in CE and the emitter in CB
-    if {$configuration eq "ce"} {
-        lappend lines "Vbias vb 0 $vbe" "Lbase vb b 1" "Cbase p1 b 1" "X1 c b 0 0 $device"
-    } else {
-        lappend lines "Vbias b 0 $vbe" "Lemitter e 0 1" "Cemitter p1 e 1" "X1 c b e 0 $device"
-    }
-    lappend lines \
-        "Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
-        "Vport2 p2 0 dc 0 ac 1 portnum 2 z0 50" \
-        ".control" \
-        "set num_threads=1" \
-        "option numdgt=7"
-
-    # Find the bias, or take it
-    if {$current ne ""} {
-        lappend lines {*}[search_lines $current $vbe]
-    } else {
-        lappend lines "let vbase = $vbe" "op"
-    }
+    set lines [bench "npn13G2 $name extraction" $configuration $settings $vbe $device $current]
     lappend lines \
         "let ic = -i(vcollector)" \
         "print vbase" \
