@@ -67,11 +67,21 @@ $(BUILD)/netlist/%.spice: $(DESIGN)/%.sch $(DESIGN)/sizes.tcl $(DESIGN)/xschemrc
 # Draw the layouts with Magic
 layout: $(BUILD)/gds/cascode_pair.gds
 
-$(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl | kit
+# Write the HBT devices of more than one stripe from the kit's PCell
+HBT_CELLS := $(BUILD)/gds/hbt_cells
+$(HBT_CELLS).gds: $(DESIGN)/hbt_cells.py $(DESIGN)/sizes.tcl | kit
+	@mkdir -p $(dir $@)
+	@echo "layout: HBT cells from the kit's PCell"
+	@rm -f $@ $(HBT_CELLS).tcl
+	$(PYTHON) $(DESIGN)/hbt_cells.py $@ $(HBT_CELLS).tcl \
+		$$(echo 'source $(DESIGN)/sizes.tcl; puts $$::sizes::ce_nx' | tclsh) > $(HBT_CELLS).log 2>&1 \
+		|| { tail -20 $(HBT_CELLS).log; exit 1; }
+
+$(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl $(HBT_CELLS).gds | kit
 	@mkdir -p $(dir $@) $(BUILD)/magic/$*
 	@echo "layout: $<"
 	@rm -f $@
-	cd $(BUILD)/magic/$* && PROJECT_ROOT=$(ROOT) GDS_OUT=$(ROOT)/$@ \
+	cd $(BUILD)/magic/$* && PROJECT_ROOT=$(ROOT) GDS_OUT=$(ROOT)/$@ HBT_CELLS=$(ROOT)/$(HBT_CELLS) \
 		$(MAGIC) $(ROOT)/$< > layout.log 2>&1 || { tail -20 layout.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; exit 1; }
 

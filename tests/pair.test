@@ -52,13 +52,13 @@ proc role_current {result prefix} {
 puts "pair.test: netlist against sizes.tcl"
 
 test netlist-ce-units {each CE side has the units of sizes.tcl} -body {
-    list [count_units $netlist {^XQCEP\d+ midp INP EP VSS npn13G2 Nx=1$}] \
-        [count_units $netlist {^XQCEN\d+ midn INN EN VSS npn13G2 Nx=1$}]
+    list [count_units $netlist "^XQCEP\\d+ midp INP EP VSS npn13G2 Nx=$::sizes::ce_nx\$"] \
+        [count_units $netlist "^XQCEN\\d+ midn INN EN VSS npn13G2 Nx=$::sizes::ce_nx\$"]
 } -result [list $::sizes::ce_units_per_side $::sizes::ce_units_per_side]
 
 test netlist-cb-units {each CB side has the units of sizes.tcl} -body {
-    list [count_units $netlist {^XQCBP\d+ OUTP VCB midp VSS npn13G2 Nx=1$}] \
-        [count_units $netlist {^XQCBN\d+ OUTN VCB midn VSS npn13G2 Nx=1$}]
+    list [count_units $netlist "^XQCBP\\d+ OUTP VCB midp VSS npn13G2 Nx=$::sizes::cb_nx\$"] \
+        [count_units $netlist "^XQCBN\\d+ OUTN VCB midn VSS npn13G2 Nx=$::sizes::cb_nx\$"]
 } -result [list $::sizes::cb_units_per_side $::sizes::cb_units_per_side]
 
 test netlist-dummies {every dummy is shorted to VSS} -body {

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {cascode_pair: CE and CB pairs of the driver_2g4 cascode} -360 -420 0 0 0.5 0.5 {}
-T {Unit counts come from sizes.tcl (sourced by the project xschemrc).
-Each name list expands to one npn13G2 of Nx = 1 per unit.} -360 -370 0 0 0.3 0.3 {}
+T {Counts and emitter stripes come from sizes.tcl (sourced by the project xschemrc).
+Each name list expands to one npn13G2 per device. Dummies have one stripe.} -360 -370 0 0 0.3 0.3 {}
 T {CB pair} -40 -250 0 0 0.3 0.3 {}
 T {CE pair} -40 -50 0 0 0.3 0.3 {}
 T {dummies, tied to VSS} 520 -50 0 0 0.3 0.3 {}
@@ -15,23 +15,23 @@ N 320 -30 320 -90 {lab=midn}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name="tcleval([::sizes::unit_names QCEP $::sizes::ce_units_per_side])"
 model=npn13G2
 spiceprefix=X
-Nx="tcleval($::sizes::hbt_nx)"}
+Nx="tcleval($::sizes::ce_nx)"}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name="tcleval([::sizes::unit_names QCEN $::sizes::ce_units_per_side])"
 model=npn13G2
 spiceprefix=X
-Nx="tcleval($::sizes::hbt_nx)"}
+Nx="tcleval($::sizes::ce_nx)"}
 C {sg13g2_pr/npn13G2.sym} 0 -120 0 0 {name="tcleval([::sizes::unit_names QCBP $::sizes::cb_units_per_side])"
 model=npn13G2
 spiceprefix=X
-Nx="tcleval($::sizes::hbt_nx)"}
+Nx="tcleval($::sizes::cb_nx)"}
 C {sg13g2_pr/npn13G2.sym} 300 -120 0 0 {name="tcleval([::sizes::unit_names QCBN $::sizes::cb_units_per_side])"
 model=npn13G2
 spiceprefix=X
-Nx="tcleval($::sizes::hbt_nx)"}
+Nx="tcleval($::sizes::cb_nx)"}
 C {sg13g2_pr/npn13G2.sym} 560 0 0 0 {name="tcleval([::sizes::unit_names QDUM [::sizes::pair_dummies]])"
 model=npn13G2
 spiceprefix=X
-Nx="tcleval($::sizes::hbt_nx)"}
+Nx=1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=EP}
