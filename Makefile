@@ -14,7 +14,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/$(DESIGN)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: run pair-op test gnuplot setup kit netlist layout check-layout study-vcb study-saturation test-tcl test-python proof count-tests signoff pending clean
+PAIR_RUN := $(BUILD)/run/pair_table
+
+.PHONY: run pair-op study-pair test gnuplot setup kit netlist layout check-layout study-vcb study-saturation test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -28,6 +30,15 @@ run: gnuplot | kit
 # Print the pair's operating point at tt
 pair-op: netlist | kit
 	tclsh benches/pair_op.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/pair_op
+
+# Tabulate the pair's wiring at tt, 27 C, schematic against extracted
+study-pair: netlist layout
+	@rm -rf $(PAIR_RUN) && mkdir -p $(PAIR_RUN)
+	signoff sim signoff/driver_2g4.toml pair_sp --corner tt --at temp=27 --schematic || echo "study-pair: signoff sim reports a missed row or a failure"
+	cp -r build/signoff/driver_2g4.sim.pair_sp/spec/pair_sp/tt_temp_27.0 $(PAIR_RUN)/schematic
+	signoff sim signoff/driver_2g4.toml pair_sp --corner tt --at temp=27 || echo "study-pair: signoff sim reports a missed row or a failure"
+	cp -r build/signoff/driver_2g4.sim.pair_sp/spec/pair_sp/tt_temp_27.0 $(PAIR_RUN)/extracted
+	tclsh benches/pair_table.tcl $(PAIR_RUN)/schematic $(PAIR_RUN)/extracted
 
 # Build everything, run every suite and the whole sign-off
 test: setup netlist layout check-layout test-tcl test-python proof count-tests signoff pending

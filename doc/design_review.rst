@@ -13,10 +13,11 @@ Cascode pair sizing
 -------------------
 
 The pair is sized by hand calculation from the plan's budget ("drive-compass
-architecture", section Budget) and the npn13G2 model card of the kit. Every
-unit is the kit's npn13G2 cell with Nx = 1, so each emitter is 0.07 x 0.90
-um and the emitter length of a group is its unit count times 0.90 um
-(finding R9).
+architecture", section Budget) and the npn13G2 model card of the kit. Each
+emitter stripe is 0.07 x 0.90 um, and the emitter length of a group is its
+stripe count times 0.90 um (finding R9). The sizing counts stripes, so a
+side of 24 stripes has the same emitter area and rex whether it is drawn as
+24 devices of one stripe or 4 devices of six.
 
 .. list-table:: Inputs
    :header-rows: 1
@@ -36,7 +37,7 @@ um and the emitter length of a group is its unit count times 0.90 um
    * - half the degeneration resistor, RE/2
      - 10 ohm, 9 to 11 ohm over the rppd corners
      - budget, with rppd sheet resistance 234, 260 and 286 ohm/sq
-   * - emitter resistance of one unit, VBIC RE = 7.13 ohm x 4 / Nx
+   * - emitter resistance of one stripe, VBIC RE = 7.13 ohm x 4 / Nx at Nx = 1
      - 28.5 ohm at hbt typ, 36.2 ohm at wcs, 20.8 ohm at bcs
      - model card, corner factors 1.27 and 0.73
    * - temperature factor of RE, (T / 300.15 K) ^ -0.42
@@ -52,7 +53,7 @@ over temperature. The worst case is the crossing of res bcs and hbt wcs at
 .. list-table:: rex of one CE side against the emitter impedance
    :header-rows: 1
 
-   * - units per side
+   * - stripes per side
      - rex at tt, 27 C
      - share at tt, 27 C
      - rex at hbt wcs, 0 C
@@ -68,10 +69,11 @@ over temperature. The worst case is the crossing of res bcs and hbt wcs at
      - 1.57 ohm
      - 8.4 percent
 
-Twenty units per side would meet the rule with no margin at the crossing,
-so each CE side takes 24 units, 21.6 um of emitter in all, in four rows of
-six units. Each unit then carries 0.133 mA. The ``make pair-op`` operating point
-at tt, 27 C gives 0.1332 mA and a VCE of 0.935 V for every CE unit.
+Twenty stripes per side would meet the rule with no margin at the crossing,
+so each CE side takes 24 stripes, 21.6 um of emitter in all, as four
+devices of six stripes. Each device then carries 0.8 mA, 0.133 mA a stripe.
+The ``make pair-op`` operating point at tt, 27 C gives 0.7990 mA and a VCE of
+0.935 V for every CE device.
 
 The CB side needs no low emitter resistance, since its rex only adds to the
 low impedance at the CE collectors. It takes 4 units per side at 0.8 mA
@@ -82,35 +84,33 @@ units add about 13.5 fF at most to each output. The ``make pair-op`` operating
 point gives 0.798 mA and a VCE of 1.207 V for every CB unit, with
 the CB bases at 2.35 V.
 
-Rows of common centroid need whole ABBA groups, so each row holds a
-multiple of four units. Each row carries one tied dummy unit at each end.
-
-In the layout, horizontal Metal3 buses run in the channels between the
-rows, and Metal4 straps join them at both ends. Metal4 spines between the
-CE units mesh the emitter and base buses, alternating EP and EN with INP
-and INN, so that each side's wiring is the mirror of the other's and the
-wiring in series with the emitters stays short. The CB row sits half a
-pitch off the CE columns, so that its strips never share a column with
-the CE collector strips. The post-layout sp bench will judge what this
-wiring costs in gain.
+The CE devices stand in four columns, P N N P, in two rows, so each side
+has one device in each row of each of its two columns and both sides share
+one centroid. The CB row holds whole ABBA groups of the kit's one-stripe
+cell. Each row carries one tied dummy of one stripe at each end. The next
+section gives the layout and what its wiring costs.
 
 .. list-table:: The pair
    :header-rows: 1
 
    * - group
-     - units
+     - devices
+     - stripes a device
      - rows
-     - current per unit
+     - current per device
    * - CE, each side
-     - 24
-     - 4, ABBA and BAAB in turn
-     - 0.133 mA
+     - 4
+     - 6
+     - 2, columns P N N P
+     - 0.8 mA
    * - CB, each side
      - 4
+     - 1
      - 1, ABBA
      - 0.8 mA
    * - dummies
-     - 10
+     - 6
+     - 1
      - one at each end of each row
      - none
 
@@ -144,7 +144,7 @@ Findings of the design review
      - high
      - The tail is PTAT over rppd, so re tracks RE. CE multiplicity keeps
        rex under 10 percent of the emitter impedance, which the pair now
-       does with 24 units per side (section Cascode pair sizing). The trim
+       does with 24 stripes per side (section Cascode pair sizing). The trim
        span is set from the untrimmed-gain table.
      - ``make crossings`` and the stretch row trim_margin. Pending as
        ``brief:bench:crossings`` and ``brief:spec:trim_margin``.
@@ -210,9 +210,9 @@ Findings of the design review
      - medium
      - Emitter length is Nx x 0.90 um, multiplicity is a count of repeated
        devices, and no deck sets le or we.
-     - The pair's netlist holds only Nx = 1 units with no le, we or m
+     - The pair's netlist gives each device its Nx with no le, we or m
        (tcltests ``netlist-no-multiplier`` and ``netlist-no-length``), and
-       LVS of the 66-unit pair passes in ``signoff run``. The tcltest
+       LVS of the 22-device pair passes in ``signoff run``. The tcltest
        ``size-cascode-run`` finds no le= or we= in any deck that the
        sizing command writes.
    * - R10

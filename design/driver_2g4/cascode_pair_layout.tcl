@@ -22,16 +22,18 @@ namespace eval ::pair {
     # CE columns: gaps beside each column, and the two lanes over it
     variable centre_gap 3.0
     variable inner_gap 2.0
-    variable trunk_width 1.0
+    variable trunk_width 1.6
     variable trunk_space 1.0
+    variable base_neck 0.5
+    variable base_strap 1.2
     variable lane_inner 1.0
     variable lane_outer 5.0
     variable exit_width 1.0
 
     # Heights, from the inner edge of the guard ring up
     variable exit_bottom 0.3
-    variable shield {1.5 3.7}
-    variable input_bus {1.9 3.3}
+    variable shield {1.5 4.3}
+    variable input_bus {1.9 3.9}
     variable row_space 2.0
     variable stack {0.3 1.1}
     variable bus_space 0.6
@@ -213,6 +215,8 @@ proc ::pair::draw {gds_out} {
     variable unit_top
     variable trunk_width
     variable trunk_space
+    variable base_neck
+    variable base_strap
     variable exit_width
     variable exit_bottom
     variable shield
@@ -299,9 +303,18 @@ proc ::pair::draw {gds_out} {
             }
             lassign $trunk tx1 tx2
             paint_box metal1 [expr {min($bx1, $tx1)}] $by1 [expr {max($bx2, $tx2)}] $by2
-            paint_box metal1 $tx1 [expr {$by1 - 0.2}] $tx2 [expr {$by2 + 0.2}]
-            paint_box metal2 $tx1 [expr {$by1 - 0.2}] $tx2 [expr {$by2 + 0.2}]
-            paint_via via1 $tx1 [expr {$by1 - 0.2}] $tx2 [expr {$by2 + 0.2}]
+
+            # Widen the run once it clears the device's own Metal1, since
+            # the bar's height alone would add ohms to the base
+            set strap_bottom [expr {($by1 + $by2 - $base_strap) / 2.0}]
+            set strap_top [expr {$strap_bottom + $base_strap}]
+            if {$tx1 < $bx1} {
+                paint_box metal1 $tx1 $strap_bottom [expr {$bx1 - $base_neck}] $strap_top
+            } else {
+                paint_box metal1 [expr {$bx2 + $base_neck}] $strap_bottom $tx2 $strap_top
+            }
+            paint_box metal2 $tx1 $strap_bottom $tx2 $strap_top
+            paint_via via1 $tx1 $strap_bottom $tx2 $strap_top
 
             # Join the emitter plate to its lane
             lassign $emitter ex1 ex2
@@ -357,8 +370,9 @@ proc ::pair::draw {gds_out} {
     set join_bottom [expr {$first_row + $box_top + [lindex $stack 0]}]
     paint_box metal3 $en_left $join_bottom $en_right [expr {$join_bottom + 1.0}]
 
-    # Draw the INN trunk on the centre line and the INP trunks outside
-    set trunk_top [expr {$last_row + [lindex [dict get $geometry base] 3] + 0.2}]
+    # Draw the INN trunk on the centre line and the INP trunks outside, and
+    # double the INP bus on Metal5, which halves its run from the label
+    set trunk_top [expr {$last_row + ([lindex [dict get $geometry base] 1] + [lindex [dict get $geometry base] 3] + $base_strap) / 2.0}]
     paint_box metal2 [expr {-$trunk_width / 2.0}] $exit_bottom [expr {$trunk_width / 2.0}] $trunk_top
     lassign $input_bus bus_bottom bus_top
     foreach x1 [list [expr {-$input_outer}] $input_inner] {
@@ -369,6 +383,8 @@ proc ::pair::draw {gds_out} {
         paint_via via3 $x1 $bus_bottom $x2 $bus_top
     }
     paint_box metal4 [expr {-$input_outer}] $bus_bottom $input_outer $bus_top
+    paint_box metal5 [expr {-$input_outer}] $bus_bottom $input_outer $bus_top
+    paint_via via4 [expr {-$input_outer}] $bus_bottom $input_outer $bus_top
 
     # Shield the INP bus from the N exits below it with a VSS plate, tied
     # down to the ring between the exits

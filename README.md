@@ -194,6 +194,7 @@ The package `drive_compass` lives in `compass/`, one file for each job.
 | --- | --- |
 | `complex.tcl` | complex numbers on tcllib `math::complexnumbers`, and 2x2 complex matrices |
 | `twoport.tcl` | conversions among H, Y, Z, ABCD and S at any real reference impedance, with an error for a conversion that does not exist |
+| `multiport.tcl` | matrices of any size, S to Y and back, the differential-mode S of port pairs, and Touchstone files of three or more ports |
 | `invariants.tcl` | MSG, the stable gain of equation 16, Rollett's k, G_MA, Mason's U, the Edwards-Sinsky mu and delta |
 | `bias_point.tcl` | the bias point constructor with the breakdown rule, and the element set reader |
 | `hbt_model.tcl` | the CE and CB H-parameters of equations 1 to 8 and the closed forms 11, 14, 15, 21, 26, 27, 30, 31, 37, 38 and 39 |
@@ -209,7 +210,7 @@ The closed forms are printed as guides. The tool's answers come from the exact H
 
 ## The cell cascode_pair
 
-`cascode_pair` holds the CE and CB pairs of the driver's cascode. Every HBT is the kit's npn13G2 with Nx = 1, an emitter of 0.07 x 0.90 um.
+`cascode_pair` holds the CE and CB pairs of the driver's cascode. Every HBT is an npn13G2. A CE device has six emitter stripes (Nx = 6), each 0.07 x 0.90 um, and comes from the kit's KLayout PCell. A CB device and a dummy are the kit's cell of one stripe.
 
 | port | direction | description |
 | --- | --- | --- |
@@ -217,15 +218,30 @@ The closed forms are printed as guides. The tool's answers come from the exact H
 | EP, EN | inout | CE emitters, to the tails and the degeneration resistor |
 | VCB | input | CB bases |
 | OUTP, OUTN | output | CB collectors |
-| VSS | supply | substrate, guard ring and dummies |
+| VSS | supply | substrate, guard ring, shield and dummies |
 
-| group | units | current per unit at 3.2 mA a side |
+| group | devices | stripes a device | current per device at 3.2 mA a side |
+| --- | --- | --- | --- |
+| CE, each side | 4 in 2 rows | 6 | 0.80 mA |
+| CB, each side | 4 in 1 row | 1 | 0.80 mA |
+| dummies | 1 at each end of each row, 6 in all | 1 | none |
+
+The CE devices stand in four columns, P N N P, in two rows, so both sides share one centroid. The INP trunks run outside the P columns and join under the array. The INN trunk runs on the centre line. The INN and EN exits pass under the INP bus with a VSS plate on Metal3 between them. The emitter and collector lanes of the left half mirror those of the right half. A closed ptap ring on VSS surrounds the pair. The counts come from `design/driver_2g4/sizes.tcl`, the one size table that the schematic, the layout script and `design/driver_2g4/hbt_cells.py` read. The hand calculation behind them and the figures of the wiring are in `doc/design_review.rst`.
+
+### The pair_sp bench
+
+`benches/pair_sp.tcl` puts the pair between ideal 50 ohm terminations from a 1.35 V input bias, with ideal 3.2 mA tails, 20 ohm between EP and EN, 190 ohm loads and the CB bases at 2.35 V, all in the testbench. It runs a 4-port `.sp` from 0.5 to 4 GHz in steps of 0.1 GHz, writes `pair.s4p` into its run folder and reduces it to mixed mode in Tcl.
+
+| figure | meaning | row |
 | --- | --- | --- |
-| CE, each side | 24 in 4 rows | 0.133 mA |
-| CB, each side | 4 in 1 row | 0.8 mA |
-| dummies | 1 at each end of each row, 10 in all | none |
+| `pair_s11_db` | largest Sdd11 from 1.5 to 3.5 GHz | at most -18 dB at every corner, 0 to 85 C, after extraction |
+| `pair_imbalance_pct` | magnitude of the difference of the P and N transadmittance, each input to its own output, at 2.4 GHz, over their mean | at most 1 at every corner, 0 to 85 C, after extraction |
+| `pair_cin_ff` | the shunt capacitance per side that gives Sdd11 at 3.5 GHz with a 50 ohm termination, from the differential-mode impedance | none, for the datasheet |
+| `pair_gain_db` | Sdd21 at 2.4 GHz into 50 ohm ports beside the loads | none |
 
-Each row alternates ABBA groups, and the CE rows swap A and B from one row to the next, so both sides share one centroid. A closed ptap ring on VSS surrounds the pair. The unit counts come from `design/driver_2g4/sizes.tcl`, the one size table that the schematic and the layout script both read. The hand calculation behind them is in `doc/design_review.rst`.
+The bench runs under signoff, which gives it the corner's models and the netlist. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml pair_sp --corner tt`, with `--schematic` for the schematic. `make study-pair` prints the table of schematic against extracted figures at tt, 27 C, with the wiring capacitance read from the extracted netlist.
+
+The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating with the wrong sign (finding R21 of the design review). At 2.4 GHz and above the thermal term is small against the capacitances that set Sdd11, and it is the same on both sides.
 
 ## Files
 
@@ -236,12 +252,16 @@ Each row alternates ABBA groups, and the CE rows swap A and B from one row to th
 | `design/driver_2g4/sizes.tcl` | the size table |
 | `design/driver_2g4/cascode_pair.sch` | xschem schematic |
 | `design/driver_2g4/cascode_pair_layout.tcl` | Magic layout script |
+| `design/driver_2g4/hbt_cells.py` | writes the CE devices from the kit's KLayout PCell into `build/gds/hbt_cells.gds` |
 | `design/driver_2g4/xschemrc` | xschem start-up that loads the kit and the size table |
 | `benches/pair_op.tcl` | the operating point that `make pair-op` prints |
 | `benches/pair_dc.sp` | the sign-off bench of the pair's largest VCE |
+| `benches/pair_sp.tcl` | the sign-off bench of the pair's input reflection and P to N balance |
+| `benches/pair_table.tcl` | the table of schematic against extracted figures that `make study-pair` prints |
 | `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
 | `benches/quasi_saturation.tcl` | the quasi-saturation study of one npn13G2 |
 | `checks/layout_rules.py` | the project's own layout rules (guard ring) |
+| `checks/bus_resistance.py` | the resistance of the pair's wiring from each port to each HBT terminal |
 | `verify/proof.py` | the proof of the tool's gain figures against the kit's `.sp` data |
 | `signoff/driver_2g4.toml` | the sign-off configuration |
 | `signoff/driver_2g4.limits.toml` | the locked specification, an exact copy |
@@ -258,7 +278,7 @@ To open the schematic in xschem, start it with the project's start-up file.
 
     xschem --rcfile design/driver_2g4/xschemrc design/driver_2g4/cascode_pair.sch
 
-To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layout both follow. Each row must hold whole ABBA groups, so twice the units per side divided by the rows must be a multiple of 4. The layout script stops otherwise.
+To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layout both follow. The CE columns hold two devices a side in each row, so the CE devices per side must be twice the CE rows. The CB row must hold whole ABBA groups of the kit's one-stripe cell. The layout script stops otherwise.
 
 | target | what it does |
 | --- | --- |
@@ -268,6 +288,7 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make test-python` | runs the pytest suites |
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
+| `make study-pair` | prints the pair's input capacitance, Sdd11, P to N balance and wiring capacitance at tt, 27 C, schematic against extracted |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
 | `make proof` | runs the proof at the three corners and three temperatures and prints its table |
