@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 
 PAIR_RUN := $(BUILD)/run/pair_table
 
-.PHONY: run pair-op study-pair test gnuplot setup kit netlist layout check-layout study-vcb study-saturation test-tcl test-python proof count-tests signoff pending clean
+.PHONY: run pair-op study-pair test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-saturation test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -41,7 +41,7 @@ study-pair: netlist layout
 	tclsh benches/pair_table.tcl $(PAIR_RUN)/schematic $(PAIR_RUN)/extracted
 
 # Build everything, run every suite and the whole sign-off
-test: setup netlist layout check-layout test-tcl test-python proof count-tests signoff pending
+test: setup netlist layout check-layout check-buses test-tcl test-python proof count-tests signoff pending
 
 # Install gnuplot from Debian when it is missing
 gnuplot:
@@ -99,6 +99,10 @@ $(BUILD)/gds/%.gds: $(DESIGN)/%_layout.tcl $(DESIGN)/sizes.tcl $(HBT_CELLS).gds 
 # Run the project's own layout rules
 check-layout: layout
 	$(PYTHON) checks/layout_rules.py $(BUILD)/gds/cascode_pair.gds --cell cascode_pair
+
+# Measure the pair's bus resistance, which signoff's extraction leaves out
+check-buses: layout setup
+	$(PYTHON) checks/bus_resistance.py $(BUILD)/gds/cascode_pair.gds --cell cascode_pair --json $(BUILD)/bus_resistance.json
 
 # Study the common-mode impedance into the CB base node
 study-vcb: netlist

@@ -114,6 +114,158 @@ section gives the layout and what its wiring costs.
      - one at each end of each row
      - none
 
+The pair's input wiring
+-----------------------
+
+Findings R11, R12, R17 and R19 of the design review concern the first
+pair that was drawn, 24 CE units of one stripe per side with meshed base
+and emitter buses. Its input wiring spent most of the block's S11 margin,
+and its P and N sides differed by large opposing couplings. The pair is
+now drawn with four CE devices of six stripes per side, made by the kit's
+KLayout PCell, so the emitter area and rex of the hand calculation stay
+the same with far fewer routes.
+
+The CE devices stand in four columns, P N N P, in two rows. Each base bar
+runs out sideways to a trunk on Metal2: the INP trunks stand outside the P
+columns and join under the array on a bus of Metal4 and Metal5, and the
+INN trunk stands on the centre line. The emitter plates of each column
+join on a Metal3 lane, the P lanes run on to an EP bus above the rows, and
+the N lanes join across the centre line between the rows. Each collector
+pair rises on a Metal4 lane to its midpoint bus. The lanes of the left
+half are the mirror of those of the right half, and no base bus runs over
+an emitter bus.
+
+The INN exit and the two EN exits leave the cell under the INP bus, with a
+VSS plate on Metal3 between the two. A route that crosses no net of the
+other side is not possible inside the cell: the P columns stand on both
+sides of the N columns, so the join of the INP trunks encloses the N nets.
+After extraction INP has 0.17 fF to INN and 0.26 fF to EN. The crossing
+stays open in ``signoff/pending`` as ``brief:layout:pair_input_crossing``.
+
+The table gives the first pair and the redrawn pair at tt, 27 C. Each
+column comes from ``make study-pair``, which runs the ``pair_sp`` bench
+through ``signoff sim`` on the schematic and on signoff's extraction. The
+first pair's columns come from that target run on commit cebd182 with
+this commit's bench and table script. The bus resistances come from
+``checks/bus_resistance.py`` on each pair's GDS, as the lumped resistance
+from the port to all terminals of one kind on the net. The mismatch rows
+come from ``signoff sim signoff/driver_2g4.toml pair_sp --corner tt --at
+temp=27 --samples 20``.
+
+.. list-table:: The first pair against the redrawn pair, tt, 27 C
+   :header-rows: 1
+
+   * - quantity
+     - first pair, schematic
+     - first pair, extracted
+     - redrawn, schematic
+     - redrawn, extracted
+   * - HBT instances (CE, CB, dummies)
+     - 66 (48, 8, 10)
+     - 66
+     - 22 (8, 8, 6)
+     - 22
+   * - input capacitance of a side, other ports shorted
+     - 86.3 fF
+     - 283.2 fF
+     - 85.6 fF
+     - 117.2 fF
+   * - pair_cin_ff, differential sense
+     - 128.7 fF
+     - 446.3 fF
+     - 127.3 fF
+     - 149.0 fF
+   * - INP to INN wiring
+     - none
+     - 89.3 fF
+     - none
+     - 0.17 fF
+   * - INP to EN and INN to EP wiring
+     - none
+     - 64.7 and 23.3 fF
+     - none
+     - 0.26 and 0.02 fF
+   * - Sdd11 at 1.5, 2.4 and 3.5 GHz
+     - -30.4, -26.3, -23.0 dB
+     - -19.6, -15.6, -12.5 dB
+     - -30.5, -26.4, -23.1 dB
+     - -29.1, -25.0, -21.8 dB
+   * - pair_imbalance_pct
+     - 0
+     - 2.17
+     - 0
+     - 0.22
+   * - pair_imbalance_pct over 20 mismatch samples
+     - not run
+     - 2.02 to 2.51, sigma 0.14
+     - not run
+     - 0.04 to 0.59, sigma 0.17
+   * - pair_s11_db over 20 mismatch samples
+     - not run
+     - -12.53 to -12.43 dB, sigma 0.03 dB
+     - not run
+     - -22.34 to -21.26 dB, sigma 0.24 dB
+   * - base bus, INP and INN
+     - none
+     - 0.99 and 0.92 ohm
+     - none
+     - 1.72 and 0.95 ohm
+   * - emitter bus, EP and EN
+     - none
+     - 0.47 and 0.45 ohm
+     - none
+     - 0.58 and 0.58 ohm
+   * - CB base bus, VCB
+     - none
+     - 3.77 ohm
+     - none
+     - 2.29 ohm
+   * - collector bus, OUTP and OUTN
+     - none
+     - 4.50 and 4.71 ohm
+     - none
+     - 3.03 and 3.24 ohm
+   * - midpoint, CE collectors to CB emitters, midp and midn
+     - none
+     - 2.16 and 2.25 ohm
+     - none
+     - 2.52 and 2.14 ohm
+
+The review gave 1.45 percent for the first pair's imbalance, taken on the
+CE transadmittance alone. ``pair_imbalance_pct`` takes each input to its
+own output, through the CB device and the output wiring, and reads 2.17
+percent on the same pair.
+
+Over the corners and 0, 27 and 85 C, ``signoff sim signoff/driver_2g4.toml
+pair_sp`` on the redrawn pair gives a largest ``pair_s11_db`` of -20.59 dB
+at slow, 85 C, and a largest ``pair_imbalance_pct`` of 0.23 at fast, 85 C.
+Both own rows hold at every corner.
+
+The redraw took two recorded attempts. The first, with trunks of 1.0 um
+and base runs at the height of the device's base bar, met both rows
+(-20.86 dB and 0.24 at their worst corners) but left 4.45 ohm on the INP
+base bus. The second widened the trunks to 1.6 um and the base runs to
+1.2 um outside the device, and doubled the INP bus on Metal5, which brought
+INP to 1.72 ohm and INN from 3.34 to 0.95 ohm for 9 fF more on INP.
+
+Signoff's extraction leaves these bus resistances out (finding R12). The
+test ``test_bus_resistance_netlist.py`` puts each lumped resistance into a
+copy of the extracted netlist, in series at its port, or between the CE
+collectors and the CB emitters for a midpoint. At tt, 27 C the pair's gain
+at 2.4 GHz falls by 0.25 dB and Sdd11 at 2.4 GHz rises by 0.15 dB. The
+hand calculation gives -0.26 dB from the 0.58 ohm of emitter bus against
+19.3 ohm of emitter impedance per side. The other resistances sit in
+series with a current source or with the small base current. The check
+takes each terminal's own metal as one node, so where the EP or EN lane
+passes through a device's emitter plate on its way to the next device,
+that plate counts as no resistance and the farther devices read a little
+low.
+
+The kit draws HBT mismatch for each instance whatever its Nx (finding
+R19), so the redraw's 22 instances spread Sdd11 and the imbalance more
+than the first pair's 66, as the mismatch rows show. The gain rows under
+mismatch wait for the ``sp`` bench and its Monte Carlo.
+
 Findings of the design review
 -----------------------------
 

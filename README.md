@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -241,6 +241,8 @@ The CE devices stand in four columns, P N N P, in two rows, so both sides share 
 
 The bench runs under signoff, which gives it the corner's models and the netlist. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml pair_sp --corner tt`, with `--schematic` for the schematic. `make study-pair` prints the table of schematic against extracted figures at tt, 27 C, with the wiring capacitance read from the extracted netlist.
 
+signoff's extraction gives the wires to an npn13G2 no resistance, so `checks/bus_resistance.py` measures them from the GDS, with the sheet and via resistances of the kit's typical parasitics file `libs.tech/parasitics/itf/sg13g2_typ.itf`. It solves each net as a grid of its drawn metal with every via cut as a resistor. The open item stays on `signoff/pending` as `brief:pex:npn_bus_resistance`.
+
 The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating with the wrong sign (finding R21 of the design review). At 2.4 GHz and above the thermal term is small against the capacitances that set Sdd11, and it is the same on both sides.
 
 ## Files
@@ -288,6 +290,7 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make test-python` | runs the pytest suites |
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
+| `make check-buses` | prints the resistance from each port of the pair to each HBT terminal, and the largest base, emitter and collector figures |
 | `make study-pair` | prints the pair's input capacitance, Sdd11, P to N balance and wiring capacitance at tt, 27 C, schematic against extracted |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
