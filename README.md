@@ -243,7 +243,7 @@ The bench runs under signoff, which gives it the corner's models and the netlist
 
 signoff's extraction gives the wires to an npn13G2 no resistance, so `checks/bus_resistance.py` measures them from the GDS, with the sheet and via resistances of the kit's typical parasitics file `libs.tech/parasitics/itf/sg13g2_typ.itf`. It solves each net as a grid of its drawn metal with every via cut as a resistor. The open item stays on `signoff/pending` as `brief:pex:npn_bus_resistance`.
 
-The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating with the wrong sign (finding R21 of the design review). At 2.4 GHz and above the thermal term is small against the capacitances that set Sdd11, and it is the same on both sides.
+The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating with the wrong sign (finding R21 of the design review). The test `tests/test_pair_sp_self_heating.py` runs the bench on the schematic at tt, 27 C once as drawn and once with every HBT isothermal at its own temperature rise. Sdd11 moves by less than 0.001 dB and the gain by 0.0004 dB, so the error does not reach these figures.
 
 ## Files
 
