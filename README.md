@@ -309,4 +309,4 @@ Every target that runs a tool first checks the kit. When `PDK_ROOT` is unset or 
 
 A test that fails for a known reason stays in the suite and is listed in `tests/misses`. Each line gives the file, the test, how it fails and the reason, as in `extract.test extract-ft result f_T of the .sp data ...`. How it fails is always `result`, which means that the test fails by its own result check. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails the run on a failing test that is not listed, and on a listed test that no longer fails. It also fails the run on a listed test that fails any other way, such as an error in its body, a wrong return code, a failed setup or cleanup, or wrong output, and the file's FAIL line then names the test and the first line of the error. A new bug in a listed test therefore can't hide behind its old reason.
 
-The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants against scikit-rf, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
+The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants and the mixed-mode reduction against scikit-rf, and the bus resistance check against hand calculations. They put the measured bus resistance into a copy of the extracted pair, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
