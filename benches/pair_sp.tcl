@@ -2,17 +2,19 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] compass]
 package require drive_compass
+source [file join [file dirname [file normalize [info script]]] pair_op.tcl]
 
 namespace eval ::pair_sp {
     namespace path ::drive_compass
 
-    # Testbench bias, as in the pair's DC bench
-    variable load_ohm 190
-    variable tail_amp 3.2e-3
+    # Testbench bias of the operating-point bench, with the degeneration
+    # and the input terminations added
+    variable load_ohm $::pair_op::load_ohm
+    variable tail_amp $::pair_op::tail_amp
+    variable input_volt $::pair_op::input_volt
+    variable cascode_volt $::pair_op::cascode_volt
     variable degeneration_ohm 20
     variable termination_ohm 50
-    variable input_volt 1.35
-    variable cascode_volt 2.35
 
     # Ports and sweep, 0.5 to 4 GHz in steps of 0.1 GHz
     variable reference_ohm 50

@@ -188,11 +188,7 @@ proc ::drive_compass::multiport::read_touchstone {path} {
     if {![regexp -nocase {\.s(\d+)p$} $path -> count] || $count < 3} {
         error "touchstone: $path is not named .sNp with N of 3 or more"
     }
-    if {[catch {open $path} handle]} {
-        error "touchstone: can't read $path"
-    }
-    set text [::read $handle]
-    close $handle
+    lassign [touchstone::data_lines $path] reference lines
 
     # List the line lengths of one frequency
     # A matrix row starts a line and runs on over lines of four entries.
@@ -204,54 +200,23 @@ proc ::drive_compass::multiport::read_touchstone {path} {
     }
     lset lengths 0 [expr {[lindex $lengths 0] + 1}]
 
-    set option ""
+    # Check each line's count and numbers
     set numbers {}
     set starts {}
-    set number 0
     set position 0
     set per_frequency [expr {1 + 2 * $count * $count}]
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {!.*$} $line {}]]
-        if {$line eq ""} {
-            continue
-        }
-
-        # Read the option line
-        if {[string index $line 0] eq "#"} {
-            if {$option ne ""} {
-                error "touchstone: $path line $number is a second option line"
-            }
-            set option [string tolower [regexp -all -inline {\S+} [string range $line 1 end]]]
-            if {[llength $option] != 5 || [lrange $option 0 3] ne {hz s ri r}
-                    || ![string is double -strict [lindex $option 4]] || !([lindex $option 4] > 0.0)} {
-                error "touchstone: $path line $number is '$line', and only '# Hz S RI R <ohm>' is read"
-            }
-            continue
-        }
-        if {$option eq ""} {
-            error "touchstone: $path line $number comes before the option line"
-        }
-
-        # Check the numbers of one line
-        set words [regexp -all -inline {\S+} $line]
-        foreach word $words {
-            if {![ngspice::finite $word]} {
-                error "touchstone: $path line $number has '$word', which is not a finite number"
-            }
-        }
+    foreach line $lines {
+        lassign $line number words
         set expected [lindex $lengths $position]
         if {[llength $words] != $expected} {
             error "touchstone: $path line $number has [llength $words] numbers where a $count-port file has $expected"
         }
+        touchstone::check_finite $path $number $words
         if {$position == 0} {
             lappend starts $number
         }
         set position [expr {($position + 1) % [llength $lengths]}]
         lappend numbers {*}$words
-    }
-    if {[llength $numbers] == 0} {
-        error "touchstone: $path holds no data"
     }
     if {[llength $numbers] % $per_frequency != 0} {
         error "touchstone: $path ends inside the frequency that starts on line [lindex $starts end]"
@@ -276,7 +241,7 @@ proc ::drive_compass::multiport::read_touchstone {path} {
         }
         lappend rows [list $frequency $s]
     }
-    return [dict create reference [lindex $option 4] ports $count rows $rows]
+    return [dict create reference $reference ports $count rows $rows]
 }
 
 # Write a Touchstone file of three or more ports

@@ -223,7 +223,7 @@ test pair-read-data {a sweep of two points reads back, and a missing, garbled or
         {*}[lmap name {no_such.data garbled.data short_row.data empty.data} {
             regsub {^.*/} [error_of {pair_sp::read_data [file join $folder $name]}] {}
         }]
-} -result {2 6.000000000e+08 0.31-0.32j no_such.data {garbled.data line 2 has '0.5y', which is not a finite number} {short_row.data line 3 has 31 numbers, and a row of 16 S-parameters has 33} {empty.data holds no sweep}}
+} -result {2 6.000000000e+08 0.31-0.32j no_such.data {garbled.data line 3 has '0.5y', which is not a finite number} {short_row.data line 4 has 31 numbers, and a row of 16 S-parameters has 33} {empty.data holds no sweep}}
 
 puts "pair_sp.test: the bench in ngspice"
 

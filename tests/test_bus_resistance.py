@@ -184,6 +184,17 @@ def terminal_of(results, kind, net):
     return found[0]
 
 
+def emitter_deviation(gds, json_path, expected):
+    # Run the check on a cell named top and compare BUS's emitter figure
+    completed = run_check(gds, "top", json_path)
+    assert completed.returncode == 0
+    results = json.loads(json_path.read_text())
+    measured = terminal_of(results, "emitter", "BUS")["ohm"]
+    deviation = measured / expected - 1
+    progress(f"measured {measured:.5f} ohm, expected {expected:.5f} ohm, deviation {100 * deviation:+.3f} %")
+    return deviation
+
+
 @pytest.mark.parametrize("form", DEVICE_FORMS)
 def test_straight_strip(tmp_path, form):
     # Take a width and length off the 0.1 um grid
@@ -199,13 +210,7 @@ def test_straight_strip(tmp_path, form):
     layout.write(str(gds))
 
     # Compare with sheet resistance times squares
-    completed = run_check(gds, "top", tmp_path / "strip.json")
-    assert completed.returncode == 0
-    results = json.loads((tmp_path / "strip.json").read_text())
-    measured = terminal_of(results, "emitter", "BUS")["ohm"]
-    expected = sheet("Metal2") * length / width
-    deviation = measured / expected - 1
-    progress(f"measured {measured:.5f} ohm, expected {expected:.5f} ohm, deviation {100 * deviation:+.3f} %")
+    deviation = emitter_deviation(gds, tmp_path / "strip.json", sheet("Metal2") * length / width)
     assert abs(deviation) < 0.05
 
 
@@ -238,13 +243,8 @@ def test_strip_with_via(tmp_path):
     layout.write(str(gds))
 
     # Compare with the two strips and four cuts in parallel
-    completed = run_check(gds, "top", tmp_path / "via.json")
-    assert completed.returncode == 0
-    results = json.loads((tmp_path / "via.json").read_text())
-    measured = terminal_of(results, "emitter", "BUS")["ohm"]
     expected = sheet("Metal3") * length3 / width + via("Via2") / 4 + sheet("Metal2") * length2 / width
-    deviation = measured / expected - 1
-    progress(f"measured {measured:.5f} ohm, expected {expected:.5f} ohm, deviation {100 * deviation:+.3f} %")
+    deviation = emitter_deviation(gds, tmp_path / "via.json", expected)
     assert abs(deviation) < 0.05
 
 

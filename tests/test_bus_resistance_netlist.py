@@ -3,9 +3,9 @@
 import json
 import math
 import os
-import re
-import subprocess
 from pathlib import Path
+
+from pair_sp_runs import figures, run, write_header
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 WORK = REPOSITORY / "build" / "tests" / "bus_resistance_netlist"
@@ -17,24 +17,6 @@ EMITTER_OHM = 10.0 + 0.025865 / 3.2e-3 + 1.19
 
 def progress(message):
     print(f"test_bus_resistance_netlist: {message}", flush=True)
-
-
-def run(command, **options):
-    # Run a command from the project's root and fail with its output
-    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=600, **options)
-    assert result.returncode == 0, f"{' '.join(map(str, command))} failed:\n{result.stdout}\n{result.stderr}"
-    return result.stdout
-
-
-def write_header(path):
-    # Write the tt models at 27 C, as signoff's header gives them
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    path.write_text("* tt, written by test_bus_resistance_netlist.py\n"
-                    f".lib {models / 'cornerHBT.lib'} hbt_typ\n"
-                    f".lib {models / 'cornerRES.lib'} res_typ\n"
-                    f".lib {models / 'cornerCAP.lib'} cap_typ\n"
-                    ".temp 27\n")
-    return path
 
 
 def lumped_resistances(report):
@@ -82,18 +64,6 @@ def insert_resistances(netlist, resistances):
     return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 
-def figures(header, netlist, folder):
-    # Run the pair_sp bench and read its figures
-    output = run(["tclsh", "tests/run_pair_sp.tcl", str(header), str(netlist), str(folder)])
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"figure (\S+) (\S+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    assert "pair_gain_db" in values and "sdd11_2.4e9" in values, output
-    return values
-
-
 def test_bus_resistance_changes_gain_and_sdd11():
     WORK.mkdir(parents=True, exist_ok=True)
     progress("drawing the layout and extracting the pair with signoff")
@@ -114,7 +84,7 @@ def test_bus_resistance_changes_gain_and_sdd11():
     progress("running pair_sp on the extracted netlist and on a copy with the resistances")
     copy = WORK / "cascode_pair_with_buses.spice"
     copy.write_text(insert_resistances(extracted, resistances))
-    header = write_header(WORK / "header.spice")
+    header = write_header(WORK / "header.spice", "test_bus_resistance_netlist.py")
     plain = figures(header, extracted, WORK / "extracted")
     with_buses = figures(header, copy, WORK / "with_buses")
     gain_change = with_buses["pair_gain_db"] - plain["pair_gain_db"]

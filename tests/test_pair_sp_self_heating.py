@@ -1,9 +1,9 @@
 # Self-heating in the pair_sp figures
 
-import os
 import re
-import subprocess
 from pathlib import Path
+
+from pair_sp_runs import figures, run, write_header
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 WORK = REPOSITORY / "build" / "tests" / "pair_sp_self_heating"
@@ -22,13 +22,6 @@ def progress(message):
     print(f"test_pair_sp_self_heating: {message}", flush=True)
 
 
-def run(command):
-    # Run a command from the project's root and fail with its output
-    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, f"{' '.join(map(str, command))} failed:\n{result.stdout}\n{result.stderr}"
-    return result.stdout
-
-
 def isothermal_copy(text):
     # Turn self-heating off and set each device at its own rise instead
     lines = []
@@ -42,18 +35,6 @@ def isothermal_copy(text):
     return "\n".join(lines) + "\n"
 
 
-def figures(header, netlist, folder):
-    # Run the pair_sp bench and read its figures
-    output = run(["tclsh", "tests/run_pair_sp.tcl", str(header), str(netlist), str(folder)])
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"figure (\S+) (\S+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    assert "pair_s11_db" in values and "pair_gain_db" in values, output
-    return values
-
-
 def test_self_heating_leaves_pair_figures():
     WORK.mkdir(parents=True, exist_ok=True)
     progress("netlisting the pair")
@@ -62,13 +43,7 @@ def test_self_heating_leaves_pair_figures():
     copy.write_text(isothermal_copy(NETLIST.read_text()))
     assert copy.read_text().count("selft=0") == 16
 
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = WORK / "header.spice"
-    header.write_text("* tt, written by test_pair_sp_self_heating.py\n"
-                      f".lib {models / 'cornerHBT.lib'} hbt_typ\n"
-                      f".lib {models / 'cornerRES.lib'} res_typ\n"
-                      f".lib {models / 'cornerCAP.lib'} cap_typ\n"
-                      ".temp 27\n")
+    header = write_header(WORK / "header.spice", "test_pair_sp_self_heating.py")
 
     # ngspice's .sp carries the self-heating term with the wrong sign
     # (finding R21), so the bench's figures are held against isothermal

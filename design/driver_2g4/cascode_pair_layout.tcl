@@ -234,6 +234,9 @@ proc ::pair::draw {gds_out} {
     if {$::sizes::cb_rows != 1 || (2 * $::sizes::cb_units_per_side) % 4 != 0} {
         error "cascode_pair: the floorplan draws one CB row of whole ABBA groups"
     }
+    if {$::sizes::dummies_per_row_end != 1} {
+        error "cascode_pair: the floorplan draws one dummy at each end of a row, sizes.tcl asks for $::sizes::dummies_per_row_end"
+    }
     if {$::sizes::cb_nx != 1} {
         error "cascode_pair: the CB row uses the kit's cell of one stripe, sizes.tcl asks for cb_nx = $::sizes::cb_nx"
     }
@@ -260,7 +263,7 @@ proc ::pair::draw {gds_out} {
     set outer_edge [expr {[lindex $columns end 1] + $width / 2.0}]
     set input_inner [expr {$outer_edge + $trunk_space}]
     set input_outer [expr {$input_inner + $trunk_width}]
-    set dummy_x [expr {$input_outer + $trunk_space - $pitch / 2.0 + $pitch}]
+    set dummy_x [expr {$input_outer + $trunk_space + $pitch / 2.0}]
 
     # Stack the CE rows above the input channel
     set row_y {}

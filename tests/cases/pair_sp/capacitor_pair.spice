@@ -1,4 +1,4 @@
-* Stand-in for cascode_pair: 183 fF across each input, written by hand for pair_sp.test
+* Stand-in for cascode_pair: 183 fF across each input, written by tests/cases/pair_sp/make_cases.py for pair_sp.test
 * Each input drives its own output through 40 mS, so the two sides are equal.
 .subckt cascode_pair INP INN EP EN VCB OUTP OUTN VSS
 Cinp INP VSS 183f
