@@ -4,6 +4,7 @@ namespace eval ::drive_compass::size {
     namespace path ::drive_compass
 
     variable configurations {ce cb cascode}
+    variable outputs {collector follower}
 
     # Peak collector current over the peak signal current, for class A
     variable class_a_margin 1.25
@@ -36,8 +37,9 @@ namespace eval ::drive_compass::size {
 # Check the settings of one sizing
 proc ::drive_compass::size::settings {arguments} {
     variable configurations
+    variable outputs
     set settings [dict create gain "" freq "" config "" source 50 load 50 power 0 corner typ temp 27 vce 1.2 \
-        folder "" kit ""]
+        output collector collector_load "" differential 0 folder "" kit ""]
     foreach {name value} $arguments {
         if {![dict exists $settings $name]} {
             error "size: unknown setting '$name'"
@@ -48,15 +50,35 @@ proc ::drive_compass::size::settings {arguments} {
     if {$config ni $configurations} {
         error "size: the configuration '$config' is not one of [join $configurations {, }]"
     }
-    foreach {name unit} {gain dB freq Hz source ohm load ohm power dBm} {
+    if {$output ni $outputs} {
+        error "size: the output '$output' is not one of [join $outputs {, }]"
+    }
+    if {![string is boolean -strict $differential]} {
+        error "size: the differential setting '$differential' is not a boolean"
+    }
+
+    # Check the collector load against the output
+    if {$output eq "follower" && $collector_load eq ""} {
+        error "size: a follower output needs --collector-load, the gain stage's collector resistor"
+    }
+    if {$output eq "collector" && $collector_load ne ""} {
+        error "size: --collector-load applies to a follower output only, and a collector output drives the load itself"
+    }
+    set numbers {gain dB freq Hz source ohm load ohm power dBm}
+    set positive {freq source load}
+    if {$output eq "follower"} {
+        lappend numbers collector_load ohm
+        lappend positive collector_load
+    }
+    foreach {name unit} $numbers {
         set value [dict get $settings $name]
         if {![string is double -strict $value]} {
-            error "size: --$name '$value' is not a number of $unit"
+            error "size: --[string map {_ -} $name] '$value' is not a number of $unit"
         }
     }
-    foreach name {freq source load} {
+    foreach name $positive {
         if {!([dict get $settings $name] > 0.0)} {
-            error "size: --$name must be above zero"
+            error "size: --[string map {_ -} $name] must be above zero"
         }
     }
     if {$folder eq ""} {
@@ -64,6 +86,23 @@ proc ::drive_compass::size::settings {arguments} {
     }
     dict set settings corner [extract::corner $corner]
     bias_point::check_vce Q1 $config $vce
+    return $settings
+}
+
+# Take one half-circuit of a differential driver
+# The source, the load and the power are given for the whole driver, so
+# each half takes half the resistance and half the power. The collector
+# load is one side's resistor and stays as given. The half-circuit's G_T is
+# the differential G_T.
+proc ::drive_compass::size::half_circuit {settings} {
+    if {![dict get $settings differential]} {
+        return $settings
+    }
+    dict set settings whole [dict create source [dict get $settings source] load [dict get $settings load] \
+        power [dict get $settings power]]
+    dict set settings source [expr {[dict get $settings source] / 2.0}]
+    dict set settings load [expr {[dict get $settings load] / 2.0}]
+    dict set settings power [expr {[dict get $settings power] - 10.0 * log10(2.0)}]
     return $settings
 }
 
@@ -106,8 +145,8 @@ proc ::drive_compass::size::peak_density {settings} {
 }
 
 # Extract one device of a size in a folder of its own
-proc ::drive_compass::size::extract_at {settings nx current} {
-    set folder [file join [dict get $settings folder] [format "nx%d_ic%.6g" $nx $current]]
+proc ::drive_compass::size::extract_at {settings nx current {group ""}} {
+    set folder [file join [dict get $settings folder] {*}$group [format "nx%d_ic%.6g" $nx $current]]
     return [extract::run corner [dict get $settings corner] temp [dict get $settings temp] nx $nx \
         ic $current vce [dict get $settings vce] folder $folder kit [dict get $settings kit]]
 }
@@ -134,7 +173,7 @@ proc ::drive_compass::size::arrangement {stripes} {
 }
 
 # Make a bias point of count devices in parallel with a degeneration
-proc ::drive_compass::size::parallel_point {result count degeneration role} {
+proc ::drive_compass::size::parallel_point {result count degeneration role {device Q1}} {
     set elements [dict get $result elements]
     set scaled [dict create]
     dict for {name value} $elements {
@@ -148,7 +187,7 @@ proc ::drive_compass::size::parallel_point {result count degeneration role} {
         }
     }
     dict set scaled rex [expr {[dict get $scaled rex] + $degeneration}]
-    return [bias_point::create Q1 $role [dict get $result vce] [expr {[dict get $result ic] * $count}] $scaled]
+    return [bias_point::create $device $role [dict get $result vce] [expr {[dict get $result ic] * $count}] $scaled]
 }
 
 # Form the Y matrix of a configuration
@@ -179,12 +218,113 @@ proc ::drive_compass::size::transducer_gain {y source load} {
     return [expr {4.0 * $transfer ** 2 / ($source * $load)}]
 }
 
+# Form the common-collector Y matrix from the common-emitter one
+# The CE matrix is the indefinite admittance matrix of base, collector and
+# emitter with the emitter row and column struck out. Restoring them and
+# striking out the collector leaves base to emitter with the collector at
+# AC ground.
+proc ::drive_compass::size::common_collector_y {ce_y} {
+    lassign $ce_y y11 y12 y21 y22
+    return [matrix::make $y11 [complex::neg [complex::add $y11 $y12]] \
+        [complex::neg [complex::add $y11 $y21]] [complex::add $y11 $y12 $y21 $y22]]
+}
+
+# Find the follower's voltage gain and input resistance into its load
+# Both are taken with the load on the emitter, so neither depends on the
+# impedance that drives the base.
+proc ::drive_compass::size::follower_load {follower_y load} {
+    lassign $follower_y y11 y12 y21 y22
+    set output [complex::add $y22 [complex::make [expr {1.0 / $load}]]]
+    set gain [complex::neg [complex::div $y21 $output "the follower's loaded output admittance"]]
+    set input [complex::sub $y11 [complex::div [complex::mul $y12 $y21] $output "the follower's loaded output admittance"]]
+
+    # Refuse an input that gives power back, since RL in parallel with it is no load
+    if {!([complex::re $input] > 0.0)} {
+        error [format "size: the follower's input conductance is %.4g S into %g ohm, which is not positive" \
+            [complex::re $input] $load]
+    }
+    if {!([complex::abs $gain] > 0.0)} {
+        error "size: the follower has no voltage gain into $load ohm"
+    }
+    return [dict create voltage_gain [complex::abs $gain] input_resistance [expr {1.0 / [complex::re $input]}]]
+}
+
+# Put the collector load on a stage and drive the follower with it
+proc ::drive_compass::size::follower_chain {stage_y collector_load follower_y} {
+    set zero [complex::make 0.0]
+    set shunt [matrix::make $zero $zero $zero [complex::make [expr {1.0 / $collector_load}]]]
+    set loaded [twoport::convert y abcd [matrix::add $stage_y $shunt]]
+    return [twoport::convert abcd y [matrix::mul $loaded [twoport::convert y abcd $follower_y]]]
+}
+
+# Count the follower's stripes at the density of peak f_T
+proc ::drive_compass::size::follower_arrangement {current density} {
+    set stripes [expr {max(1, int(ceil($current / $density - 1e-9)))}]
+    lassign [arrangement $stripes] nx count
+    return [dict create stripes $stripes nx $nx count $count]
+}
+
+# Size the follower and the gain stage's current that drives it
+# The follower takes no class-A margin. Its sink clips only the negative
+# peak, and a wave clipped on one side loses 1 dB of its fundamental only
+# at 1.5 times the clipping amplitude, about 2.5 dB of output power above
+# the onset, so the 1 dB compression point lies above the given power.
+proc ::drive_compass::size::follower_size {settings swing peak} {
+    variable class_a_margin
+    set current [dict get $swing peak_current]
+    set arrangement [follower_arrangement $current [dict get $peak density]]
+    dict with arrangement {}
+    set result [extract_at $settings $nx [expr {$current / $count}] follower]
+
+    # Form the follower's two-port from the device's CE matrix
+    set point [parallel_point $result $count 0.0 ce Q2]
+    set ce_y [twoport::convert h y [hbt_model::h_parameters ce $point [dict get $settings freq]]]
+    set y [common_collector_y $ce_y]
+    set loaded [follower_load $y [dict get $settings load]]
+
+    # Carry the collector swing into RL in parallel with the follower
+    set collector_volt [expr {[dict get $swing peak_volt] / [dict get $loaded voltage_gain]}]
+    set collector_load [dict get $settings collector_load]
+    set input_resistance [dict get $loaded input_resistance]
+    set node_resistance [expr {1.0 / (1.0 / $collector_load + 1.0 / $input_resistance)}]
+    return [dict merge $arrangement $loaded [dict create current $current y $y collector_volt $collector_volt \
+        node_resistance $node_resistance stage_current [expr {$class_a_margin * $collector_volt / $node_resistance}]]]
+}
+
+# Take the two-port between the source and the load
+proc ::drive_compass::size::chain_y {settings stage_y} {
+    if {[dict get $settings output] eq "collector"} {
+        return $stage_y
+    }
+    return [follower_chain $stage_y [dict get $settings collector_load] [dict get $settings follower_y]]
+}
+
 # Take the gain in dB of one size with a degeneration
 proc ::drive_compass::size::gain_db {settings result count degeneration} {
+    set y [chain_y $settings [sized_y $settings $result $count $degeneration]]
+    return [invariants::db [transducer_gain $y [dict get $settings source] [dict get $settings load]]]
+}
+
+# Form the gain stage's Y matrix of one size with a degeneration
+proc ::drive_compass::size::sized_y {settings result count degeneration} {
     set ce_point [parallel_point $result $count $degeneration ce]
     set cb_point [parallel_point $result $count [expr {[dict get $settings config] eq "cb" ? $degeneration : 0.0}] cb]
-    set y [stage_y [dict get $settings config] $ce_point $cb_point [dict get $settings freq]]
-    return [invariants::db [transducer_gain $y [dict get $settings source] [dict get $settings load]]]
+    return [stage_y [dict get $settings config] $ce_point $cb_point [dict get $settings freq]]
+}
+
+# Find k, mu, S11 and S22 between the source and the load
+# S is taken with each port referred to its own resistance, so S11 is the
+# input's reflection against the source with the load on the output, and
+# S22 the output's against the load with the source on the input.
+proc ::drive_compass::size::terminated_figures {y source load} {
+    set scale [dict create 11 $source 12 [expr {sqrt($source * $load)}] 21 [expr {sqrt($source * $load)}] 22 $load]
+    set normal {}
+    foreach entry $y position {11 12 21 22} {
+        lappend normal [complex::scale $entry [dict get $scale $position]]
+    }
+    set s [twoport::convert y s $normal 1.0]
+    return [dict create k [invariants::rollett_k y $y] mu [invariants::mu s $s 1.0] \
+        s11 [matrix::entry $s 1 1] s22 [matrix::entry $s 2 2]]
 }
 
 # Find the degeneration that brings the gain down to the target
@@ -290,27 +430,70 @@ proc ::drive_compass::size::least_stripes {settings current peak trials_name} {
     return $best
 }
 
+# Find the VCE and the peak f_T density of a follower output
+# The gain stage's swing comes from the follower's voltage gain, which
+# comes from an extraction at the VCE, so the VCE is raised and the devices
+# extracted again until the swing fits.
+proc ::drive_compass::size::follower_output {settings swing} {
+    variable saturation_vce
+    variable rounds
+    set given [dict get $settings vce]
+    set role [expr {[dict get $settings config] eq "cascode" ? "cb" : [dict get $settings config]}]
+    set vce [expr {max($given, $saturation_vce + [dict get $swing peak_volt])}]
+    for {set round 0} {$round < $rounds} {incr round} {
+        bias_point::check_vce Q1 $role $vce
+        bias_point::check_vce Q2 follower $vce
+        dict set settings vce $vce
+
+        # Size the follower at this VCE
+        puts [format "size: finding the current per stripe of peak f_T at a VCE of %.4g V" $vce]
+        set peak [peak_density $settings]
+        set follower [follower_size $settings $swing $peak]
+        puts [format "size: follower of %d device(s) of Nx=%d, voltage gain %.4f, input resistance %.4g kohm" \
+            [dict get $follower count] [dict get $follower nx] [dict get $follower voltage_gain] \
+            [expr {[dict get $follower input_resistance] / 1e3}]]
+
+        # Keep the VCE once the collector swing fits under it
+        set needed [expr {max($given, $saturation_vce + [dict get $follower collector_volt])}]
+        if {$needed <= $vce} {
+            dict set settings follower_y [dict get $follower y]
+            return [list $settings $peak $follower]
+        }
+
+        # Raise it to the next millivolt and size again
+        # The follower's gain barely moves with VCE, so the rounding lets
+        # the next round settle.
+        set vce [expr {ceil($needed * 1e3) / 1e3}]
+    }
+    error "size: the VCE of the collector swing did not settle in $rounds rounds"
+}
+
 # Size a stage
 proc ::drive_compass::size::run {args} {
     variable saturation_vce
     variable current_steps
     variable current_factor
-    set settings [settings $args]
+    set settings [half_circuit [settings $args]]
     dict with settings {}
-
-    # Fit the swing under the breakdown rule
     set swing [swing $power $load]
-    set needed_vce [expr {$saturation_vce + [dict get $swing peak_volt]}]
-    set vce [expr {max($vce, $needed_vce)}]
-    bias_point::check_vce Q1 [expr {$config eq "cascode" ? "cb" : $config}] $vce
-    dict set settings vce $vce
+    set follower ""
 
-    # Find the peak f_T density
-    puts "size: finding the current per stripe of peak f_T"
-    set peak [peak_density $settings]
+    # Fit the swing under the breakdown rule and find the starting current
+    if {$output eq "collector"} {
+        set needed_vce [expr {$saturation_vce + [dict get $swing peak_volt]}]
+        set vce [expr {max($vce, $needed_vce)}]
+        bias_point::check_vce Q1 [expr {$config eq "cascode" ? "cb" : $config}] $vce
+        dict set settings vce $vce
+        puts "size: finding the current per stripe of peak f_T"
+        set peak [peak_density $settings]
+        set current [dict get $swing collector_current]
+    } else {
+        lassign [follower_output $settings $swing] settings peak follower
+        set current [dict get $follower stage_current]
+    }
+    set start $current
 
     # Raise the current until the target gain is in reach
-    set current [dict get $swing collector_current]
     set trials {}
     for {set step 0} {$step <= $current_steps} {incr step} {
         set answer [least_stripes $settings $current $peak trials]
@@ -324,28 +507,90 @@ proc ::drive_compass::size::run {args} {
         error [format "size: no %s stage reaches %.4g dB at %.4g GHz between %g and %g ohm, and the highest G_T found is %.2f dB" \
             $config $gain [expr {$freq / 1e9}] $source $load $highest]
     }
-    return [dict merge $settings [dict remove $answer holds needed] [dict create swing $swing peak $peak trials $trials]]
+
+    # Take the figures of the sized chain
+    set figures ""
+    if {$output eq "follower"} {
+        set y [chain_y $settings [sized_y $settings [dict get $answer result] [dict get $answer count] \
+            [dict get $answer degeneration]]]
+        set figures [terminated_figures $y [dict get $settings source] [dict get $settings load]]
+    }
+    return [dict merge $settings [dict remove $answer holds needed] [dict create swing $swing peak $peak \
+        trials $trials start_current $start follower $follower figures $figures]]
+}
+
+# Print a table of quantities, each row a label, a value format and a value
+proc ::drive_compass::size::print_table {width rows} {
+    foreach row $rows {
+        lassign $row label form value
+        puts [format "%-*s $form" $width $label $value]
+    }
 }
 
 # Print the sizing
 proc ::drive_compass::size::report {sized} {
     dict with sized {}
     puts ""
-    puts [format "drive-compass size: %s, %.4g dB at %.4g GHz, source %g ohm, load %g ohm, %g dBm out, corner %s, %s C" \
-        $config $gain [expr {$freq / 1e9}] $source $load $power $corner $temp]
-    puts [format "swing: %.3g V and %.3g mA peak into the load, so %.3g mA of collector current with the class-A margin" \
-        [dict get $swing peak_volt] [expr {[dict get $swing peak_current] * 1e3}] \
-        [expr {[dict get $swing collector_current] * 1e3}]]
+    set stage [expr {$output eq "follower" ? "$config with an emitter-follower output" : $config}]
+    puts [format "drive-compass size: %s, %.4g dB at %.4g GHz, source %g ohm, load %g ohm, %.4g dBm out, corner %s, %s C" \
+        $stage $gain [expr {$freq / 1e9}] $source $load $power $corner $temp]
+    if {$differential} {
+        puts [format "differential: one half-circuit of a driver with %g ohm of source, %g ohm of load and %.4g dBm out in all" \
+            [dict get $whole source] [dict get $whole load] [dict get $whole power]]
+    }
+    if {$output eq "collector"} {
+        puts [format "swing: %.3g V and %.3g mA peak into the load, so %.3g mA of collector current with the class-A margin" \
+            [dict get $swing peak_volt] [expr {[dict get $swing peak_current] * 1e3}] \
+            [expr {[dict get $swing collector_current] * 1e3}]]
+    } else {
+        puts [format "swing: %.3g V peak into the load, and %.3g V peak at the collector over the follower's voltage gain of %.4f" \
+            [dict get $swing peak_volt] [dict get $follower collector_volt] [dict get $follower voltage_gain]]
+        puts [format "collector node: RL in parallel with the follower's input resistance of %.4g kohm is %.4g ohm" \
+            [expr {[dict get $follower input_resistance] / 1e3}] [dict get $follower node_resistance]]
+    }
+    if {$output eq "follower" && $current > $start_current * (1.0 + 1e-9)} {
+        puts [format "current: raised from the swing's %.4g mA to reach the gain" [expr {$start_current * 1e3}]]
+    }
     puts [format "peak f_T: %.4g GHz at %.4g mA per stripe" [expr {[dict get $peak f_t] / 1e9}] \
         [expr {[dict get $peak density] * 1e3}]]
     puts ""
-    puts [format "%-28s %s" quantity value]
-    puts [format "%-28s %d" "Nx (stripes per device)" $nx]
-    puts [format "%-28s %.3g um" "emitter length, Nx x 0.90" [expr {$nx * 0.9}]]
-    puts [format "%-28s %d" "devices" $count]
-    puts [format "%-28s %.4g mA" "collector current" [expr {$current * 1e3}]]
-    puts [format "%-28s %.4g mA" "current per stripe" [expr {$current * 1e3 / ($nx * $count)}]]
-    puts [format "%-28s %.4g ohm" "emitter degeneration" $degeneration]
-    puts [format "%-28s %.3g V" "VCE of each HBT" $vce]
-    puts [format "%-28s %.2f dB" "transducer gain G_T" $gain_db]
+    if {$output eq "collector"} {
+        print_table 28 [list \
+            [list quantity %s value] \
+            [list "Nx (stripes per device)" %d $nx] \
+            [list "emitter length, Nx x 0.90" "%.3g um" [expr {$nx * 0.9}]] \
+            [list "devices" %d $count] \
+            [list "collector current" "%.4g mA" [expr {$current * 1e3}]] \
+            [list "current per stripe" "%.4g mA" [expr {$current * 1e3 / ($nx * $count)}]] \
+            [list "emitter degeneration" "%.4g ohm" $degeneration] \
+            [list "VCE of each HBT" "%.3g V" $vce] \
+            [list "transducer gain G_T" "%.2f dB" $gain_db]]
+        return
+    }
+
+    # Print the gain stage, the follower and the chain
+    set side [expr {$differential ? "quantity, one side" : "quantity"}]
+    set follower_nx [dict get $follower nx]
+    set follower_count [dict get $follower count]
+    print_table 40 [list \
+        [list $side %s value] \
+        [list "gain stage Nx (stripes per device)" %d $nx] \
+        [list "gain stage emitter length, Nx x 0.90" "%.3g um" [expr {$nx * 0.9}]] \
+        [list "gain stage devices" %d $count] \
+        [list "gain stage collector current" "%.4g mA" [expr {$current * 1e3}]] \
+        [list "gain stage current per stripe" "%.4g mA" [expr {$current * 1e3 / ($nx * $count)}]] \
+        [list "emitter degeneration" "%.4g ohm" $degeneration] \
+        [list "RL, the collector load" "%g ohm" $collector_load] \
+        [list "follower Nx (stripes per device)" %d $follower_nx] \
+        [list "follower emitter length, Nx x 0.90" "%.3g um" [expr {$follower_nx * 0.9}]] \
+        [list "follower devices" %d $follower_count] \
+        [list "follower current, the peak load current" "%.4g mA" [expr {[dict get $follower current] * 1e3}]] \
+        [list "follower current per stripe" "%.4g mA" \
+            [expr {[dict get $follower current] * 1e3 / ($follower_nx * $follower_count)}]] \
+        [list "VCE of each HBT" "%.3g V" $vce] \
+        [list "transducer gain G_T" "%.2f dB" $gain_db] \
+        [list "Rollett's k" %.4g [dict get $figures k]] \
+        [list "mu, at the source and load" %.4g [dict get $figures mu]] \
+        [list "S11 against the source" "%.2f dB" [invariants::db [expr {[complex::abs [dict get $figures s11]] ** 2}]]] \
+        [list "S22 against the load" "%.2f dB" [invariants::db [expr {[complex::abs [dict get $figures s22]] ** 2}]]]]
 }
