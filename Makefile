@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 
 PAIR_RUN := $(BUILD)/run/pair_table
 
-.PHONY: run pair-op study-pair test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-saturation test-tcl test-python proof count-tests signoff pending clean
+.PHONY: run pair-op study-pair test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -61,7 +61,10 @@ kit:
 	@test -d "$(KIT)" || { echo "kit: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2"; exit 1; }
 
 # Netlist the schematics with xschem
-netlist: $(BUILD)/netlist/cascode_pair.spice
+netlist: $(BUILD)/netlist/cascode_pair.spice $(BUILD)/netlist/driver_2g4.spice
+
+# The block netlist carries the pair's subcircuit from its schematic
+$(BUILD)/netlist/driver_2g4.spice: $(DESIGN)/cascode_pair.sch $(DESIGN)/cascode_pair.sym
 
 # xschem can exit 0 without a netlist or with a missing symbol written into
 # it, so the rule checks for both. It runs with a home folder of its own,
@@ -107,6 +110,10 @@ check-buses: layout setup
 # Study the common-mode impedance into the CB base node
 study-vcb: netlist
 	tclsh benches/vcb_common_mode.tcl $(BUILD)/netlist/cascode_pair.spice $(BUILD)/run/vcb_common_mode
+
+# Study the supply impedance that the block's decoupling leaves
+study-supply: netlist
+	tclsh benches/supply_impedance.tcl $(BUILD)/netlist/driver_2g4.spice $(BUILD)/run/supply_impedance
 
 # Study where one npn13G2 enters quasi-saturation
 study-saturation: | kit
