@@ -49,12 +49,7 @@ proc ::pair_sp::deck {header netlist supply} {
     variable stop_hz
     variable points
 
-    set vectors {}
-    for {set row 1} {$row <= 4} {incr row} {
-        for {set column 1} {$column <= 4} {incr column} {
-            lappend vectors S_${row}_$column
-        }
-    }
+    set vectors [multiport::sweep_vectors 4]
     set lines [list "cascode_pair S-parameter bench" \
         ".include [file normalize $header]" \
         ".include [file normalize $netlist]" \
@@ -95,64 +90,6 @@ proc ::pair_sp::deck {header netlist supply} {
         ".endc" \
         ".end"]
     return "[join $lines \n]\n"
-}
-
-# Read the S matrices that wrdata wrote
-# With wr_singlescale each line holds the frequency once, then the real and
-# imaginary parts of S_1_1, S_1_2 ... S_4_4.
-proc ::pair_sp::read_data {path} {
-    if {[catch {open $path} handle]} {
-        error "pair_sp: can't read the sweep $path"
-    }
-    set text [read $handle]
-    close $handle
-
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-
-        # Skip the header line of names
-        if {$number == 1 && ![string is double -strict [lindex $words 0]]} {
-            continue
-        }
-        if {[llength $words] != 33} {
-            error "pair_sp: $path line $number has [llength $words] numbers, and a row of 16 S-parameters has 33"
-        }
-        foreach word $words {
-            if {![ngspice::finite $word]} {
-                error "pair_sp: $path line $number has '$word', which is not a finite number"
-            }
-        }
-        set s {}
-        for {set row 0} {$row < 4} {incr row} {
-            set entries {}
-            for {set column 0} {$column < 4} {incr column} {
-                set index [expr {1 + 2 * (4 * $row + $column)}]
-                lappend entries [complex::make [lindex $words $index] [lindex $words [expr {$index + 1}]]]
-            }
-            lappend s $entries
-        }
-        lappend rows [list [lindex $words 0] $s]
-    }
-    if {[llength $rows] == 0} {
-        error "pair_sp: $path holds no sweep"
-    }
-    return $rows
-}
-
-# Find the row at a frequency
-proc ::pair_sp::row_at {rows frequency} {
-    foreach row $rows {
-        if {abs([lindex $row 0] - $frequency) <= 1e-6 * $frequency} {
-            return $row
-        }
-    }
-    error "pair_sp: the sweep has no point at [format %.4g [expr {$frequency / 1e9}]] GHz"
 }
 
 # Take the differential-mode input reflection of one S matrix
@@ -203,11 +140,11 @@ proc ::pair_sp::figures {rows reference} {
     }
 
     # Take the capacitance of a side at the band's top
-    set s [lindex [row_at $rows $capacitance_hz] 1]
+    set s [lindex [multiport::row_at $rows $capacitance_hz] 1]
     set capacitance [side_capacitance [sdd11 $s] $capacitance_hz $reference]
 
     # Compare the P and N transadmittance, input to own output
-    set y [multiport::s_to_y [lindex [row_at $rows $imbalance_hz] 1] $reference]
+    set y [multiport::s_to_y [lindex [multiport::row_at $rows $imbalance_hz] 1] $reference]
     set plus [multiport::entry $y 3 1]
     set minus [multiport::entry $y 4 2]
     set mean [complex::abs [complex::scale [complex::add $plus $minus] 0.5]]
@@ -217,7 +154,7 @@ proc ::pair_sp::figures {rows reference} {
     set imbalance [expr {100.0 * [complex::abs [complex::sub $plus $minus]] / $mean}]
 
     # Take the differential gain
-    set sdd [multiport::differential [lindex [row_at $rows $gain_hz] 1] {{1 2} {3 4}}]
+    set sdd [multiport::differential [lindex [multiport::row_at $rows $gain_hz] 1] {{1 2} {3 4}}]
     set gain [expr {20.0 * log10([complex::abs [multiport::entry $sdd 2 1]])}]
 
     return [dict create pair_s11_db $largest pair_s11_hz $largest_hz pair_cin_ff [expr {$capacitance * 1e15}] \
@@ -246,7 +183,7 @@ proc ::pair_sp::run {header netlist folder supply} {
     set deck [ngspice::write_deck $folder pair_sp.sp [deck $header $netlist $supply]]
     file delete [file join $folder pair_sp.data]
     ngspice::run $deck
-    set rows [read_data [file join $folder pair_sp.data]]
+    set rows [multiport::read_sweep [file join $folder pair_sp.data] 4]
     multiport::write_touchstone [file join $folder pair.s4p] $reference_ohm $rows \
         "Written by benches/pair_sp.tcl: ports 1 INP, 2 INN, 3 OUTP, 4 OUTN"
     return [figures $rows $reference_ohm]

@@ -52,12 +52,12 @@ proc ::pair_table::column {folder} {
     set reference [dict get $data reference]
     set column [pair_sp::figures $rows $reference]
     foreach frequency {1.5e9 2.4e9 3.5e9} {
-        set s [lindex [pair_sp::row_at $rows $frequency] 1]
+        set s [lindex [multiport::row_at $rows $frequency] 1]
         dict set column sdd11_$frequency [expr {20.0 * log10([complex::abs [pair_sp::sdd11 $s]])}]
     }
 
     # Take each input's own capacitance, the other ports shorted
-    set y [multiport::s_to_y [lindex [pair_sp::row_at $rows 3.5e9] 1] $reference]
+    set y [multiport::s_to_y [lindex [multiport::row_at $rows 3.5e9] 1] $reference]
     set w [expr {2.0 * acos(-1.0) * 3.5e9}]
     dict set column input_ff [expr {1e15 * [complex::im [multiport::entry $y 1 1]] / $w}]
     return $column

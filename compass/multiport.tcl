@@ -149,11 +149,8 @@ proc ::drive_compass::multiport::y_to_s {y z0} {
     return [mul [sub $identity $normal] $inverse]
 }
 
-# Reduce single-ended S to the differential-mode S of port pairs
-# Each pair is {plus minus}. The differential reference is twice the
-# single-ended one, so Sdd_ij = (S_pp - S_pm - S_mp + S_mm) / 2.
-proc ::drive_compass::multiport::differential {s pairs} {
-    set count [size $s]
+# Check port pairs against the ports of a network
+proc ::drive_compass::multiport::check_pairs {count pairs} {
     foreach pair $pairs {
         foreach port $pair {
             if {![string is integer -strict $port] || $port < 1 || $port > $count} {
@@ -164,19 +161,114 @@ proc ::drive_compass::multiport::differential {s pairs} {
             error "multiport: '{$pair}' is not a pair of two ports"
         }
     }
+}
+
+# Reduce single-ended S to the mixed-mode S of port pairs in one mode
+# Each pair is {plus minus}. A sign of -1 gives the differential mode, and
+# +1 the common mode, as sum = S_pp + S_mm + sign (S_pm + S_mp).
+proc ::drive_compass::multiport::mode {s pairs sign} {
+    check_pairs [size $s] $pairs
     set result {}
     foreach row_pair $pairs {
         lassign $row_pair plus_row minus_row
         set entries {}
         foreach column_pair $pairs {
             lassign $column_pair plus_column minus_column
-            set sum [complex::sub [complex::add [entry $s $plus_row $plus_column] [entry $s $minus_row $minus_column]] \
-                [entry $s $plus_row $minus_column] [entry $s $minus_row $plus_column]]
+            set cross [complex::add [entry $s $plus_row $minus_column] [entry $s $minus_row $plus_column]]
+            set sum [complex::add [entry $s $plus_row $plus_column] [entry $s $minus_row $minus_column] \
+                [complex::scale $cross $sign]]
             lappend entries [complex::scale $sum 0.5]
         }
         lappend result $entries
     }
     return $result
+}
+
+# Reduce single-ended S to the differential-mode S of port pairs
+# The differential reference is twice the single-ended one, so
+# Sdd_ij = (S_pp - S_pm - S_mp + S_mm) / 2.
+proc ::drive_compass::multiport::differential {s pairs} {
+    return [mode $s $pairs -1.0]
+}
+
+# Reduce single-ended S to the common-mode S of port pairs
+# The common-mode reference is half the single-ended one, so
+# Scc_ij = (S_pp + S_pm + S_mp + S_mm) / 2.
+proc ::drive_compass::multiport::common {s pairs} {
+    return [mode $s $pairs 1.0]
+}
+
+# Name the S vectors of an ngspice .sp run, row by row
+proc ::drive_compass::multiport::sweep_vectors {count} {
+    set vectors {}
+    for {set row 1} {$row <= $count} {incr row} {
+        for {set column 1} {$column <= $count} {incr column} {
+            lappend vectors S_${row}_$column
+        }
+    }
+    return $vectors
+}
+
+# Read the S matrices that ngspice's wrdata wrote
+# With wr_singlescale each line holds the frequency once, then the real and
+# imaginary parts of S_1_1, S_1_2 ... in the order of sweep_vectors.
+proc ::drive_compass::multiport::read_sweep {path count} {
+    if {[catch {open $path} handle]} {
+        error "multiport: can't read the sweep $path"
+    }
+    set text [read $handle]
+    close $handle
+
+    set width [expr {1 + 2 * $count * $count}]
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+
+        # Skip the header line of names
+        if {$number == 1 && ![string is double -strict [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != $width} {
+            error "multiport: $path line $number has [llength $words] numbers, and a row of [expr {$count * $count}] S-parameters has $width"
+        }
+        foreach word $words {
+            if {![ngspice::finite $word]} {
+                error "multiport: $path line $number has '$word', which is not a finite number"
+            }
+        }
+        set s {}
+        for {set row 0} {$row < $count} {incr row} {
+            set entries {}
+            for {set column 0} {$column < $count} {incr column} {
+                set index [expr {1 + 2 * ($count * $row + $column)}]
+                lappend entries [complex::make [lindex $words $index] [lindex $words [expr {$index + 1}]]]
+            }
+            lappend s $entries
+        }
+        if {[llength $rows] > 0 && !([lindex $words 0] > [lindex $rows end 0])} {
+            error "multiport: $path line $number does not rise in frequency"
+        }
+        lappend rows [list [lindex $words 0] $s]
+    }
+    if {[llength $rows] == 0} {
+        error "multiport: $path holds no sweep"
+    }
+    return $rows
+}
+
+# Find the row of a sweep at a frequency
+proc ::drive_compass::multiport::row_at {rows frequency} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $frequency) <= 1e-6 * $frequency} {
+            return $row
+        }
+    }
+    error "multiport: the sweep has no point at [format %.4g [expr {$frequency / 1e9}]] GHz"
 }
 
 # Read a Touchstone file of three or more ports

@@ -106,3 +106,18 @@ proc error_of {script} {
     }
     return $message
 }
+
+# Write a model header like signoff's, at tt and 27 C
+proc write_header {path writer} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set handle [open $path w]
+    puts $handle "* tt, written by $writer"
+    foreach {library section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+            cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
+        puts $handle ".lib [file join $models $library] $section"
+    }
+    puts $handle ".option seed=1"
+    puts $handle ".temp 27"
+    close $handle
+    return $path
+}

@@ -213,42 +213,29 @@ test pair-figures-refusals {no transadmittance, and a sweep without the 3.5 GHz 
     set rows [ideal_sweep {constant 150e-15} 0.0 0.0]
     set short [lrange [ideal_sweep {constant 150e-15}] 0 end-6]
     list [error_of {pair_sp::figures $rows 50.0}] [error_of {pair_sp::figures $short 50.0}]
-} -result {{pair_sp: the transadmittance at 2.4 GHz is zero} {pair_sp: the sweep has no point at 3.5 GHz}}
+} -result {{pair_sp: the transadmittance at 2.4 GHz is zero} {multiport: the sweep has no point at 3.5 GHz}}
 
 puts "pair_sp.test: the sweep that wrdata writes"
 
 test pair-read-data {a sweep of two points reads back, and a missing, garbled or short sweep fails} -body {
-    set rows [pair_sp::read_data [file join $folder two_points.data]]
+    set rows [multiport::read_sweep [file join $folder two_points.data] 4]
     list [llength $rows] [lindex $rows 1 0] [complex::format [multiport::entry [lindex $rows 1 1] 4 2] 3] \
         {*}[lmap name {no_such.data garbled.data short_row.data empty.data} {
-            regsub {^.*/} [error_of {pair_sp::read_data [file join $folder $name]}] {}
+            regsub {^.*/} [error_of {multiport::read_sweep [file join $folder $name] 4}] {}
         }]
 } -result {2 6.000000000e+08 0.31-0.32j no_such.data {garbled.data line 3 has '0.5y', which is not a finite number} {short_row.data line 4 has 31 numbers, and a row of 16 S-parameters has 33} {empty.data holds no sweep}}
 
 puts "pair_sp.test: the bench in ngspice"
 
-# Write a model header like signoff's, at tt and 27 C
-proc write_header {path} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set handle [open $path w]
-    puts $handle "* tt, written by pair_sp.test"
-    puts $handle ".lib [file join $models cornerHBT.lib] hbt_typ"
-    puts $handle ".lib [file join $models cornerRES.lib] res_typ"
-    puts $handle ".lib [file join $models cornerCAP.lib] cap_typ"
-    puts $handle ".temp 27"
-    close $handle
-    return $path
-}
-
 test pair-bench-capacitor-hand {the bench on 183 fF across each side gives -20.0 dB and 183 fF at 3.5 GHz, against the hand formula} -body {
-    set header [write_header [file join $work header.spice]]
+    set header [write_header [file join $work header.spice] pair_sp.test]
     set result [pair_sp::run $header [file join $folder capacitor_pair.spice] [file join $work capacitor] 3.3]
     list [format %.1f [dict get $result pair_s11_db]] [format %.1f [dict get $result pair_cin_ff]] \
         [format %.4f [dict get $result pair_imbalance_pct]]
 } -result {-20.0 183.0 0.0000}
 
 test pair-bench-schematic-recompute {on the pair's schematic, Sdd11 recomputed from pair_cin_ff agrees with pair_s11_db within 0.3 dB} -body {
-    set header [write_header [file join $work header.spice]]
+    set header [write_header [file join $work header.spice] pair_sp.test]
     set netlist [file join $root build netlist cascode_pair.spice]
     set result [pair_sp::run $header $netlist [file join $work schematic] 3.3]
     set recomputed [pair_sp::reflection_db [expr {[dict get $result pair_cin_ff] * 1e-15}] 3.5e9 50.0 50.0]

@@ -18,11 +18,10 @@ def run(command):
 def write_header(path, writer):
     # Write the tt models at 27 C, as signoff's header gives them
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    path.write_text(f"* tt, written by {writer}\n"
-                    f".lib {models / 'cornerHBT.lib'} hbt_typ\n"
-                    f".lib {models / 'cornerRES.lib'} res_typ\n"
-                    f".lib {models / 'cornerCAP.lib'} cap_typ\n"
-                    ".temp 27\n")
+    sections = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+                ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+    lines = [f"* tt, written by {writer}"] + [f".lib {models / library} {section}" for library, section in sections]
+    path.write_text("\n".join(lines + [".option seed=1", ".temp 27"]) + "\n")
     return path
 
 

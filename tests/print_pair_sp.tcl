@@ -20,7 +20,7 @@ foreach row [dict get $data rows] {
 }
 
 # Print the transadmittance at 2.4 GHz and the figures
-set y [multiport::s_to_y [lindex [pair_sp::row_at [dict get $data rows] 2.4e9] 1] $reference]
+set y [multiport::s_to_y [lindex [multiport::row_at [dict get $data rows] 2.4e9] 1] $reference]
 foreach {name row column} {y31 3 1 y42 4 2} {
     set z [multiport::entry $y $row $column]
     puts [format "%s %.12e %.12e" $name [complex::re $z] [complex::im $z]]
