@@ -266,6 +266,261 @@ R19), so the redraw's 22 instances spread Sdd11 and the imbalance more
 than the first pair's 66, as the mismatch rows show. The gain rows under
 mismatch wait for the ``sp`` bench and its Monte Carlo.
 
+The driver_2g4 schematic
+------------------------
+
+``design/driver_2g4/driver_2g4.sch`` holds the whole block around the
+``cascode_pair`` cell. Every device is a kit primitive and every size
+comes from ``design/driver_2g4/sizes.tcl``.
+
+.. list-table:: Stages of the schematic
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - value at tt, 27 C
+   * - input terminations
+     - RTP and RTN, rppd 10 x 1.655 um, to the node inbias
+     - 50 ohm each
+   * - input bias
+     - divider RIB1 and RIB2 with the cmim CIB of 2 pF
+     - 1.35 V
+   * - degeneration
+     - RE, rppd 20 x 1.685 um, between EP and EN
+     - 25.4 ohm
+   * - tails
+     - per side a fixed sg13_hv_nmos of 24 units and bits of 1, 2, 4 and 8
+       units, each bit behind a switch on TRIM0 to TRIM3
+     - (24 + code) units of about 0.1 mA
+   * - loads
+     - RLP and RLN, rppd 4 x 2.66 um
+     - 190 ohm
+   * - CB bases
+     - divider RVB1 and RVB2 into vcb_filter with the cmim CVB of 2 pF,
+       and the damping rppd RVD from vcb_filter to the bases
+     - 2.38 V, 500 ohm of damping
+   * - followers
+     - QFP and QFN, npn13G2 of Nx = 4, collectors through RDP and RDN,
+       sinks MFP and MFN of 41 units
+     - 4.44 mA each, 70 ohm drop resistors
+   * - PTAT reference
+     - QREF and 8 units QPTAT1 to QPTAT8 over RPTAT, pmos mirror MP1 and
+       MP2, RC2 in the collector of the 8 units
+     - 105 uA
+   * - flat reference
+     - QCTAT and the nmos MNC hold one Vbe across RCTAT, with RC3 and the
+       cmim CCOMP on the loop. MP6 adds 60 percent of that current to 40
+       percent of the PTAT current from MP7
+     - 104 uA into the follower mirror MNF
+   * - start-up
+     - RST pulls the node start up, MSU pulls ptat_gate down while start
+       is high, MSS pulls start down once the tail mirror carries current
+     - start at 0.08 V when running
+   * - supply decoupling
+     - 3 cmim of 50 x 50 um from VCC to VSS, and 12 more through RDD
+     - 11.4 pF direct, 45.5 pF through 12 ohm
+
+The bias loop and its mirrors use sg13_hv_pmos with their wells on VCC.
+A delta-Vbe reference that sets its own current needs a current that is
+turned round from VCC to the HBT pair, which no npn or nmos of the kit
+gives, so the plan's list of primitives gains the hv pmos. The tail DAC
+switches its bits at the drain, where a switch on at 3.3 V drops a few
+tens of mV, so the bits need no inverted TRIM line.
+
+Two resistors in the bias keep the breakdown rule. At tt, 27 C, RC2
+drops 0.73 V between the PTAT mirror and the collectors of the 8 units,
+and RC3 drops 0.73 V between the gate of MNC and the collector of QCTAT.
+Without them those HBTs would sit at 1.98 and 1.92 V of VCE. The dividers carry about
+0.2 mA each, because the base currents of the CE and CB pairs at the slow
+corner and 85 C pulled a divider of twice the impedance 0.23 V low and
+left the tails 0.36 V of headroom at code 15.
+
+The flat reference takes about the share of each current that cancels
+their slopes at 27 C. Its current rises by 5.6 percent from 0 to 85 C,
+and the follower sinks carry 4.37, 4.44 and 4.57 mA at
+tt and 0, 27 and 85 C, while the tails' reference carries 95, 105 and 126
+uA. Both follow the resistor corner, so the fast corner raises them by
+about a tenth. These figures come from ``.op`` runs of the schematic
+netlist at code 8, the same runs that ``tests/test_driver_idd.py``
+makes.
+
+Figures of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table comes from ``signoff sim signoff/driver_2g4.toml sp --schematic
+--samples 0`` at the held code 8 of ``sizes.tcl``, which is the code
+nearest 16.0 dB at tt, 27 C. The calibration at 27 C for each corner is
+not built yet, so code 8 is held at every corner.
+
+.. list-table:: driver_2g4 schematic at code 8
+   :header-rows: 1
+
+   * - corner, temperature
+     - gain_db
+     - s11_max_db
+     - k_min
+     - mu_min
+     - cm_mu_min
+     - idd_ma
+     - vce_max_v
+   * - tt, 0 C
+     - 16.06
+     - -23.69
+     - 121.9
+     - 1.85
+     - 1.83
+     - 15.68
+     - 1.355
+   * - tt, 27 C
+     - 16.00
+     - -23.62
+     - 116.1
+     - 1.89
+     - 1.86
+     - 16.45
+     - 1.249
+   * - tt, 85 C
+     - 15.88
+     - -23.45
+     - 104.9
+     - 1.99
+     - 1.96
+     - 18.08
+     - 1.258
+   * - slow, 0 C
+     - 15.95
+     - -21.34
+     - 105.1
+     - 2.10
+     - 2.05
+     - 14.40
+     - 1.339
+   * - slow, 27 C
+     - 15.89
+     - -21.30
+     - 100.4
+     - 2.15
+     - 2.10
+     - 15.10
+     - 1.231
+   * - slow, 85 C
+     - 15.74
+     - -21.15
+     - 91.5
+     - 2.28
+     - 2.21
+     - 16.56
+     - 1.272
+   * - fast, 0 C
+     - 16.10
+     - -22.98
+     - 153.8
+     - 1.65
+     - 1.64
+     - 17.21
+     - 1.409
+   * - fast, 27 C
+     - 16.05
+     - -22.91
+     - 146.7
+     - 1.68
+     - 1.67
+     - 18.06
+     - 1.302
+   * - fast, 85 C
+     - 15.93
+     - -22.82
+     - 132.2
+     - 1.76
+     - 1.74
+     - 19.86
+     - 1.240
+
+Every row of the specification that the ``sp`` bench measures holds on
+the schematic at every corner and temperature at code 8. The gain spans
+15.74 to 16.10 dB untrimmed, and it falls by 0.12 to 0.21 dB from 0 to
+85 C at the held code. The largest VCE, 1.409 V at fast, 0 C, is one of
+the 8 PTAT units. ``signoff sim signoff/driver_2g4.toml sp --corner tt
+--schematic --samples 0`` with ``--at code=0`` and ``--at code=15`` gives
+14.98 and 16.62 dB at 27 C, so the DAC spans 1.64 dB at about 0.11 dB a
+code.
+
+Supply impedance
+~~~~~~~~~~~~~~~~
+
+``make study-supply`` drives a test current between the block's VCC and
+VSS with 1 nH and 0.1 ohm of bond wire in each rail to an ideal 3.3 V
+source, at tt, 27 C and code 8, with the block's own devices biased. The
+impedance peaks at 12.25 ohm at 0.827 GHz, and its half-power band runs
+from 0.484 to 1.524 GHz, a Q of 0.80. A plain cmim of 15 pF with the same
+wires rings at about 0.9 GHz with a Q near 60 (finding R16), so the 12
+ohm in series with 45.5 pF brings the Q near 1 as the plan asks. The
+``cm_kick`` transient that judges the ringing is not built yet.
+
+.. list-table:: Findings on the block's schematic
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - With one PTAT reference for every sink, the followers and the bias
+       rise with the tails, and Idd reaches 23.6 mA at fast, 85 C and code
+       15.
+     - high
+     - Only the tails are PTAT. The follower sinks take the flat
+       reference, and the bias branches stay small.
+     - ``tests/test_driver_idd.py``. From tt, 27 C to fast, 85 C at code
+       8 the tails rise by a factor of 1.316, the followers by 1.132 (the
+       fast corner's resistors) and the bias by 1.176. idd_ma is 19.86 mA
+       there, and 21.63 mA at code 15 from ``signoff sim
+       signoff/driver_2g4.toml sp --corner fast --schematic --samples 0
+       --at temp=85 --at code=15``.
+   * - R14
+     - The sizing command sized the gain stage on the load and could not
+       return the driver's own currents.
+     - medium
+     - ``drive-compass size --output follower`` sizes the follower from the
+       load swing and the gain stage behind RL in parallel with the
+       follower's input.
+     - ``tests/size_follower.test`` and section Sizing, where the tail
+       current differs from the block's by 15 percent and the reason is
+       given.
+   * - R15
+     - With the start-up circuit removed, an ``.op`` from zero node
+       voltages can land on the zero-current state and agree with a ramp
+       that stays off.
+     - medium
+     - The ``startup`` bench holds a fast ramp, a slow ramp and an ``.op``
+       from a zero-current nodeset against an ``.op`` from a nodeset at
+       the working point.
+     - The ``startup`` bench in ``signoff run``. On the schematic every
+       deck gives the working point's current at every corner and
+       temperature, 16.450 mA at tt, 27 C. The fault ``no_startup`` is
+       planted and not caught, as case 2 below says.
+   * - R16
+     - A plain cmim of 15 pF with 1 nH in each rail rings at 0.92 GHz with
+       a Q of 58.
+     - medium
+     - 45.5 pF of the decoupling sits behind a 12 ohm rppd, beside 11.4 pF
+       direct.
+     - ``make study-supply``: a peak of 12.25 ohm at 0.827 GHz with a Q of
+       0.80. The ``cm_kick`` bench is pending as
+       ``brief:bench:common_mode``.
+   * - R18
+     - The model's own vbe and vbc read a device at 1.55 V as 1.39 V.
+     - high
+     - ``vce_max_v`` is the difference of each HBT's terminal node
+       voltages, over every npn13G2 of the block, found through the
+       subcircuit hierarchy.
+     - The tcltests ``sp-second-vce-op``, which holds the figure against a
+       separate ``.op`` of the device it names, and
+       ``netlist-driver-against-ngspice``, which holds the nodes of all 34
+       HBTs against ngspice's own expansion.
+
 Findings of the design review
 -----------------------------
 
@@ -286,9 +541,11 @@ Findings of the design review
      - RL is set from a simulated Sdd21 at 2.4 GHz, and the collector
        node's loads are part of the budget. The pull-down is added only
        where P1dB needs it.
-     - The sp bench at tt, 85 C with the code forced to 15, and the
-       untrimmed-gain table. Pending as ``brief:bench:sp`` and
-       ``brief:table:untrimmed_gain``.
+     - The sp bench at tt, 85 C with the code forced to 15 gives 16.49
+       dB on the schematic with RL of 190 ohm and no pull-down (``signoff
+       sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0
+       --at temp=85 --at code=15``). The untrimmed-gain table is pending
+       as ``brief:table:untrimmed_gain``.
    * - R2
      - The code moves only re, so the trim spans plus 0.6 and minus 1.0
        dB, not plus or minus 1.2 dB. A resistor-referenced tail loses 1.2
@@ -325,9 +582,11 @@ Findings of the design review
      - medium
      - The sp bench prints Idd as a positive current drawn from VCC, held
        against a hand sum of the branch currents.
-     - For the pair, the tcltest ``op-supply-sign`` holds the supply
-       current of ``make pair-op`` positive and equal to the CB collector
-       currents. The sp bench test is pending as ``brief:bench:sp``.
+     - ``tests/test_driver_idd.py`` holds idd_ma of the sp bench against
+       the sum of the block's branch currents into VSS at code 8: 16.450
+       against 16.450 mA at tt, 27 C and 19.860 against 19.861 mA at fast,
+       85 C. The tcltest ``sp-dc-supply-sign`` refuses a supply current of
+       zero or below, and ``op-supply-sign`` does the same for the pair.
    * - R6
      - The .op gives cbc = 0.369 fF, while -Im(Y12)/w is 1.808 fF, so a
        hybrid-pi with cbc alone misses CE MSG by about 7 dB.
@@ -374,15 +633,16 @@ Findings of the design review
      - high
      - Trial runs write to files in $SIGNOFF_DIR, and each figure is
        printed once from the final run.
-     - ``signoff sim`` of the sp bench showing one gain_db. Pending as
-       ``brief:bench:sp``.
+     - The tcltest ``sp-second-signoff-once`` runs ``signoff sim`` of the
+       sp bench and finds one gain_db, and ``sp-report-once`` prints each
+       figure once. The trim search that makes trial runs is pending as
+       ``brief:compass:calibrate``.
 
 Cases of the second review
 --------------------------
 
-Each case held for the plan. None of the parts that they concern is built
-in this release, so each stands as a rule for that part and as a row in
-``signoff/pending``.
+Each case held for the plan. Each stands as a rule for the part that it
+concerns, and the last column says how far that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -409,8 +669,18 @@ in this release, so each stands as a rule for that part and as a row in
      - A gating transient ramps VCC from 0 V with all nodes discharged, at
        every corner and temperature, and the supply current must settle to
        its .op value. A planted fault removes the start-up circuit.
-     - Not built yet. Pending as ``brief:bench:startup`` and
-       ``brief:fault:no_startup``.
+     - The ``startup`` bench ramps VCC over 100 ns and 100 us and holds
+       the own row startup_idd_error_pct at 5 percent, which the schematic
+       meets at every corner and temperature. The fault ``no_startup``
+       removes RST, MSS and MSU, and the bench does not catch it. In
+       ngspice the PTAT loop leaves its zero-current state by itself as
+       VCC rises, so at four of the nine runs of ``signoff run``'s faults
+       check every deck reaches the working point, and at the other five
+       ngspice stops the slow ramp with "Timestep too small" at QCTAT
+       between 32 and 58 us. The miss stands in ``signoff/pending`` as
+       ``driver_2g4:faults:no_startup``. The start-up circuit stays, since
+       the zero-current state that the model leaves by a leakage current
+       is no proof that silicon leaves it.
    * - 3
      - N units at N times the current scale every Y-parameter by N, so
        MSG, k and G_MA can't choose the multiplicity. A 1 mA stage can't
@@ -418,7 +688,9 @@ in this release, so each stands as a rule for that part and as a row in
      - Sizing takes source and load impedance and the output power as
        inputs, sizes on transducer gain between them with a current and
        swing limit, and keeps MSG and G_MA for comparing configurations.
-     - Not built yet. Pending as ``brief:compass:size``.
+     - ``drive-compass size`` sizes on G_T between the given resistances
+       at an output power, with a follower output for the block (section
+       Sizing).
    * - 4
      - The comparison computes only CE and CB, so the tool can't answer
        "cascode", the configuration of its own proving block.
@@ -438,7 +710,11 @@ in this release, so each stands as a rule for that part and as a row in
        VCB decoupling path carries enough series resistance that its loop
        with the node's capacitance has a positive total resistance at
        resonance.
-     - Not built yet. Pending as ``brief:bench:common_mode``.
+     - The sp bench prints cm_k_min and cm_mu_min, and the own row
+       cm_mu_min holds on the schematic at every corner and temperature,
+       least 1.64 at fast, 0 C (section Figures of the schematic). The CB
+       bases reach their decoupling through 500 ohm of rppd. The
+       ``cm_kick`` transient is pending as ``brief:bench:common_mode``.
 
 Common-mode study of the CB base node
 -------------------------------------
@@ -769,9 +1045,29 @@ Sizing
 ``drive-compass size --gain 16 --freq 2.4e9 --config cascode`` between 50
 ohm with 0 dBm out returns two devices of Nx = 10 at 7.906 mA with 10.4 ohm
 of emitter degeneration at tt, 27 C. The same command for CE returns the
-same devices with 10.22 ohm, and CB can't reach 16 dB between 50 ohm. The
-driver's own sizes in ``design/driver_2g4/sizes.tcl`` come from the hand
-calculation of section Cascode pair sizing, for a 190 ohm load with
-followers. The sizing of that case, with the follower output of finding
-R14, is part of the driver's schematic work.
+same devices with 10.22 ohm, and CB can't reach 16 dB between 50 ohm.
 
+For the block, the command sizes the cascode with its emitter-follower
+output (finding R14), as the README shows: ``drive-compass size --gain 16
+--freq 2.4e9 --config cascode --differential --source 100 --load 100
+--power 0 --output follower --collector-load 190``. It returns a follower
+of 4.472 mA, within 1 percent of the block's 4.44 mA at tt, 27 C, and a
+gain stage of 2.721 mA a side in one device of Nx = 8 with 25.8 ohm of
+degeneration. The block's tail carries 3.2 mA a side at code 8, so the
+tool's answer lies 15 percent under it.
+
+The block keeps its own tail for three reasons.
+
+* The command takes the current from the swing, 2.177 mA with the class-A
+  margin, and where the fewest stripes fall short of the gain it raises
+  the current by 25 percent before it adds stripes. Sizing that raises
+  the stripe count first is pending as ``brief:compass:compare``.
+* The command drives the bare base from the 50 ohm source, while the block
+  terminates each input in 50 ohm, which halves the voltage at the base.
+  Its G_T therefore needs more degeneration than the block has, and its
+  S11 of -0.03 dB is that of the bare base.
+* The block's tail is also its trim element. The DAC changes re alone, so
+  the tail current sets the span and step of the trim. At 3.2 mA the codes
+  0 to 15 span 14.98 to 16.62 dB at tt, 27 C, about 0.11 dB a code
+  (section Figures of the schematic), and the pair was sized for that
+  current by hand (section Cascode pair sizing).

@@ -153,7 +153,7 @@ def run_planted(name, patch):
 
     # Copy what make test-tcl reads
     shutil.copy(REPOSITORY / "Makefile", copy)
-    for folder in ("design", "benches", "compass", "bin"):
+    for folder in ("design", "benches", "compass", "bin", "signoff"):
         shutil.copytree(REPOSITORY / folder, copy / folder)
     (copy / "tests").mkdir()
     for path in (REPOSITORY / "tests").iterdir():

@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its S-parameter and power-on benches. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -150,6 +150,9 @@ The kit's device answers differently. On the set that `make run` extracts at tt,
 | `--power` | 0 | the output power into the load in dBm |
 | `--corner`, `--temp` | typ, 27 | the corner and temperature of the extractions |
 | `--vce` | 1.2 | the DC VCE of each HBT, raised where the swing needs more |
+| `--output` | collector | collector, where the gain stage drives the load, or follower, where an emitter follower drives it |
+| `--collector-load` | none | RL, the gain stage's collector resistor of one side to the supply, needed with a follower output |
+| `--differential` | off | takes `--source` and `--load` as differential resistances and `--power` as the total output power, and sizes one half-circuit |
 | `--folder` | a folder under `build/size/` | the run folder of the extractions |
 
 The command takes these steps.
@@ -174,6 +177,31 @@ For 16 dB at 2.4 GHz between 50 ohm with 0 dBm out, `make run` returns a cascode
 
 A CB stage between 50 ohm can't reach 16 dB, since its gain is bounded by about 4 RL / Rs, and the command says so with the highest G_T it found.
 
+### A driver with an emitter-follower output
+
+When the driver's output is an emitter follower, you give `--output follower` and the gain stage's collector resistor with `--collector-load`. The follower's quiescent current is the peak load current. It takes no class-A margin, because its sink clips one side of the wave only, and the 1 dB compression point then lies about 2.5 dB above the onset of clipping. Its stripes come from the density of peak f_T. The command forms the follower's common-collector two-port from the same extracted elements, loads the gain stage with RL to AC ground, and holds G_T over the whole chain. The gain stage's collector swing is the load swing over the follower's voltage gain. Its current is the class-A margin times that swing over RL in parallel with the follower's input resistance. The degeneration, the stripes and the current then follow the steps above, and the VCE of each HBT leaves 0.4 V under the collector swing. For a follower output the printout also gives Rollett's k, mu, and S11 and S22 against the source and load resistances.
+
+With `--differential` you give the driver's differential source and load and its total output power. The command then sizes one half-circuit of half the resistance and half the power, whose G_T is the differential G_T. `--collector-load` is always the resistor of one side.
+
+For the block `driver_2g4`, the command below returns these figures for one side at tt, 27 C.
+
+    bin/drive-compass size --gain 16 --freq 2.4e9 --config cascode --differential --source 100 --load 100 --power 0 --output follower --collector-load 190
+
+| quantity | value |
+| --- | --- |
+| gain stage Nx, emitter length | 8, 7.2 um |
+| gain stage devices | 1 |
+| gain stage collector current | 2.721 mA |
+| emitter degeneration | 25.8 ohm |
+| follower Nx, emitter length | 2, 1.8 um |
+| follower devices | 1 |
+| follower current | 4.472 mA |
+| follower voltage gain, input resistance | 0.682, 21.6 kohm |
+| Rollett's k, mu | 1663, 2.85 |
+| S11, S22 | -0.03 dB, -9.09 dB |
+
+The follower current lies within 1 percent of the block's 4.5 mA. The gain stage's current lies 15 percent under the block's 3.2 mA a side, and `doc/design_review.rst`, section Sizing, says why the block keeps its own.
+
 ## The proof
 
 `make proof` runs `verify/proof.py`. It extracts one npn13G2 of Nx = 1 at 0.3, 1 and 3 mA and VCE 1.2 V, at typ, bcs and wcs, each at 0, 27 and 85 C. It reduces the kit's CE and CB Touchstone data to MSG and MAG with numpy and scikit-rf, and holds the tool's figures in `prediction.txt` against them at every GHz from 1 to 20 GHz, 1080 points in all. A point is met within 1 dB. The proof prints one table row for every point, with the error against the isothermal data beside it, and ends with a line that counts the points, the listed misses and the failures. `--corner` and `--temp` run a part of it while you work.
@@ -194,7 +222,7 @@ The package `drive_compass` lives in `compass/`, one file for each job.
 | --- | --- |
 | `complex.tcl` | complex numbers on tcllib `math::complexnumbers`, and 2x2 complex matrices |
 | `twoport.tcl` | conversions among H, Y, Z, ABCD and S at any real reference impedance, with an error for a conversion that does not exist |
-| `multiport.tcl` | matrices of any size, S to Y and back, the differential-mode S of port pairs, and Touchstone files of three or more ports |
+| `multiport.tcl` | matrices of any size, S to Y and back, the differential-mode and common-mode S of port pairs, swept S data, and Touchstone files of three or more ports |
 | `invariants.tcl` | MSG, the stable gain of equation 16, Rollett's k, G_MA, Mason's U, the Edwards-Sinsky mu and delta |
 | `bias_point.tcl` | the bias point constructor with the breakdown rule, and the element set reader |
 | `hbt_model.tcl` | the CE and CB H-parameters of equations 1 to 8 and the closed forms 11, 14, 15, 21, 26, 27, 30, 31, 37, 38 and 39 |
@@ -202,7 +230,9 @@ The package `drive_compass` lives in `compass/`, one file for each job.
 | `ngspice.tcl` | writes a deck beside the kit's `.spiceinit`, runs ngspice with one thread and reads its printed values and tables |
 | `touchstone.tcl` | reads the two-port Touchstone files that ngspice's `wrs2p` writes |
 | `extract.tcl` | the per-corner extraction of one npn13G2 |
-| `size.tcl` | the sizing on transducer gain with the swing, density and rex rules |
+| `size.tcl` | the sizing on transducer gain with the swing, density and rex rules, and with an emitter-follower output |
+| `netlist.tcl` | the subcircuit hierarchy of a SPICE netlist, down to each npn13G2 and the nodes ngspice gives its terminals |
+| `trim.tcl` | the trim code of a bench, from signoff's `--at code=N`, a `--code N` option or the size table, and the levels of the TRIM pins |
 
 k, MSG, U and G_MA come out the same from Y, Z and H. Equation 3 of the avalanche paper gives U as written for Y and Z, but not for H, so the package takes U in H with the sign of the reverse terms changed. mu and delta depend on the reference impedance, 50 ohm unless you give another.
 
@@ -245,6 +275,70 @@ signoff's extraction gives the wires to an npn13G2 no resistance, so `checks/bus
 
 The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating with the wrong sign (finding R21 of the design review). The test `tests/test_pair_sp_self_heating.py` runs the bench on the schematic at tt, 27 C once as drawn and once with every HBT isothermal at its own temperature rise. Sdd11 moves by less than 0.001 dB and the gain by 0.0004 dB, so the error does not reach these figures.
 
+## The block driver_2g4
+
+`driver_2g4` is the proving block, drawn in `design/driver_2g4/driver_2g4.sch` around the `cascode_pair` cell. The layout of the whole block is not drawn yet, so the block is judged on its schematic.
+
+| port | direction | description |
+| --- | --- | --- |
+| VCC | supply | 3.3 V |
+| VSS | supply | ground and substrate |
+| INP, INN | input | differential RF input, 100 ohm differential, AC coupled by you |
+| OUTP, OUTN | output | differential RF output from emitter followers, AC coupled by you into 100 ohm differential |
+| TRIM0 to TRIM3 | input | trim code, 0 V or 3.3 V, TRIM3 is the MSB |
+
+| stage | what it does |
+| --- | --- |
+| input terminations | two 50 ohm rppd from INP and INN to an input bias node of about 1.35 V, decoupled by a cmim |
+| cascode pair | the `cascode_pair` cell, with a 25.4 ohm rppd RE between the CE emitters |
+| tails | two sinks of sg13_hv_nmos, each a fixed 24 units and a 4-bit binary-weighted DAC of 1, 2, 4 and 8 units switched by TRIM0 to TRIM3, about 0.1 mA a unit at 27 C |
+| CB bases | a divider of about 2.38 V into a cmim, and a 500 ohm rppd from there to the bases, which damps the node's common mode |
+| loads | 190 ohm rppd |
+| followers | npn13G2 of Nx = 4, collectors through 70 ohm rppd, sinks of 41 units carrying about 4.4 mA each |
+| PTAT reference | 1 against 8 npn13G2 over an rppd, with an sg13_hv_pmos mirror, into the tails' nmos mirror |
+| flat reference | one Vbe held across an rppd, 60 percent of its current added to 40 percent of the PTAT current, into the followers' nmos mirror |
+| start-up | pulls the PTAT mirror's gate low until the tails' mirror carries current |
+| supply decoupling | 11.4 pF of cmim from VCC to VSS, and 45.5 pF more behind 12 ohm of rppd |
+
+Only the tails are PTAT, so re = VT / I tracks the rppd degeneration over temperature and resistor corner, while the followers and the bias stay nearly flat. The trim code moves only the tails. Code 8, the code nearest 16.0 dB at tt, 27 C, is `trim_code` in `sizes.tcl`, and the benches hold it at every corner until the calibration at 27 C is built. `doc/design_review.rst`, section The driver_2g4 schematic, gives the sizes, the reasons behind them and the figures at every corner and temperature.
+
+### The sp bench
+
+`benches/sp.tcl` puts the block between four ideal 50 ohm ports (1 INP, 2 INN, 3 OUTP, 4 OUTN), each behind a 1 uF DC block, with VCC and the TRIM pins on ideal sources. It runs `.op`, then a 4-port `.sp` from 0.1 to 30 GHz in steps of 0.1 GHz, writes `driver.s4p` into its run folder and reduces it to mixed mode in Tcl.
+
+| figure | meaning | row |
+| --- | --- | --- |
+| `gain_db` | Sdd21 at 2.4 GHz | gain_db, gain_window, gain_window_mc |
+| `s11_max_db` | largest Sdd11 from 1.5 to 3.5 GHz | s11_db |
+| `k_min`, `mu_min` | least Rollett k and Edwards-Sinsky mu of the differential two-port from 0.1 to 30 GHz | k_min, mu_min |
+| `cm_k_min`, `cm_mu_min` | the same of the common-mode two-port | cm_mu_min, at least 1 (own row) |
+| `idd_ma` | current drawn from VCC at the operating point, positive | idd_ma |
+| `vce_max_v` | largest VCE of any npn13G2 of the block, from its terminal node voltages | vce_max_v |
+| `trim_code` | the code used | none |
+
+The code comes from `--at code=N` of signoff, else from `--code N`, else from `trim_code` in `sizes.tcl`. The bench finds every npn13G2 through the subcircuit hierarchy and names the device with the largest VCE on a progress line. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0`. Without `--samples 0`, signoff also runs the 20 mismatch samples of gain_window_mc.
+
+### The startup bench
+
+`benches/startup.tcl` checks that the bias reaches its working point from power-on (finding R15 of the design review). It runs four decks of one analysis each at the held code, with only ideal sources in the testbench and the inputs and outputs open, as AC coupling leaves them.
+
+| deck | what it runs |
+| --- | --- |
+| `working_point` | the reference, an `.op` from a `.nodeset` of the loop nets at their working voltages |
+| `fast_ramp` | VCC from 0 V over 100 ns with every node discharged (`uic`), then 20 us to settle |
+| `slow_ramp` | the same over 100 us |
+| `zero_start` | an `.op` from a `.nodeset` of the loop nets at their rails, where no current flows |
+
+It prints each deck's supply current as a progress line, then `startup_idd_error_pct`, the largest error of the two ramps and the zero-current start against the reference. The own row holds it at 5 percent at most at every corner and temperature. The ramps take the average current over their last 1 us, use Gear integration and stop after 20000 time points. A ramp that ends short of its stop time fails the bench, and so does a reference whose loop nets lie nearer their rails than half their working voltages.
+
+On the schematic at tt, 27 C every deck gives 16.450 mA. A whole run under `signoff sim signoff/driver_2g4.toml startup --corner tt --schematic` takes about 7 s.
+
+The bench can't tell the block without its start-up circuit from the block as drawn. In ngspice the PTAT loop leaves its zero-current state as VCC passes about 1.7 V, carried by the nA that the pmos mirror leaks, so both ramps reach the working point, and every `.op` falls back to gmin stepping and finds it too. The fault `no_startup` therefore stays on `signoff/pending` with what it gives.
+
+### The supply impedance
+
+`make study-supply` prints the impedance between the block's VCC and VSS behind 1 nH and 0.1 ohm of bond wire in each rail, at tt, 27 C and the held code, with its peak, the peak's frequency and its Q from the half-power band.
+
 ## Files
 
 | path | contents |
@@ -252,13 +346,18 @@ The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating w
 | `bin/drive-compass` | the command |
 | `compass/` | the Tcl package `drive_compass` |
 | `design/driver_2g4/sizes.tcl` | the size table |
-| `design/driver_2g4/cascode_pair.sch` | xschem schematic |
+| `design/driver_2g4/cascode_pair.sch` | xschem schematic of the pair |
+| `design/driver_2g4/cascode_pair.sym` | xschem symbol of the pair, which the block's schematic places |
+| `design/driver_2g4/driver_2g4.sch` | xschem schematic of the block |
 | `design/driver_2g4/cascode_pair_layout.tcl` | Magic layout script |
 | `design/driver_2g4/hbt_cells.py` | writes the CE devices from the kit's KLayout PCell into `build/gds/hbt_cells.gds` |
 | `design/driver_2g4/xschemrc` | xschem start-up that loads the kit and the size table |
 | `benches/pair_op.tcl` | the operating point that `make pair-op` prints |
 | `benches/pair_dc.sp` | the sign-off bench of the pair's largest VCE |
 | `benches/pair_sp.tcl` | the sign-off bench of the pair's input reflection and P to N balance |
+| `benches/sp.tcl` | the sign-off bench of the block's S-parameters, supply current and largest VCE |
+| `benches/startup.tcl` | the sign-off bench of the block's power-on |
+| `benches/supply_impedance.tcl` | the supply impedance study that `make study-supply` prints |
 | `benches/pair_table.tcl` | the table of schematic against extracted figures that `make study-pair` prints |
 | `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
 | `benches/quasi_saturation.tcl` | the quasi-saturation study of one npn13G2 |
@@ -278,20 +377,21 @@ Build outputs go to `build/`, which is never committed.
 
 To open the schematic in xschem, start it with the project's start-up file.
 
-    xschem --rcfile design/driver_2g4/xschemrc design/driver_2g4/cascode_pair.sch
+    xschem --rcfile design/driver_2g4/xschemrc design/driver_2g4/driver_2g4.sch
 
 To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layout both follow. The CE columns hold two devices a side in each row, so the CE devices per side must be twice the CE rows. The CB row must hold whole ABBA groups of the kit's one-stripe cell. The layout script stops otherwise.
 
 | target | what it does |
 | --- | --- |
 | `make pair-op` | netlists `cascode_pair` and prints the collector current and collector-emitter voltage of every HBT at tt, 27 C |
-| `make netlist` | xschem netlists into `build/netlist/` |
+| `make netlist` | xschem netlists `cascode_pair` and `driver_2g4` into `build/netlist/` |
 | `make test-tcl` | runs the tcltest suites |
 | `make test-python` | runs the pytest suites |
 | `make layout` | Magic writes `build/gds/cascode_pair.gds` |
 | `make check-layout` | runs `checks/layout_rules.py` on the layout |
 | `make check-buses` | prints the resistance from each port of the pair to each HBT terminal, and the largest base, emitter and collector figures |
 | `make study-pair` | prints the pair's input capacitance, Sdd11, P to N balance and wiring capacitance at tt, 27 C, schematic against extracted |
+| `make study-supply` | prints the block's supply impedance behind the bond wires at tt, 27 C, with its peak and Q |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
 | `make proof` | runs the proof at the three corners and three temperatures and prints its table |
@@ -309,4 +409,4 @@ Every target that runs a tool first checks the kit. When `PDK_ROOT` is unset or 
 
 A test that fails for a known reason stays in the suite and is listed in `tests/misses`. Each line gives the file, the test, how it fails and the reason, as in `extract.test extract-ft result f_T of the .sp data ...`. How it fails is always `result`, which means that the test fails by its own result check. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails the run on a failing test that is not listed, and on a listed test that no longer fails. It also fails the run on a listed test that fails any other way, such as an error in its body, a wrong return code, a failed setup or cleanup, or wrong output, and the file's FAIL line then names the test and the first line of the error. A new bug in a listed test therefore can't hide behind its old reason.
 
-The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants and the mixed-mode reduction against scikit-rf, and the bus resistance check against hand calculations. They put the measured bus resistance into a copy of the extracted pair, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
+The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants and the mixed-mode reduction against scikit-rf, and the bus resistance check against hand calculations. They hold the `sp` bench's mixed-mode k and mu against scikit-rf and its supply current against the sum of the block's branch currents, and they put the measured bus resistance into a copy of the extracted pair, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
