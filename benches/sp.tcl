@@ -90,12 +90,7 @@ proc ::sp::deck {header netlist supply code devices} {
         "* supply" \
         "Vcc vcc 0 $supply" \
         "" \
-        "* trim code $code"]
-    set bit 0
-    foreach level [trim::levels $code $supply] {
-        lappend lines "Vtrim$bit trim$bit 0 $level"
-        incr bit
-    }
+        "* trim code $code" {*}[trim::sources $code $supply]]
     lappend lines "" "* ports behind DC blocks: 1 INP, 2 INN, 3 OUTP, 4 OUTN"
     foreach port {1 2 3 4} net {inp inn outp outn} {
         lappend lines "Cblock$port $net port$port $block_farad"

@@ -65,12 +65,7 @@ proc ::startup::testbench {title header netlist supply code} {
         ".include [file normalize $netlist]" \
         "" \
         "* supply and trim code $code" \
-        "Vcc VCC 0 $supply"]
-    set bit 0
-    foreach level [trim::levels $code $supply] {
-        lappend lines "Vtrim$bit TRIM$bit 0 $level"
-        incr bit
-    }
+        "Vcc VCC 0 $supply" {*}[trim::sources $code $supply TRIM]]
     lappend lines "" \
         "* block under test, inputs and outputs open at DC" \
         "X1 VCC 0 INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 driver_2g4" \

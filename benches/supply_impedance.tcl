@@ -4,6 +4,8 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require drive_compass
 
 namespace eval ::supply_study {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
     # Bond wire in each of VCC and VSS
     variable wire_henry 1e-9
     variable wire_ohm 0.1
@@ -12,7 +14,6 @@ namespace eval ::supply_study {
     variable points_per_decade 400
     variable start_hz 1e7
     variable stop_hz 1e10
-
 }
 
 # Write the deck at tt, 27 C and the trim code of sizes.tcl
@@ -42,11 +43,7 @@ proc ::supply_study::deck {netlist code} {
         "Rvss vss_wire 0 $wire_ohm"]
 
     # Drive the trim bits from the chip's VSS
-    lappend lines "" "* trim code $code"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? 3.3 : 0}]
-        lappend lines "Vtrim$bit trim$bit vss_chip $level"
-    }
+    lappend lines "" "* trim code $code" {*}[::drive_compass::trim::sources $code 3.3 trim vss_chip]
 
     lappend lines "" "* block, with its inputs and outputs open as a user's AC coupling leaves them" \
         "X1 vcc_chip vss_chip inp inn outp outn trim0 trim1 trim2 trim3 driver_2g4" \
@@ -100,13 +97,14 @@ proc ::supply_study::resonance {rows} {
 
 # Run the study and print peak, frequency and Q
 proc ::supply_study::main {netlist folder} {
-    source [file join [file dirname [file dirname [file normalize [info script]]]] design driver_2g4 sizes.tcl]
+    variable root
     if {![file isfile $netlist]} {
         error "no netlist $netlist"
     }
+    set code [::drive_compass::trim::sized [file join $root design driver_2g4 sizes.tcl]]
 
     puts "supply_impedance: running ngspice in $folder"
-    set deck [::drive_compass::ngspice::write_deck $folder supply_impedance.sp [deck $netlist $::sizes::trim_code]]
+    set deck [::drive_compass::ngspice::write_deck $folder supply_impedance.sp [deck $netlist $code]]
     set columns [::drive_compass::ngspice::table [::drive_compass::ngspice::run $deck] {frequency impedance}]
     set rows [lmap frequency [dict get $columns frequency] impedance [dict get $columns impedance] {
         list $frequency $impedance
@@ -114,7 +112,7 @@ proc ::supply_study::main {netlist folder} {
     set result [resonance $rows]
     dict with result {}
     puts ""
-    puts "Supply impedance of driver_2g4 behind 1 nH and 0.1 ohm in each rail, tt, 27 C, code $::sizes::trim_code"
+    puts "Supply impedance of driver_2g4 behind 1 nH and 0.1 ohm in each rail, tt, 27 C, code $code"
     puts [format "peak %.2f ohm at %.3f GHz" $z_peak_ohm [expr {$f_peak_hz / 1e9}]]
     puts [format "half-power band %.3f to %.3f GHz, Q %.2f" [expr {$f_low_hz / 1e9}] [expr {$f_high_hz / 1e9}] $quality]
     return $result

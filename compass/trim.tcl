@@ -83,3 +83,15 @@ proc ::drive_compass::trim::levels {code supply} {
     }
     return $levels
 }
+
+# Write the TRIM sources of a testbench at a code
+# Each source drives the net PREFIX0 to PREFIX3 from the reference net.
+proc ::drive_compass::trim::sources {code supply {prefix trim} {reference 0}} {
+    set lines {}
+    set bit 0
+    foreach level [levels $code $supply] {
+        lappend lines "Vtrim$bit $prefix$bit $reference $level"
+        incr bit
+    }
+    return $lines
+}

@@ -1069,5 +1069,5 @@ The block keeps its own tail for three reasons.
 * The block's tail is also its trim element. The DAC changes re alone, so
   the tail current sets the span and step of the trim. At 3.2 mA the codes
   0 to 15 span 14.98 to 16.62 dB at tt, 27 C, about 0.11 dB a code
-  (section Figures of the schematic), and the pair was sized for that
-  current by hand (section Cascode pair sizing).
+  (section Figures of the schematic), and the pair's sizes come from the
+  calculation of section Cascode pair sizing at that current.

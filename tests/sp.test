@@ -500,7 +500,7 @@ test sp-bench-standin-hand {runs ngspice: the bench on a stand-in block matches 
     write_header [file join $work header.spice] sp.test
     set result [sp::run [file join $work header.spice] [file join $folder standin_driver.spice] [file join $work standin] 3.3 5]
 
-    # Build the stand-in's admittances by hand
+    # Build the stand-in's admittances from their formulas
     set zero 0.0
     set input [expr {1.0 / 60 + 1.0 / 2000 + 1.0 / 400}]
     set output [expr {1.0 / 80 + 1.0 / 2000}]

@@ -238,7 +238,7 @@ test startup-bench-unset {the bench refuses to run outside signoff} -body {
 
 puts "startup.test: the bench on the schematic at tt, 27 C"
 
-# Run signoff's startup bench, or the bench by hand while signoff has none
+# Run signoff's startup bench, or the bench directly while signoff has none
 # signoff sim prints the figures it judged, and keeps what the bench printed
 # in the run folder's command.log. The result names what is missing, so that
 # a missing netlist fails by result and not by an error.
@@ -265,7 +265,7 @@ test startup-bench-schematic {the bench on the driver_2g4 schematic at tt, 27 C 
         set output [read $handle]
         close $handle
     } else {
-        puts "startup.test: signoff has no startup bench, so the bench runs by hand"
+        puts "startup.test: signoff has no startup bench, so the bench runs directly"
         lassign [run_bench $netlist schematic] status output
     }
     show_progress $output

@@ -28,7 +28,7 @@ proc summed_rows {first second} {
     lmap a $first b $second {list [lindex $a 0] [expr {[lindex $a 1] + [lindex $b 1]}]}
 }
 
-puts "supply_impedance.test: resonance of a parallel RLC by hand"
+puts "supply_impedance.test: resonance of a parallel RLC against its formulas"
 
 # A parallel RLC has Q = R sqrt(C / L) and its peak R at 1 / (2 pi sqrt(LC))
 test supply-rlc-by-hand {peak, frequency and Q of a parallel RLC} -body {

@@ -1,5 +1,6 @@
 # driver_2g4 supply current against the sum of its branches
 
+import functools
 import os
 import re
 import subprocess
@@ -35,11 +36,12 @@ def run(command, folder=REPOSITORY):
 
 
 def held_code():
-    # Read the trim code of the size table
-    text = (REPOSITORY / "design" / "driver_2g4" / "sizes.tcl").read_text()
-    match = re.search(r"variable trim_code (\d+)", text)
-    assert match, "sizes.tcl holds no trim_code"
-    return int(match.group(1))
+    # Read the trim code of the size table through the benches' own reader
+    script = ("lappend auto_path compass; package require drive_compass; "
+              "puts [::drive_compass::trim::sized design/driver_2g4/sizes.tcl]")
+    result = subprocess.run(["tclsh"], input=script, cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, f"the size table gives no trim code:\n{result.stderr}"
+    return int(result.stdout.strip())
 
 
 def bench_idd(corner, temp):
@@ -74,8 +76,10 @@ def metered_netlist(text):
     return "\n".join(lines) + "\n", [source.split()[0].lower() for source in sources]
 
 
+@functools.cache
 def branch_currents(corner, temp, code):
     # Run an .op of the metered block and read each branch into VSS
+    # The result is kept, so the tests that compare corners reuse the runs.
     folder = WORK / f"{corner}_{temp}"
     folder.mkdir(parents=True, exist_ok=True)
     metered, meters = metered_netlist(NETLIST.read_text())

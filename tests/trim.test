@@ -152,4 +152,12 @@ test trim-levels-refused {codes 16 and -1 and a garbled code fail rather than lo
     }
 } -result {{trim: the code '16' from the caller is not an integer from 0 to 15} {trim: the code '-1' from the caller is not an integer from 0 to 15} {trim: the code '1l' from the caller is not an integer from 0 to 15}}
 
+test trim-sources {the sources drive each bit's net from the reference net at its level} -body {
+    list [trim::sources 9 3.3] [trim::sources 6 3.3 TRIM] [trim::sources 1 3.3 trim vss_chip]
+} -result {{{Vtrim0 trim0 0 3.3} {Vtrim1 trim1 0 0} {Vtrim2 trim2 0 0} {Vtrim3 trim3 0 3.3}} {{Vtrim0 TRIM0 0 0} {Vtrim1 TRIM1 0 3.3} {Vtrim2 TRIM2 0 3.3} {Vtrim3 TRIM3 0 0}} {{Vtrim0 trim0 vss_chip 3.3} {Vtrim1 trim1 vss_chip 0} {Vtrim2 trim2 vss_chip 0} {Vtrim3 trim3 vss_chip 0}}}
+
+test trim-sources-refused {a code past the rail fails rather than write a source} -body {
+    error_of {trim::sources 16 3.3}
+} -result {trim: the code '16' from the caller is not an integer from 0 to 15}
+
 cleanupTests

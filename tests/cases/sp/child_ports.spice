@@ -1,4 +1,4 @@
-* A child placed with fewer nodes than it has ports, written by hand for sp.test
+* A child placed with fewer nodes than it has ports, a hand-written case for sp.test
 .subckt top_cell VCC VSS IN OUT
 Xchild OUT IN child_cell
 .ends

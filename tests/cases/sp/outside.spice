@@ -1,4 +1,4 @@
-* An instance outside every subcircuit, written by hand for sp.test
+* An instance outside every subcircuit, a hand-written case for sp.test
 .subckt top_cell VCC VSS IN OUT
 XQ1 OUT IN VSS VSS npn13G2 Nx=1
 .ends

@@ -1,4 +1,4 @@
-* A subcircuit that holds itself, written by hand for sp.test
+* A subcircuit that holds itself, a hand-written case for sp.test
 .subckt top_cell VCC VSS IN OUT
 XQ1 OUT IN VSS VSS npn13G2 Nx=1
 Xself VCC VSS IN OUT top_cell

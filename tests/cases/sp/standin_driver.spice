@@ -1,4 +1,4 @@
-* Stand-in for driver_2g4 of ideal elements, written by hand for sp.test
+* Stand-in for driver_2g4 of ideal elements, a hand-written case for sp.test
 * Each side: a 60 ohm termination to a 1.0 V input bias, 0.2 S from its
 * input to its output, 80 ohm from the output to VSS and 2 kohm from the
 * output back to the input. 400 ohm joins INP and INN. VCC feeds 1 kohm and

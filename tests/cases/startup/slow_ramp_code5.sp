@@ -1,4 +1,4 @@
-* expected deck for startup.test, slow ramp at trim code 5, checked by hand
+* expected deck for startup.test, slow ramp at trim code 5
 driver_2g4 power-on bench, slow ramp
 .include /models/header.spice
 .include /netlist/driver_2g4.spice

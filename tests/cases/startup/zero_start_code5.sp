@@ -1,4 +1,4 @@
-* expected deck for startup.test, zero-current start at trim code 5, checked by hand
+* expected deck for startup.test, zero-current start at trim code 5
 driver_2g4 power-on bench, zero-current start
 .include /models/header.spice
 .include /netlist/driver_2g4.spice
