@@ -52,6 +52,7 @@ gnuplot:
 # Install what the tests use when it is missing
 setup: gnuplot
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import scipy' 2>/dev/null || $(PYTHON) -m pip install --quiet scipy
 	@$(PYTHON) -c 'import skrf' 2>/dev/null || $(PYTHON) -m pip install --quiet scikit-rf
 	@$(PYTHON) -c 'import klayout.db' || { echo "setup: $(PYTHON) has no klayout module"; exit 1; }
 

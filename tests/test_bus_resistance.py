@@ -44,6 +44,9 @@ CUT_SPACE = 0.22
 
 DEVICE_FORMS = ("simple", "kit_cell", "pcell")
 
+# Emitter plate of the stand-in HBT in um
+SIMPLE_PLATE = db.DBox(-1.0, -0.8, 1.0, 0.8)
+
 
 def progress(message):
     print(f"test_bus_resistance: {message}", flush=True)
@@ -88,15 +91,16 @@ def insert_label(cell, layout, layer, text, x, y):
     cell.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def simple_device(layout):
+def simple_device(layout, stray=None):
     # Draw a stand-in HBT: Metal1 C and B bars, a Metal2 E plate
     cell = layout.create_cell("hbt")
     insert_box(cell, layout, METAL1, -1.0, 1.0, 1.0, 1.3)
     insert_box(cell, layout, METAL1, -1.0, -1.3, 1.0, -1.0)
-    insert_box(cell, layout, METAL2, -1.0, -0.8, 1.0, 0.8)
-    insert_label(cell, layout, TEXT, "C", 0.0, 1.15)
-    insert_label(cell, layout, TEXT, "B", 0.0, -1.15)
-    insert_label(cell, layout, TEXT, "E", 0.0, 0.0)
+    insert_box(cell, layout, METAL2, SIMPLE_PLATE.left, SIMPLE_PLATE.bottom, SIMPLE_PLATE.right, SIMPLE_PLATE.top)
+
+    # Place the labels, a stray one 1.5 um right of its metal
+    for text, y in (("C", 1.15), ("B", -1.15), ("E", 0.0)):
+        insert_label(cell, layout, TEXT, text, 2.5 if text == stray else 0.0, y)
     return cell
 
 
@@ -214,22 +218,25 @@ def test_straight_strip(tmp_path, form):
     assert abs(deviation) < 0.05
 
 
-def test_strip_with_via(tmp_path):
-    # Measure each strip from its end to the via array centre
-    width, length3, length2 = 1.0, 20.0, 20.0
-    progress(f"Metal3 strip {length3} um, a 2 x 2 Via2 array, Metal2 strip {length2} um, all {width} um wide")
+# Strip widths and lengths of the via case in um
+VIA_WIDTH, VIA_LENGTH3, VIA_LENGTH2 = 1.0, 20.0, 20.0
+NO_PIN_LINE = "port BUS: no pin shape under its label, so the whole Metal3 shape under it is the port"
 
+
+def write_strip_with_via(path, pin=True):
     # Draw the port and the Metal3 strip up to the via array centre
+    width = VIA_WIDTH
     layout, top = new_layout()
     device = simple_device(layout)
     place(top, device, 0.0, 0.0)
     plate = emitter_plate(layout, device)
     centre = plate.center().y
     bottom, upper = centre - width / 2, centre + width / 2
-    via_x = plate.left - length2
-    start = via_x - length3 - width
+    via_x = plate.left - VIA_LENGTH2
+    start = via_x - VIA_LENGTH3 - width
     insert_box(top, layout, METAL3, start, bottom, via_x + width / 2, upper)
-    insert_box(top, layout, METAL3_PIN, start, bottom, start + width, upper)
+    if pin:
+        insert_box(top, layout, METAL3_PIN, start, bottom, start + width, upper)
     insert_label(top, layout, METAL3_LABEL, "BUS", start + width / 2, centre)
 
     # Draw the via array and the Metal2 strip to the plate
@@ -239,13 +246,51 @@ def test_strip_with_via(tmp_path):
             y = centre + row * (CUT + CUT_SPACE) / 2
             insert_box(top, layout, VIA2, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
     insert_box(top, layout, METAL2, via_x - width / 2, bottom, plate.left + 0.2, upper)
+    layout.write(str(path))
+
+
+def test_strip_with_via(tmp_path):
+    # Measure each strip from its end to the via array centre
+    progress(f"Metal3 strip {VIA_LENGTH3} um, a 2 x 2 Via2 array, Metal2 strip {VIA_LENGTH2} um, "
+             f"all {VIA_WIDTH} um wide")
     gds = tmp_path / "via.gds"
-    layout.write(str(gds))
+    write_strip_with_via(gds)
 
     # Compare with the two strips and four cuts in parallel
-    expected = sheet("Metal3") * length3 / width + via("Via2") / 4 + sheet("Metal2") * length2 / width
+    expected = (sheet("Metal3") * VIA_LENGTH3 / VIA_WIDTH + via("Via2") / 4
+                + sheet("Metal2") * VIA_LENGTH2 / VIA_WIDTH)
     deviation = emitter_deviation(gds, tmp_path / "via.json", expected)
     assert abs(deviation) < 0.05
+
+
+def test_port_without_pin(tmp_path):
+    progress("the via case with BUS labelled on Metal3 and no pin shape under the label")
+    gds = tmp_path / "no_pin.gds"
+    write_strip_with_via(gds, pin=False)
+
+    # Expect the line that names the port, and the whole Metal3 strip as its reference
+    completed = run_check(gds, "top", tmp_path / "no_pin.json")
+    assert completed.returncode == 0
+    assert NO_PIN_LINE in completed.stdout
+    results = json.loads((tmp_path / "no_pin.json").read_text())
+    measured = terminal_of(results, "emitter", "BUS")["ohm"]
+
+    # Compare with the four cuts and the Metal2 strip alone
+    expected = via("Via2") / 4 + sheet("Metal2") * VIA_LENGTH2 / VIA_WIDTH
+    deviation = measured / expected - 1
+    progress(f"measured {measured:.5f} ohm, expected {expected:.5f} ohm, deviation {100 * deviation:+.3f} %")
+    assert abs(deviation) < 0.05
+
+
+def test_port_with_pin_names_no_drawing_port(tmp_path):
+    progress("the via case with its pin shape, whose printout must not name a port without a pin")
+    gds = tmp_path / "pin.gds"
+    write_strip_with_via(gds)
+
+    # Expect no line for a port without a pin
+    completed = run_check(gds, "top")
+    assert completed.returncode == 0
+    assert "no pin shape under its label" not in completed.stdout
 
 
 def test_net_without_port(tmp_path):
@@ -317,15 +362,14 @@ def test_largest_names_terminal(tmp_path, long_first):
         in completed.stdout
 
 
-def write_strip(path, gap=0.0, label=True, cell="top", device=True):
+def write_strip(path, gap=0.0, label=True, cell="top", device=True, stray=None):
     # Draw one device on a Metal2 bus, optionally spoilt in one way
     layout, top = new_layout()
     top.name = cell
-    hbt = simple_device(layout)
-    plate = emitter_plate(layout, hbt)
+    hbt = simple_device(layout, stray=stray)
     if device:
         place(top, hbt, 30.0, 0.0)
-    draw_metal2_bus(layout, top, plate, 30.0, 0.0, 0.5, 20.0, "BUS", gap=gap)
+    draw_metal2_bus(layout, top, SIMPLE_PLATE, 30.0, 0.0, 0.5, 20.0, "BUS", gap=gap)
     if not label:
         insert_label(top, layout, METAL2_LABEL, "FLOAT", -40.0, 5.0)
     layout.write(str(path))
@@ -393,6 +437,59 @@ def test_failure_exits_nonzero(tmp_path, case):
     assert message in completed.stdout
     if case == "kit_value_missing":
         assert "sg13g2_typ.itf" in completed.stdout
+
+
+def write_pin_on_plate(path, abutting=False):
+    # Draw a Metal2 bus whose pin lies on the emitter plate or abuts it
+    layout, top = new_layout()
+    hbt = simple_device(layout)
+    plate = emitter_plate(layout, hbt)
+    place(top, hbt, 30.0, 0.0)
+    left, right = 30.0 + plate.left, 30.0 + plate.right
+    insert_box(top, layout, METAL2, left - 20.0, -0.25, left, 0.25)
+    if abutting:
+        insert_box(top, layout, METAL2_PIN, left - 1.0, -0.25, left, 0.25)
+        insert_label(top, layout, METAL2_LABEL, "BUS", left - 0.5, 0.0)
+    else:
+        insert_box(top, layout, METAL2_PIN, left + 0.5, -0.25, right - 0.5, 0.25)
+        insert_label(top, layout, METAL2_LABEL, "BUS", 30.0, 0.0)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("abutting, reason", [
+    (False, "its conductor overlaps the reference or another terminal"),
+    (True, "its conductor abuts the reference or another terminal"),
+], ids=("pin_on_plate", "pin_abutting_plate"))
+def test_terminal_that_the_solver_refuses(tmp_path, abutting, reason):
+    message = f"emitter of device at (30.000, 0.000) um on net BUS: {reason}"
+    progress(f"expecting exit status 1 and '{message}'")
+    gds = tmp_path / "pin_on_plate.gds"
+    write_pin_on_plate(gds, abutting)
+
+    # Expect the solver's reason as the one error
+    completed = run_check(gds, "top")
+    assert completed.returncode == 1
+    assert f"bus_resistance: error: {message}" in completed.stdout
+    assert "bus_resistance: FAIL: 1 error in" in completed.stdout
+
+
+@pytest.mark.parametrize("stray", (None, "C", "B", "E"), ids=("control", "collector", "base", "emitter"))
+def test_device_label_off_its_metal(tmp_path, stray):
+    # Draw the same clean strip each time, with at most one label moved
+    gds = tmp_path / "strip.gds"
+    write_strip(gds, stray=stray)
+
+    # Expect the control to pass and a stray label to stop the check
+    completed = run_check(gds, "top")
+    if stray is None:
+        progress("control: every label on its metal, expecting exit status 0")
+        assert completed.returncode == 0
+        return
+    message = f"device hbt at (30.000, 0.000) um: no Metal1 or Metal2 of its own under its {stray} label"
+    progress(f"{stray} label 1.5 um off its metal, expecting exit status 2 and '{message}'")
+    assert completed.returncode == 2
+    assert f"bus_resistance: error: {message}" in completed.stdout
+    assert "bus_resistance: FAIL: the check could not run" in completed.stdout
 
 
 def test_layers_match_kit():

@@ -13,7 +13,7 @@ You need two commands.
 | `make run` | extracts one npn13G2 at tt, 27 C and 1 mA, compares CE, CB and the cascode, prints the table and the crossing frequency, writes the plot `build/run/compare/compare.png`, and sizes a cascode for 16 dB at 2.4 GHz |
 | `make test` | builds every netlist and layout from source, runs the project's layout rules, the Tcl and Python tests and `signoff run` whole, and prints `signoff/pending` |
 
-`make run` installs gnuplot from Debian when it is missing, and `make test` also installs pytest and scikit-rf for `$PYTHON_EXE`. CI runs `.ci/run`, which calls `make test`.
+`make run` installs gnuplot from Debian when it is missing, and `make test` also installs pytest, scipy and scikit-rf for `$PYTHON_EXE`. CI runs `.ci/run`, which calls `make test`.
 
 ## What the machine must have
 
@@ -25,7 +25,7 @@ You need two commands.
 | xschem | netlisting the schematics |
 | Magic | drawing the layouts from Tcl scripts |
 | ngspice | the extraction, the operating point of `make pair-op` and the benches |
-| `$PYTHON_EXE` with KLayout, numpy and scikit-rf | the project's own layout checks, the proof and the Python tests |
+| `$PYTHON_EXE` with KLayout, numpy, scipy and scikit-rf | the project's own layout checks, the proof and the Python tests |
 | patch | planting the deliberate bugs of the tests in a copy |
 | `signoff` | the project's sign-off command |
 
@@ -271,7 +271,7 @@ The CE devices stand in four columns, P N N P, in two rows, so both sides share 
 
 The bench runs under signoff, which gives it the corner's models and the netlist. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml pair_sp --corner tt`, with `--schematic` for the schematic. `make study-pair` prints the table of schematic against extracted figures at tt, 27 C, with the wiring capacitance read from the extracted netlist.
 
-signoff's extraction gives the wires to an npn13G2 no resistance, so `checks/bus_resistance.py` measures them from the GDS, with the sheet and via resistances of the kit's typical parasitics file `libs.tech/parasitics/itf/sg13g2_typ.itf`. It solves each net as a grid of its drawn metal with every via cut as a resistor. The open item stays on `signoff/pending` as `brief:pex:npn_bus_resistance`.
+signoff's extraction gives the wires to an npn13G2 no resistance, so `checks/bus_resistance.py` measures them from the GDS, with the sheet and via resistances of the kit's typical parasitics file `libs.tech/parasitics/itf/sg13g2_typ.itf`. It solves each net as a grid of its drawn metal with every via cut as a resistor, and measures each terminal from the pin shape under its port's label. Where a label has no pin shape under it, the whole metal shape under the label is the reference, and the check prints a line that names the port. A terminal whose metal overlaps or abuts its reference fails the check with the reason, and so does a device whose C, B or E label has no Metal1 or Metal2 of the device's own under it. The open item stays on `signoff/pending` as `brief:pex:npn_bus_resistance`.
 
 The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating with the wrong sign (finding R21 of the design review). The test `tests/test_pair_sp_self_heating.py` runs the bench on the schematic at tt, 27 C once as drawn and once with every HBT isothermal at its own temperature rise. Sdd11 moves by less than 0.001 dB and the gain by 0.0004 dB, so the error does not reach these figures.
 
