@@ -12,8 +12,15 @@ namespace eval ::drive_compass::bias_point {
 
     # Optional elements beyond Fig. 1, with the value that leaves Fig. 1
     # as drawn. c_mu_outer is the part of c_mu that sits at the outer
-    # base, ahead of rb.
-    variable optional_elements {c_mu_outer 0.0}
+    # base, ahead of rb. c_cs is the collector-substrate junction, in
+    # series with r_sub parallel to c_sub, the substrate under it.
+    # c_cs_stacked is the junction with the collector at twice VCE above
+    # the substrate, as in a cascode's CB device, and it is c_cs where an
+    # element set leaves it out.
+    variable optional_elements {c_mu_outer 0.0 c_pi_outer 0.0 g_mu 0.0 c_cs 0.0 r_sub 0.0 c_sub 0.0 c_cs_stacked ""}
+
+    # Elements that count devices in parallel multiply, the rest divide
+    variable parallel_elements {gm g_mu c_pi c_pi_outer c_mu c_mu_outer c_cs c_sub c_cs_stacked}
 
     # Points made so far, by handle
     variable points {}
@@ -62,6 +69,8 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
     dict for {name default} $optional_elements {
         if {[dict exists $elements $name]} {
             dict set values $name [number $device $name [dict get $elements $name]]
+        } elseif {$default eq ""} {
+            dict set values $name [dict get $values c_cs]
         } else {
             dict set values $name $default
         }
@@ -80,6 +89,11 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
         if {$c_pi < 0.0} {
             error "bias_point: $device has a negative c_pi of $c_pi F"
         }
+        foreach name {c_pi_outer g_mu c_cs r_sub c_sub c_cs_stacked} {
+            if {[set $name] < 0.0} {
+                error "bias_point: $device has a negative $name of [set $name]"
+            }
+        }
         if {$c_mu_outer < 0.0 || !($c_mu_outer < $c_mu)} {
             error "bias_point: $device has c_mu_outer = $c_mu_outer F, which must be from 0 to below c_mu = $c_mu F"
         }
@@ -96,6 +110,24 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
     set handle "bias_point[incr count]"
     dict set points $handle $values
     return $handle
+}
+
+# Scale an element set to a count of devices in parallel
+# The count need not be whole. Every Y-parameter scales by it.
+proc ::drive_compass::bias_point::parallel {elements count} {
+    variable parallel_elements
+    if {![string is double -strict $count] || !($count > 0.0)} {
+        error "bias_point: the count of parallel devices '$count' is not a positive number"
+    }
+    set scaled [dict create]
+    dict for {name value} $elements {
+        if {$name in $parallel_elements} {
+            dict set scaled $name [expr {double($value) * $count}]
+        } else {
+            dict set scaled $name [expr {double($value) / $count}]
+        }
+    }
+    return $scaled
 }
 
 # Check a DC VCE against the breakdown rule

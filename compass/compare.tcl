@@ -25,6 +25,10 @@ namespace eval ::drive_compass::compare {
 
     # Relative width at which bisection stops
     variable bisection_width 1e-9
+
+    # Configurations of the answer, and the HBTs of each, bottom first
+    variable configurations {ce cb cascode}
+    variable stacks {ce {ce} cb {cb} cascode {ce cb}}
 }
 
 # Make a frequency grid with a number of points per decade
@@ -94,7 +98,7 @@ proc ::drive_compass::compare::sweep {ce_point cb_point grid} {
 # Form the cascode's ABCD matrix, the CE stage into the CB stage
 proc ::drive_compass::compare::cascode_abcd {ce_point cb_point frequency} {
     set ce [twoport::convert h abcd [hbt_model::h_parameters ce $ce_point $frequency]]
-    set cb [twoport::convert h abcd [hbt_model::h_parameters cb $cb_point $frequency]]
+    set cb [twoport::convert h abcd [hbt_model::h_parameters cb $cb_point $frequency 1]]
     return [matrix::mul $ce $cb]
 }
 
@@ -305,4 +309,238 @@ proc ::drive_compass::compare::plot {rows marks folder title} {
         error "compare: gnuplot wrote no $image"
     }
     return $image
+}
+
+# Make a point of the elements of another, scaled to a collector current
+proc ::drive_compass::compare::scaled_point {point role current} {
+    set values [bias_point::get $point]
+    set names [list {*}$::drive_compass::bias_point::element_names \
+        {*}[dict keys $::drive_compass::bias_point::optional_elements]]
+    set elements [dict filter $values script {name value} {expr {$name in $names}}]
+    set count [expr {$current / [dict get $values ic]}]
+    return [bias_point::create [dict get $values device] $role [dict get $values vce] $current \
+        [bias_point::parallel $elements $count]]
+}
+
+# Take V1 / V2 of a two-port's ABCD matrix into a load resistance
+proc ::drive_compass::compare::input_over_output {abcd load} {
+    return [complex::add [matrix::entry $abcd 1 1] [complex::scale [matrix::entry $abcd 1 2] [expr {1.0 / $load}]]]
+}
+
+# Find the peak collector-emitter swing of each HBT of a configuration
+# The output swing sits across the top HBT's collector and its common
+# terminal. A CE device has its emitter at AC ground, so it swings by its
+# collector. A CB device swings by its collector less its emitter.
+proc ::drive_compass::compare::hbt_swings {configuration ce_point cb_point frequency load peak} {
+    switch -- $configuration {
+        ce {
+            return [list $peak]
+        }
+        cb {
+            set cb [twoport::convert h abcd [hbt_model::h_parameters cb $cb_point $frequency]]
+            set emitter [input_over_output $cb $load]
+            return [list [expr {$peak * [complex::abs [complex::sub [complex::make 1.0] $emitter]]}]]
+        }
+        cascode {
+            set cb [twoport::convert h abcd [hbt_model::h_parameters cb $cb_point $frequency 1]]
+            set middle [input_over_output $cb $load]
+            return [list [expr {$peak * [complex::abs $middle]}] \
+                [expr {$peak * [complex::abs [complex::sub [complex::make 1.0] $middle]]}]]
+        }
+    }
+    error "compare: unknown configuration '$configuration'"
+}
+
+# Take the two-port of a configuration as H-parameters
+proc ::drive_compass::compare::configuration_h {configuration ce_point cb_point frequency} {
+    switch -- $configuration {
+        ce {
+            return [hbt_model::h_parameters ce $ce_point $frequency]
+        }
+        cb {
+            return [hbt_model::h_parameters cb $cb_point $frequency]
+        }
+        cascode {
+            return [twoport::convert abcd h [cascode_abcd $ce_point $cb_point $frequency]]
+        }
+    }
+    error "compare: unknown configuration '$configuration'"
+}
+
+# Take the reverse isolation, -20 log |S12| with both ports at the load
+proc ::drive_compass::compare::isolation_db {h load} {
+    set s [twoport::convert h s $h $load]
+    return [expr {-[invariants::db [expr {[complex::abs [matrix::entry $s 1 2]] ** 2}]]}]
+}
+
+# Judge one configuration at a supply, a load and a peak output swing
+# Every HBT of the stack sits at the element set's DC VCE, which the
+# bias-point constructor holds at or below 1.5 V. The stack fits where its
+# DC VCEs sum to no more than the supply and every HBT keeps at least the
+# saturation limit above the bottom of its swing.
+proc ::drive_compass::compare::judge {configuration ce_point cb_point frequency supply load peak saturation} {
+    variable stacks
+    set h [configuration_h $configuration $ce_point $cb_point $frequency]
+    set gain [gain_of $h $frequency]
+    set isolation [isolation_db $h $load]
+
+    # Judge each HBT's swing and the stack's sum
+    set hbts {}
+    set stack 0.0
+    set fits 1
+    set index 0
+    foreach role [dict get $stacks $configuration] \
+            swing [hbt_swings $configuration $ce_point $cb_point $frequency $load $peak] {
+        set vce [dict get [bias_point::get [expr {$role eq "ce" ? $ce_point : $cb_point}]] vce]
+        set headroom [expr {$vce - $swing}]
+        set stack [expr {$stack + $vce}]
+        if {!($headroom >= $saturation)} {
+            set fits 0
+        }
+        lappend hbts [dict create name "Q[incr index]" role $role vce $vce swing $swing \
+            peak [expr {$vce + $swing}] headroom $headroom]
+    }
+    if {!($stack <= $supply)} {
+        set fits 0
+    }
+    if {[dict get $gain gain_db] eq ""} {
+        set fits 0
+    }
+    return [dict merge $gain [dict create configuration $configuration isolation_db $isolation \
+        stack $stack fits $fits hbts $hbts]]
+}
+
+# Choose the configuration of the highest available gain among those that fit
+# The result is empty where none fits.
+proc ::drive_compass::compare::choose {judged} {
+    set best ""
+    foreach row $judged {
+        foreach name {configuration fits gain_db} {
+            if {![dict exists $row $name]} {
+                error "compare: a judged configuration has no $name"
+            }
+        }
+        if {![dict get $row fits]} {
+            continue
+        }
+        set gain [dict get $row gain_db]
+        if {![string is double -strict $gain]} {
+            error "compare: [dict get $row configuration] fits with the gain '$gain', which is not a number of dB"
+        }
+        if {$best eq "" || $gain > [dict get $best gain_db]} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Judge the three configurations at a frequency, a supply and an output power
+# Each stage is scaled to the class-A current of the swing, which leaves
+# MSG, G_MA and k as they are and sets the swing of each HBT.
+proc ::drive_compass::compare::answer {ce_point cb_point frequency supply power load} {
+    variable configurations
+    foreach {name value unit} [list supply $supply V load $load ohm power $power dBm] {
+        if {![string is double -strict $value]} {
+            error "compare: the $name '$value' is not a number of $unit"
+        }
+    }
+    foreach {name value} [list supply $supply load $load] {
+        if {!($value > 0.0)} {
+            error "compare: the $name must be above zero"
+        }
+    }
+    set swing [size::swing $power $load]
+    set current [dict get $swing collector_current]
+    set ce_scaled [scaled_point $ce_point ce $current]
+    set cb_scaled [scaled_point $cb_point cb $current]
+    set saturation $::drive_compass::size::saturation_vce
+    set judged {}
+    foreach configuration $configurations {
+        lappend judged [judge $configuration $ce_scaled $cb_scaled $frequency $supply $load \
+            [dict get $swing peak_volt] $saturation]
+    }
+    return [dict create frequency $frequency supply $supply power $power load $load swing $swing \
+        saturation $saturation judged $judged best [choose $judged]]
+}
+
+# Print the answer's tables, its reason and the answer as the last line
+proc ::drive_compass::compare::report_answer {answer} {
+    dict with answer {}
+    puts ""
+    puts [format "answer at %.4g GHz from %g V with %.4g dBm into %g ohm, %.4g V peak, each stage at the class-A current of %.4g mA" \
+        [expr {$frequency / 1e9}] $supply $power $load [dict get $swing peak_volt] \
+        [expr {[dict get $swing collector_current] * 1e3}]]
+    puts [format "%-13s %8s %-6s %9s %13s %8s  %s" configuration gain_db figure k isolation_db stack_v fits]
+    foreach row $judged {
+        dict with row {
+            puts [format "%-13s %8s %-6s %9.4g %13.2f %8.3g  %s" $configuration [decibels $gain_db] $figure $k \
+                $isolation_db $stack [expr {$fits ? "yes" : "no"}]]
+        }
+    }
+    puts ""
+    puts [format "Each HBT keeps its DC VCE at or below 1.5 V and its DC VCE less its swing at or above %.2g V. The peak VCE is shown, not judged." \
+        $saturation]
+    puts [format "%-13s %-8s %8s %8s %10s %10s" configuration HBT vce_dc_v swing_v vce_peak_v headroom_v]
+    foreach row $judged {
+        foreach hbt [dict get $row hbts] {
+            dict with hbt {
+                puts [format "%-13s %-8s %8.3g %8.3f %10.3f %10.3f" [dict get $row configuration] "$name ($role)" \
+                    $vce $swing $peak $headroom]
+            }
+        }
+    }
+    puts ""
+    puts "reason: [reason $answer]"
+    if {$best eq ""} {
+        puts "answer: none"
+    } else {
+        puts "answer: [dict get $best configuration]"
+    }
+}
+
+# Say in one line why the answer is what it is
+proc ::drive_compass::compare::reason {answer} {
+    dict with answer {}
+    set others {}
+    set refused {}
+    foreach row $judged {
+        set name [dict get $row configuration]
+        if {$best ne "" && $name eq [dict get $best configuration]} {
+            continue
+        }
+        if {[dict get $row fits]} {
+            lappend others [format "%.2f dB for %s" [dict get $row gain_db] $name]
+        } else {
+            lappend refused "$name [refusal $row $supply $saturation]"
+        }
+    }
+    if {$best eq ""} {
+        return "no configuration fits: [join $refused {, and }]"
+    }
+    set text [format "%s has the highest available gain of those that fit, %.2f dB of %s" \
+        [dict get $best configuration] [dict get $best gain_db] [dict get $best figure]]
+    if {[llength $others] > 0} {
+        append text " against [join $others { and }]"
+    }
+    if {[llength $refused] > 0} {
+        append text ", while [join $refused {, and }]"
+    }
+    return $text
+}
+
+# Say why a configuration does not fit
+proc ::drive_compass::compare::refusal {row supply saturation} {
+    if {[dict get $row gain_db] eq ""} {
+        return "has no stable gain figure"
+    }
+    if {[dict get $row stack] > $supply} {
+        return [format "needs %.3g V of DC VCE, more than the %g V supply" [dict get $row stack] $supply]
+    }
+    foreach hbt [dict get $row hbts] {
+        if {!([dict get $hbt headroom] >= $saturation)} {
+            return [format "leaves %s %.3f V above the bottom of its swing, under the %.2g V saturation limit" \
+                [dict get $hbt name] [dict get $hbt headroom] $saturation]
+        }
+    }
+    return "does not fit"
 }

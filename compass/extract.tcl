@@ -21,8 +21,11 @@ namespace eval ::drive_compass::extract {
     variable volt_per_kelvin 8.617333262e-5
 
     # Instance and model values read from the .op run
-    variable instance_values {gm go gpi gx cbe cbc cbcx cbep cbcp vbc}
-    variable model_values {cbco re rbx rbi rcx rci xre xrbx xrbi xrcx xrci tnom}
+    variable instance_values {gm go gpi gmu gx cbe cbc cbcx cbep cbcp vbc}
+    variable model_values {cbco cbeo re rbx rbi rcx rci xre xrbx xrbi xrcx xrci tnom}
+
+    # Substrate network of the kit's npn13G2 subcircuit, by short name
+    variable substrate_values {rsub @r.x1.rsub[resistance] csub @c.x1.csub[capacitance]}
 
     # Largest share by which the summed C_mu may miss -Im(Y12)/w
     variable c_mu_tolerance 0.05
@@ -152,9 +155,11 @@ proc ::drive_compass::extract::bench {title configuration settings vbe device cu
     lappend lines "Vcollector vc 0 [dict get $settings vce]" "Lcollector vc c 1" "Ccollector p2 c 1"
 
     # Drive the base in CE and the emitter in CB
-    # The bias tees are ideal and exist only in this testbench.
+    # The bias tees are ideal and exist only in this testbench. The CE
+    # device's substrate has a source of its own, which the CE deck lowers
+    # at its end to find the junction of a stacked collector.
     if {$configuration eq "ce"} {
-        lappend lines "Vbias vb 0 $vbe" "Lbase vb b 1" "Cbase p1 b 1" "X1 c b 0 0 $device"
+        lappend lines "Vbias vb 0 $vbe" "Lbase vb b 1" "Cbase p1 b 1" "Vsubstrate s 0 0" "X1 c b 0 s $device"
     } else {
         lappend lines "Vbias b 0 $vbe" "Lemitter e 0 1" "Cemitter p1 e 1" "X1 c b e 0 $device"
     }
@@ -179,6 +184,7 @@ proc ::drive_compass::extract::ce_deck {settings} {
     variable sweep
     variable instance_values
     variable model_values
+    variable substrate_values
     set vbe [dict get $settings vbe]
     if {$vbe eq ""} {
         set vbe [start_vbe $settings]
@@ -200,7 +206,18 @@ proc ::drive_compass::extract::ce_deck {settings} {
     foreach name $model_values {
         lappend lines "print @x1:npn13g2_nx_vbic\[$name\]"
     }
-    lappend lines "sp $sweep" "wrs2p ce.s2p" ".endc" ".end" ""
+    foreach name [dict values $substrate_values] {
+        lappend lines "print $name"
+    }
+    lappend lines "sp $sweep" "wrs2p ce.s2p"
+
+    # Lower the substrate by VCE, so the collector sits at twice VCE above it
+    lappend lines \
+        "alter vsubstrate dc = -[dict get $settings vce]" \
+        "op" \
+        "let cbcp_stacked = @q.x1.qnpn13g2\[cbcp\]" \
+        "print cbcp_stacked" \
+        ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -319,7 +336,9 @@ proc ::drive_compass::extract::at_temperature {value exponent kelvin nominal_kel
     return [expr {$value * ($kelvin / $nominal_kelvin) ** $exponent}]
 }
 
-# Map the VBIC values to the elements of Fig. 1
+# Map the VBIC values to the elements of Fig. 1 and the substrate branch
+# The branch leaves out VBIC's rbp and rs, a few ohm in series with the
+# kilohm of the subcircuit's Rsub.
 proc ::drive_compass::extract::elements {op} {
     dict with op {}
 
@@ -346,10 +365,16 @@ proc ::drive_compass::extract::elements {op} {
         c_pi $cbe \
         c_mu [expr {$cbc + $cbcx + $cbep + $cbco}] \
         c_mu_outer [expr {$cbco + $cbep * (1.0 / $gx) / ($rbx_hot + 1.0 / $gx)}] \
+        c_pi_outer $cbeo \
+        g_mu $gmu \
         rb [expr {$rbx_hot + 1.0 / $gx}] \
         rex [at_temperature $re $xre $kelvin $nominal] \
         rc [expr {$rcx_hot + $rci_hot}] \
-        ro [expr {1.0 / $output_conductance}]]
+        ro [expr {1.0 / $output_conductance}] \
+        c_cs $cbcp \
+        r_sub $rsub \
+        c_sub $csub \
+        c_cs_stacked $cbcp_stacked]
 }
 
 # Convert the S data of a Touchstone file to another kind
@@ -380,6 +405,7 @@ proc ::drive_compass::extract::transit_frequency_of_h21 {path} {
 proc ::drive_compass::extract::run {args} {
     variable instance_values
     variable model_values
+    variable substrate_values
     variable vce_step
     set settings [settings $args]
     set folder [file normalize [dict get $settings folder]]
@@ -398,6 +424,7 @@ proc ::drive_compass::extract::run {args} {
     foreach name $model_values {
         lappend names "@x1:npn13g2_nx_vbic\[$name\]"
     }
+    lappend names {*}[dict values $substrate_values] cbcp_stacked
     if {[dict get $settings ic] ne ""} {
         lappend names miss
     }
@@ -410,6 +437,9 @@ proc ::drive_compass::extract::run {args} {
     set op [dict create temp [dict get $settings temp]]
     foreach name $names {
         regsub {^@[^\[]*\[(\w+)\]$} $name {\1} short
+        dict set op $short [dict get $printed $name]
+    }
+    dict for {short name} $substrate_values {
         dict set op $short [dict get $printed $name]
     }
     check_junction [dict get $op vbc] $log
@@ -522,7 +552,7 @@ proc ::drive_compass::extract::report {result} {
     puts [format "isothermal decks: VBE %.5f V for the same Ic with self-heating off at %.2f K of dtemp" \
         $isothermal_vbe $rise]
     puts ""
-    set units {gm S r_pi ohm c_pi F c_mu F c_mu_outer F rb ohm rex ohm rc ohm ro ohm}
+    set units {gm S r_pi ohm c_pi F c_mu F c_mu_outer F c_pi_outer F g_mu S rb ohm rex ohm rc ohm ro ohm c_cs F r_sub ohm c_sub F c_cs_stacked F}
     puts [format "%-12s %14s %s" element value unit]
     dict for {name value} $elements {
         puts [format "%-12s %14.5g %s" $name $value [dict get $units $name]]

@@ -46,7 +46,7 @@ proc ::drive_compass::hbt_model::ce_h {point frequency} {
     dict with values {}
 
     # Form the terms shared by the four equations
-    set cmu_impedance [complex::j [expr {-1.0 / ($omega * $c_mu)}]]
+    set cmu_impedance [complex::inverse [complex::make $g_mu [expr {$omega * $c_mu}]] "g_mu + jw C_mu"]
     set gain_term [complex::add [complex::make 1.0] [complex::scale $z1 $gm]]
     set emitter_term [complex::scale $gain_term $rex]
     set denominator [complex::add $cmu_impedance $z1 [complex::scale $gain_term [expr {$rex + $rc}]]]
@@ -78,7 +78,7 @@ proc ::drive_compass::hbt_model::cb_h {point frequency} {
 
     # Form the terms shared by the four equations
     set one [complex::make 1.0]
-    set jw_cmu [complex::j [expr {$omega * $c_mu}]]
+    set jw_cmu [complex::make $g_mu [expr {$omega * $c_mu}]]
     set source_term [complex::sub $one [complex::scale $z2 $gm]]
     set output_path [complex::add $z2 [complex::make $ro]]
     set output_term [complex::div $source_term $output_path "Z2 + r_o"]
@@ -103,10 +103,13 @@ proc ::drive_compass::hbt_model::cb_h {point frequency} {
     return [list $h11 $h12 $h21 $h22]
 }
 
-# H-parameters of a configuration, with the outer part of C_mu
+# H-parameters of a configuration, with the outer parts and the substrate
 # The outer part joins the base and collector terminals. In CE it bridges
 # the two ports, and in CB, where the base is common, it shunts the output.
-proc ::drive_compass::hbt_model::h_parameters {configuration point frequency} {
+# The collector-substrate branch shunts the output in both, because the
+# substrate sits at the common terminal's AC ground. A stacked device, the
+# CB device of a cascode, takes the junction of its higher collector.
+proc ::drive_compass::hbt_model::h_parameters {configuration point frequency {stacked 0}} {
     switch -- $configuration {
         ce {
             set h [ce_h $point $frequency]
@@ -118,20 +121,46 @@ proc ::drive_compass::hbt_model::h_parameters {configuration point frequency} {
             error "hbt_model: unknown configuration '$configuration', expected ce or cb"
         }
     }
-    set outer [dict get [bias_point::get $point] c_mu_outer]
-    if {$outer == 0.0} {
+    set values [bias_point::get $point]
+    if {$stacked} {
+        dict set values c_cs [dict get $values c_cs_stacked]
+    }
+    set outer [dict get $values c_mu_outer]
+    set overlap [dict get $values c_pi_outer]
+    if {$outer == 0.0 && $overlap == 0.0 && [dict get $values c_cs] == 0.0} {
         return $h
     }
-
-    # Add the outer part as an admittance in parallel
-    set admittance [complex::j [expr {[omega $frequency] * $outer}]]
+    set omega [omega $frequency]
     set zero [complex::make 0.0]
+
+    # Add the outer part of C_mu as an admittance in parallel
+    set admittance [complex::j [expr {$omega * $outer}]]
     if {$configuration eq "ce"} {
         set bridge [matrix::make $admittance [complex::neg $admittance] [complex::neg $admittance] $admittance]
     } else {
         set bridge [matrix::make $zero $zero $zero $admittance]
     }
-    return [twoport::convert y h [matrix::add [twoport::convert h y $h] $bridge]]
+
+    # Add the base-emitter overlap across the input, which it shunts in both
+    set input [matrix::make [complex::j [expr {$omega * $overlap}]] $zero $zero $zero]
+
+    # Add the substrate branch across the output
+    set substrate [matrix::make $zero $zero $zero [substrate_admittance $values $omega]]
+    set y [matrix::add [matrix::add [matrix::add [twoport::convert h y $h] $bridge] $input] $substrate]
+    return [twoport::convert y h $y]
+}
+
+# Y = 1 / (1/(jw C_cs) + r_sub / (1 + jw r_sub C_sub))
+# C_cs is the collector-substrate junction and r_sub with C_sub the
+# substrate network under it. A point without C_cs has no branch.
+proc ::drive_compass::hbt_model::substrate_admittance {values omega} {
+    dict with values {}
+    if {$c_cs == 0.0} {
+        return [complex::make 0.0]
+    }
+    set junction [complex::j [expr {-1.0 / ($omega * $c_cs)}]]
+    set network [complex::div [complex::make $r_sub] [complex::make 1.0 [expr {$omega * $r_sub * $c_sub}]]]
+    return [complex::inverse [complex::add $junction $network] "the substrate branch"]
 }
 
 # Take the values of a point, refusing a zero divisor

@@ -19,8 +19,15 @@ namespace eval ::drive_compass::size {
     variable density_grid {1e-3 1.5e-3 2e-3 2.5e-3 3e-3 3.5e-3 4e-3 5e-3}
 
     # Stripes of one device, and the extra stripes allowed for fewer devices
+    # With Nx up to 10 the fewest devices always come within 25 percent of
+    # the stripes asked for, so the slack binds only at a smaller share or
+    # a larger Nx.
     variable largest_nx 10
     variable stripe_slack 0.25
+
+    # Devices of the largest arrangement, before the current is raised
+    # At 7.906 mA and 2.4 GHz the cascode's G_T peaks near 70 stripes.
+    variable largest_devices 10
 
     # Current steps above the swing's current, each 25 percent up
     variable current_steps 8
@@ -30,8 +37,16 @@ namespace eval ::drive_compass::size {
     variable largest_degeneration 1000.0
     variable degeneration_width 1e-4
 
-    # Rounds of the rex rule and the degeneration fixed point
+    # Rounds of the follower's VCE fixed point
     variable rounds 6
+
+    # Trial counts of stripes at one current before the bisection
+    variable climb_rounds 12
+
+    # Extractions of the current run, by run folder, and its trials, by
+    # current and arrangement
+    variable extracted {}
+    variable tried {}
 }
 
 # Check the settings of one sizing
@@ -39,7 +54,7 @@ proc ::drive_compass::size::settings {arguments} {
     variable configurations
     variable outputs
     set settings [dict create gain "" freq "" config "" source 50 load 50 power 0 corner typ temp 27 vce 1.2 \
-        output collector collector_load "" differential 0 folder "" kit ""]
+        output collector collector_load "" termination "" differential 0 folder "" kit ""]
     foreach {name value} $arguments {
         if {![dict exists $settings $name]} {
             error "size: unknown setting '$name'"
@@ -70,6 +85,10 @@ proc ::drive_compass::size::settings {arguments} {
         lappend numbers collector_load ohm
         lappend positive collector_load
     }
+    if {$termination ne ""} {
+        lappend numbers termination ohm
+        lappend positive termination
+    }
     foreach {name unit} $numbers {
         set value [dict get $settings $name]
         if {![string is double -strict $value]} {
@@ -93,7 +112,9 @@ proc ::drive_compass::size::settings {arguments} {
 # The source, the load and the power are given for the whole driver, so
 # each half takes half the resistance and half the power. The collector
 # load is one side's resistor and stays as given. The half-circuit's G_T is
-# the differential G_T.
+# the differential G_T. The termination is one side's resistor to the
+# input bias node, which is a virtual ground for the differential signal,
+# so it too stays as given.
 proc ::drive_compass::size::half_circuit {settings} {
     if {![dict get $settings differential]} {
         return $settings
@@ -145,10 +166,16 @@ proc ::drive_compass::size::peak_density {settings} {
 }
 
 # Extract one device of a size in a folder of its own
+# A size that the run has extracted already is taken again from its folder.
 proc ::drive_compass::size::extract_at {settings nx current {group ""}} {
-    set folder [file join [dict get $settings folder] {*}$group [format "nx%d_ic%.6g" $nx $current]]
-    return [extract::run corner [dict get $settings corner] temp [dict get $settings temp] nx $nx \
-        ic $current vce [dict get $settings vce] folder $folder kit [dict get $settings kit]]
+    variable extracted
+    set folder [file normalize [file join [dict get $settings folder] {*}$group \
+        [format "nx%d_ic%.6g_vce%.6g" $nx $current [dict get $settings vce]]]]
+    if {![dict exists $extracted $folder]} {
+        dict set extracted $folder [extract::run corner [dict get $settings corner] temp [dict get $settings temp] \
+            nx $nx ic $current vce [dict get $settings vce] folder $folder kit [dict get $settings kit]]
+    }
+    return [dict get $extracted $folder]
 }
 
 # Choose Nx and the count of devices for a count of stripes
@@ -174,18 +201,7 @@ proc ::drive_compass::size::arrangement {stripes} {
 
 # Make a bias point of count devices in parallel with a degeneration
 proc ::drive_compass::size::parallel_point {result count degeneration role {device Q1}} {
-    set elements [dict get $result elements]
-    set scaled [dict create]
-    dict for {name value} $elements {
-        switch -- $name {
-            gm - c_pi - c_mu - c_mu_outer {
-                dict set scaled $name [expr {$value * $count}]
-            }
-            default {
-                dict set scaled $name [expr {$value / $count}]
-            }
-        }
-    }
+    set scaled [bias_point::parallel [dict get $result elements] $count]
     dict set scaled rex [expr {[dict get $scaled rex] + $degeneration}]
     return [bias_point::create $device $role [dict get $result vce] [expr {[dict get $result ic] * $count}] $scaled]
 }
@@ -293,10 +309,20 @@ proc ::drive_compass::size::follower_size {settings swing peak} {
 
 # Take the two-port between the source and the load
 proc ::drive_compass::size::chain_y {settings stage_y} {
-    if {[dict get $settings output] eq "collector"} {
-        return $stage_y
+    set y $stage_y
+    if {[dict get $settings output] eq "follower"} {
+        set y [follower_chain $y [dict get $settings collector_load] [dict get $settings follower_y]]
     }
-    return [follower_chain $stage_y [dict get $settings collector_load] [dict get $settings follower_y]]
+    return [terminated_input $y [dict get $settings termination]]
+}
+
+# Put a shunt termination across the input of a two-port
+proc ::drive_compass::size::terminated_input {y termination} {
+    if {$termination eq ""} {
+        return $y
+    }
+    set zero [complex::make 0.0]
+    return [matrix::add $y [matrix::make [complex::make [expr {1.0 / $termination}]] $zero $zero $zero]]
 }
 
 # Take the gain in dB of one size with a degeneration
@@ -367,64 +393,181 @@ proc ::drive_compass::size::stripes_for {current density rex_per_stripe degenera
 # The trial holds where the target gain is reached with a degeneration that
 # leaves rex within its share. It is empty where the gain falls short.
 proc ::drive_compass::size::try_stripes {settings current stripes peak trials_name} {
+    variable tried
     upvar $trials_name trials
     lassign [arrangement $stripes] nx count
+
+    # Take an arrangement tried before at this current from the run's record
+    set key [list $current $nx $count]
+    if {[dict exists $tried $key]} {
+        lassign [dict get $tried $key] entry answer
+        lappend trials $entry
+        return $answer
+    }
     set result [extract_at $settings $nx [expr {$current / $count}]]
     set highest [gain_db $settings $result $count 0.0]
     set found [degeneration_for $settings $result $count]
     puts [format "size: %.4g mA in %d device(s) of Nx=%d, G_T %.2f dB without degeneration" \
         [expr {$current * 1e3}] $count $nx $highest]
-    lappend trials [list $current $nx $count $highest $found]
-    if {$found eq ""} {
-        return ""
+    set entry [list $current $nx $count $highest $found]
+    lappend trials $entry
+    set answer ""
+    if {$found ne ""} {
+        set needed [stripes_for $current [dict get $peak density] [dict get $peak rex_per_stripe] $found \
+            [dict get $settings temp]]
+        set answer [dict create holds [expr {$needed <= $nx * $count}] needed $needed nx $nx count $count \
+            current $current degeneration $found gain_db [gain_db $settings $result $count $found] result $result]
     }
-    set needed [stripes_for $current [dict get $peak density] [dict get $peak rex_per_stripe] $found \
-        [dict get $settings temp]]
-    return [dict create holds [expr {$needed <= $nx * $count}] needed $needed nx $nx count $count \
-        current $current degeneration $found gain_db [gain_db $settings $result $count $found] result $result]
+    dict set tried $key [list $entry $answer]
+    return $answer
+}
+
+# Take the G_T without degeneration of the last trial
+proc ::drive_compass::size::last_highest {trials} {
+    return [lindex $trials end 3]
+}
+
+# Find the count of stripes of the highest gain between two counts
+# The gain at a fixed current rises with the stripe count up to a peak and
+# falls beyond it, so a ternary search on whole counts finds the peak. Near
+# the peak the curve is flat to a tenth of a dB over many stripes, so a
+# count found on a flat stretch costs little.
+proc ::drive_compass::size::peak_stripes {settings current low high peak trials_name} {
+    upvar $trials_name trials
+    while {$high - $low > 2} {
+        set first [expr {$low + ($high - $low) / 3}]
+        set second [expr {$high - ($high - $low) / 3}]
+        try_stripes $settings $current $first $peak trials
+        set first_gain [last_highest $trials]
+        try_stripes $settings $current $second $peak trials
+        if {$first_gain < [last_highest $trials]} {
+            set low $first
+        } else {
+            set high $second
+        }
+    }
+    set best ""
+    for {set stripes $low} {$stripes <= $high} {incr stripes} {
+        try_stripes $settings $current $stripes $peak trials
+        if {$best eq "" || [last_highest $trials] > [lindex $best 1]} {
+            set best [list $stripes [last_highest $trials]]
+        }
+    }
+    return [lindex $best 0]
+}
+
+# Find the least count of stripes whose gain reaches the target at a current
+# The climb doubles the count from the density's count while the gain falls
+# short. Where a doubling lowers the gain, the peak has been passed, and
+# the peak's count is tried. The result is the least count and its trial,
+# or empty where no count up to the largest arrangement reaches the gain.
+proc ::drive_compass::size::least_reaching {settings current low largest peak trials_name} {
+    upvar $trials_name trials
+    set tried {}
+    set stripes $low
+    while 1 {
+        set trial [try_stripes $settings $current $stripes $peak trials]
+        if {$trial ne ""} {
+            break
+        }
+        set gain [last_highest $trials]
+        if {[llength $tried] > 0 && $gain <= [lindex $tried end 1]} {
+            set from [expr {[llength $tried] > 1 ? [lindex $tried end-1 0] : $low}]
+            set stripes [peak_stripes $settings $current $from $stripes $peak trials]
+            set trial [try_stripes $settings $current $stripes $peak trials]
+            if {$trial eq ""} {
+                return ""
+            }
+            break
+        }
+        if {$stripes >= $largest} {
+            return ""
+        }
+        lappend tried [list $stripes $gain]
+        set stripes [expr {min(2 * $stripes, $largest)}]
+    }
+
+    # Bisect between the greatest short count below it and the count
+    set failing [expr {$low - 1}]
+    foreach entry $tried {
+        if {[lindex $entry 0] < $stripes} {
+            set failing [lindex $entry 0]
+        }
+    }
+    while {$stripes - $failing > 1} {
+        set middle [expr {($failing + $stripes) / 2}]
+        set attempt [try_stripes $settings $current $middle $peak trials]
+        if {$attempt ne ""} {
+            set stripes $middle
+            set trial $attempt
+        } else {
+            set failing $middle
+        }
+    }
+    return [list $stripes $trial]
 }
 
 # Find the least count of stripes that holds at a current
-# More stripes lower rex, which needs more degeneration, which lets rex take
-# fewer stripes, so the rule holds from some count on and a bisection finds it.
+# The trial holds where the gain reaches the target and the rex rule holds
+# with the degeneration that brings it down. More stripes lower rex, which
+# needs more degeneration, which lets rex take fewer stripes, so the rule
+# holds from some count on. The climb takes the rex rule's count, and a
+# bisection then finds the least. The result is empty where the largest
+# arrangement falls short.
 proc ::drive_compass::size::least_stripes {settings current peak trials_name} {
-    variable rounds
+    variable climb_rounds
+    variable largest_nx
+    variable largest_devices
     upvar $trials_name trials
+    set largest [expr {$largest_nx * $largest_devices}]
     set low [expr {max(1, int(ceil($current / [dict get $peak density] - 1e-9)))}]
+    if {$low > $largest} {
+        error [format "size: %.4g mA needs %d stripes at the density of peak f_T, more than the %d of the largest arrangement" \
+            [expr {$current * 1e3}] $low $largest]
+    }
 
-    # Try the density's count, then climb to a count that holds
-    set trial [try_stripes $settings $current $low $peak trials]
-    if {$trial eq "" || [dict get $trial holds]} {
+    # Find the least count that reaches the gain
+    set reached [least_reaching $settings $current $low $largest $peak trials]
+    if {$reached eq ""} {
+        return ""
+    }
+    lassign $reached stripes trial
+    if {[dict get $trial holds]} {
         return $trial
     }
-    set high ""
-    set stripes [dict get $trial needed]
-    for {set round 0} {$round < $rounds} {incr round} {
+
+    # Climb to a count that the rex rule holds at
+    set failing $stripes
+    set best ""
+    for {set round 0} {$round < $climb_rounds} {incr round} {
+        if {$stripes >= $largest} {
+            return ""
+        }
+        set stripes [expr {min(max($stripes + 1, [dict get $trial needed]), $largest)}]
         set trial [try_stripes $settings $current $stripes $peak trials]
         if {$trial eq ""} {
             return ""
         }
         if {[dict get $trial holds]} {
-            set high $stripes
             set best $trial
             break
         }
-        set low $stripes
-        set stripes [expr {max($stripes + 1, [dict get $trial needed])}]
+        set failing $stripes
     }
-    if {$high eq ""} {
-        error "size: the rex rule found no count of stripes in $rounds rounds at [expr {$current * 1e3}] mA"
+    if {$best eq ""} {
+        error [format "size: the rex rule found no count of stripes in %d rounds at %.4g mA" $climb_rounds \
+            [expr {$current * 1e3}]]
     }
 
     # Bisect between a count that fails and one that holds
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
+    while {$stripes - $failing > 1} {
+        set middle [expr {($failing + $stripes) / 2}]
         set trial [try_stripes $settings $current $middle $peak trials]
         if {$trial ne "" && [dict get $trial holds]} {
-            set high $middle
+            set stripes $middle
             set best $trial
         } else {
-            set low $middle
+            set failing $middle
         }
     }
     return $best
@@ -473,6 +616,10 @@ proc ::drive_compass::size::run {args} {
     variable saturation_vce
     variable current_steps
     variable current_factor
+    variable extracted
+    variable tried
+    set extracted {}
+    set tried {}
     set settings [half_circuit [settings $args]]
     dict with settings {}
     set swing [swing $power $load]
@@ -493,7 +640,7 @@ proc ::drive_compass::size::run {args} {
     }
     set start $current
 
-    # Raise the current until the target gain is in reach
+    # Raise the current only where the largest arrangement falls short
     set trials {}
     for {set step 0} {$step <= $current_steps} {incr step} {
         set answer [least_stripes $settings $current $peak trials]
@@ -509,12 +656,9 @@ proc ::drive_compass::size::run {args} {
     }
 
     # Take the figures of the sized chain
-    set figures ""
-    if {$output eq "follower"} {
-        set y [chain_y $settings [sized_y $settings [dict get $answer result] [dict get $answer count] \
-            [dict get $answer degeneration]]]
-        set figures [terminated_figures $y [dict get $settings source] [dict get $settings load]]
-    }
+    set y [chain_y $settings [sized_y $settings [dict get $answer result] [dict get $answer count] \
+        [dict get $answer degeneration]]]
+    set figures [terminated_figures $y [dict get $settings source] [dict get $settings load]]
     return [dict merge $settings [dict remove $answer holds needed] [dict create swing $swing peak $peak \
         trials $trials start_current $start follower $follower figures $figures]]
 }
@@ -548,8 +692,9 @@ proc ::drive_compass::size::report {sized} {
         puts [format "collector node: RL in parallel with the follower's input resistance of %.4g kohm is %.4g ohm" \
             [expr {[dict get $follower input_resistance] / 1e3}] [dict get $follower node_resistance]]
     }
-    if {$output eq "follower" && $current > $start_current * (1.0 + 1e-9)} {
-        puts [format "current: raised from the swing's %.4g mA to reach the gain" [expr {$start_current * 1e3}]]
+    if {$current > $start_current * (1.0 + 1e-9)} {
+        puts [format "current: raised from the swing's %.4g mA, because no arrangement of up to %d stripes meets the gain and the rex rule there" \
+            [expr {$start_current * 1e3}] [expr {$::drive_compass::size::largest_nx * $::drive_compass::size::largest_devices}]]
     }
     puts [format "peak f_T: %.4g GHz at %.4g mA per stripe" [expr {[dict get $peak f_t] / 1e9}] \
         [expr {[dict get $peak density] * 1e3}]]
@@ -564,7 +709,9 @@ proc ::drive_compass::size::report {sized} {
             [list "current per stripe" "%.4g mA" [expr {$current * 1e3 / ($nx * $count)}]] \
             [list "emitter degeneration" "%.4g ohm" $degeneration] \
             [list "VCE of each HBT" "%.3g V" $vce] \
-            [list "transducer gain G_T" "%.2f dB" $gain_db]]
+            {*}[termination_row $termination] \
+            [list "transducer gain G_T" "%.2f dB" $gain_db] \
+            {*}[figure_rows $figures]]
         return
     }
 
@@ -588,7 +735,22 @@ proc ::drive_compass::size::report {sized} {
         [list "follower current per stripe" "%.4g mA" \
             [expr {[dict get $follower current] * 1e3 / ($follower_nx * $follower_count)}]] \
         [list "VCE of each HBT" "%.3g V" $vce] \
+        {*}[termination_row $termination] \
         [list "transducer gain G_T" "%.2f dB" $gain_db] \
+        {*}[figure_rows $figures]]
+}
+
+# Make the row of the input termination, if there is one
+proc ::drive_compass::size::termination_row {termination} {
+    if {$termination eq ""} {
+        return {}
+    }
+    return [list [list "input termination, shunt" "%g ohm" $termination]]
+}
+
+# Make the rows of k, mu, S11 and S22
+proc ::drive_compass::size::figure_rows {figures} {
+    return [list \
         [list "Rollett's k" %.4g [dict get $figures k]] \
         [list "mu, at the source and load" %.4g [dict get $figures mu]] \
         [list "S11 against the source" "%.2f dB" [invariants::db [expr {[complex::abs [dict get $figures s11]] ** 2}]]] \

@@ -697,8 +697,11 @@ concerns, and the last column says how far that part is built.
      - The comparison builds the cascode two-port from the CE and CB
        matrices, and a selection rule weighs supply headroom and the VCE
        limit. One test case for each of the three answers.
-     - The CE and CB comparison is built. The cascode and the selection
-       rule are not built yet. Pending as ``brief:compass:compare``.
+     - ``drive-compass compare`` builds the cascode and answers CE, CB or
+       cascode by the highest gain among the configurations whose bias
+       fits the supply and the swing. The tcltests ``compare-answer-ce``,
+       ``compare-answer-cb`` and ``compare-answer-cascode`` hold one case
+       for each answer (section Sizing, finding R25).
    * - 5
      - Both CB bases share one bias node, which is a virtual ground only
        for differential signals, so a common-mode oscillation passes
@@ -1043,31 +1046,84 @@ Sizing
 ------
 
 ``drive-compass size --gain 16 --freq 2.4e9 --config cascode`` between 50
-ohm with 0 dBm out returns two devices of Nx = 10 at 7.906 mA with 10.4 ohm
-of emitter degeneration at tt, 27 C. The same command for CE returns the
-same devices with 10.22 ohm, and CB can't reach 16 dB between 50 ohm.
+ohm with 0 dBm out returns two devices of Nx = 10 at 7.906 mA with 10.37
+ohm of emitter degeneration at tt, 27 C, with k = -0.840 and mu = 0.973.
+The same command for CE returns the same devices with 10.17 ohm and k =
+0.021, and CB can't reach 16 dB between 50 ohm. For 19 dB the cascode
+takes three devices of Nx = 9 at the same 7.906 mA with 6.236 ohm, where
+the sizing that raised the current first returned 12.35 mA.
 
 For the block, the command sizes the cascode with its emitter-follower
 output (finding R14), as the README shows: ``drive-compass size --gain 16
 --freq 2.4e9 --config cascode --differential --source 100 --load 100
 --power 0 --output follower --collector-load 190``. It returns a follower
 of 4.472 mA, within 1 percent of the block's 4.44 mA at tt, 27 C, and a
-gain stage of 2.721 mA a side in one device of Nx = 8 with 25.8 ohm of
-degeneration. The block's tail carries 3.2 mA a side at code 8, so the
-tool's answer lies 15 percent under it.
+gain stage of 2.177 mA a side, the swing's own current with the class-A
+margin, in one device of Nx = 8 with 23.25 ohm of degeneration. With
+``--termination 50``, the block's input termination, the gain stage takes
+two devices of Nx = 8 with 5.375 ohm at the same current. The block's
+tail carries 3.2 mA a side at code 8, so the tool's answer lies 32 percent
+under it.
 
-The block keeps its own tail for three reasons.
+The block keeps its own tail, because the tail is also its trim element.
+The DAC changes re alone, so the tail current sets the span and step of
+the trim. At 3.2 mA the codes 0 to 15 span 14.98 to 16.62 dB at tt, 27 C,
+about 0.11 dB a code (section Figures of the schematic), and the pair's
+sizes come from the calculation of section Cascode pair sizing at that
+current. The tool's size has not been run over corners, temperature or
+mismatch, so this record makes no claim on how it would hold the gain
+window.
 
-* The command takes the current from the swing, 2.177 mA with the class-A
-  margin, and where the fewest stripes fall short of the gain it raises
-  the current by 25 percent before it adds stripes. Sizing that raises
-  the stripe count first is pending as ``brief:compass:compare``.
-* The command drives the bare base from the 50 ohm source, while the block
-  terminates each input in 50 ohm, which halves the voltage at the base.
-  Its G_T therefore needs more degeneration than the block has, and its
-  S11 of -0.03 dB is that of the bare base.
-* The block's tail is also its trim element. The DAC changes re alone, so
-  the tail current sets the span and step of the trim. At 3.2 mA the codes
-  0 to 15 span 14.98 to 16.62 dB at tt, 27 C, about 0.11 dB a code
-  (section Figures of the schematic), and the pair's sizes come from the
-  calculation of section Cascode pair sizing at that current.
+.. list-table:: Findings on the comparison and the sizing
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - ``drive-compass size --gain 16 --freq 2.4e9 --config cascode``
+       returned a stage with k = -0.85, mu = 0.97 and S11 of -0.09 dB in
+       ngspice and printed none of them. It raised the current before the
+       stripe count, so 19 dB came back at 12.35 mA. Once it printed k,
+       Fig. 1 with ``c_mu_outer`` alone gave this stage k = -0.99, because
+       it has no collector-substrate branch, no g_mu and no base-emitter
+       overlap, and a cascode's output is nearly an open circuit.
+     - medium
+     - The printout gives k, mu, S11 and S22 with an optional input
+       termination. The count of stripes doubles from the density's count
+       while G_T falls short, a ternary search finds the peak where a
+       doubling lowers G_T, and the current rises only where no
+       arrangement reaches the target. The extraction adds ``g_mu``,
+       ``c_pi_outer``, ``c_cs``, ``r_sub``, ``c_sub`` and ``c_cs_stacked``.
+     - ``tests/test_size_ngspice.py``, which holds the 16 and 19 dB
+       cascodes and the 16 dB cascode with ``--termination 50`` against
+       ngspice, and the tcltests ``size-stripes-first``,
+       ``size-current-rises``, ``size-peak-search`` and
+       ``size-reaching-past-peak``.
+   * - R25
+     - The CE and CB crossing lies at 0.17 GHz in the isothermal model,
+       about 0.65 GHz with a right-sign thermal term and 1.39 GHz in
+       ngspice's self-heated data, so a case for the CE answer placed by
+       f_A would return CB.
+     - high
+     - The CE answer case runs at 0.1 GHz and the CB case at 2.4 GHz, both
+       with the headroom of one device (1.8 V). The electrothermal branch,
+       and the printing of both crossings, are pending as
+       ``brief:compass:electrothermal``.
+     - The tcltests ``compare-answer-ce`` and ``compare-answer-cb``. On the
+       extraction at tt, 27 C and 1 mA the isothermal crossing lies at
+       0.1402 GHz.
+   * - R27
+     - The comparison held DC VCE plus the swing to 1.5 V and the sizing
+       held DC VCE only, so the two commands disagreed on the driver's
+       own bias.
+     - medium
+     - One rule, DC VCE at or below 1.5 V in the bias-point constructor,
+       for every command. The answer prints each HBT's DC VCE, swing and
+       peak VCE beside it and judges the swing against the 0.4 V
+       saturation limit of ``size``.
+     - The tcltest ``compare-answer-cascode``, which reads the peak VCE
+       of all four HBTs of the answer at 3.3 V and 2.4 GHz.

@@ -106,4 +106,16 @@ test bias-point-bad-role-and-current {an unknown role and a current that is not 
 } -result [list "bias_point: Q1 has the role 'cc', expected one of ce, cb, follower" \
     "bias_point: Q1 (ce) has a collector current of 0.0 A, which must be positive"]
 
+puts "bias_point.test: devices in parallel"
+
+# An element written as a whole number must not divide as one
+test bias-point-parallel {three devices in parallel triple the conductances and capacitances and divide the resistances by three} -body {
+    set scaled [bias_point::parallel [dict merge $elements {g_mu 4e-8 c_cs 1e-15 r_sub 400 c_sub 2e-14}] 3]
+    lmap name {gm g_mu c_pi c_mu c_cs c_sub r_pi rb rex rc ro r_sub} {format %.6g [dict get $scaled $name]}
+} -result {0.1158 1.2e-07 6e-14 5.4e-15 3e-15 6e-14 4333.33 33.3333 9.5 20 226667 133.333}
+
+test bias-point-parallel-refused {a count of zero, a negative count and a garbled count are refused} -body {
+    lmap count {0 -2 two} {error_of {bias_point::parallel $elements $count}}
+} -result {{bias_point: the count of parallel devices '0' is not a positive number} {bias_point: the count of parallel devices '-2' is not a positive number} {bias_point: the count of parallel devices 'two' is not a positive number}}
+
 cleanupTests

@@ -168,4 +168,110 @@ test compare-command-usage {an unknown option or subcommand stops with the usage
         [lindex [run_command $tclsh $tool] 0]
 } -result {2 {drive-compass: unknown subcommand 'sizes'} {drive-compass: size needs --freq} 2}
 
+puts "compare.test: the answer among CE, CB and the cascode"
+
+# Make a judged configuration for the selection rule
+proc judged {configuration gain fits} {
+    dict create configuration $configuration gain_db $gain fits $fits
+}
+
+# Make an ideal HBT: gm 0.1 S, no base, emitter or collector resistance
+# Its CB input is r_e = alpha / gm, about 10 ohm, so into 50 ohm the emitter
+# swings by 10/50 of the collector, in phase.
+proc ideal_point {role} {
+    bias_point::create Q1 $role 1.2 2.6e-3 {gm 0.1 r_pi 1e9 c_pi 0 c_mu 1e-18 rb 0 rex 0 rc 0 ro 1e12}
+}
+
+# Run compare on the extraction at tt, 27 C and 1 mA and read its answer
+proc answer_of {name args} {
+    set folder [file join $::run_folder $name]
+    lassign [run_command $::tclsh $::tool compare --extract --corner tt --folder $folder {*}$args] status output
+    set lines [split [string trimright $output \n] \n]
+    puts "compare.test: $name: [lindex $lines end-1]"
+    return [list $status [lindex $lines end] $lines]
+}
+
+test compare-choose-both-orders {the higher gain wins whichever configuration comes first} -body {
+    list [dict get [compare::choose [list [judged ce 30.0 1] [judged cb 31.0 1]]] configuration] \
+        [dict get [compare::choose [list [judged ce 31.0 1] [judged cb 30.0 1]]] configuration]
+} -result {cb ce}
+
+test compare-choose-fit-first {a higher gain that does not fit loses, and none that fits gives no answer} -body {
+    list [dict get [compare::choose [list [judged ce 20.0 1] [judged cascode 50.0 0]]] configuration] \
+        [compare::choose [list [judged ce 20.0 0] [judged cb 25.0 0]]]
+} -result {ce {}}
+
+test compare-choose-garbled {a judged row without a gain or with a gain that is no number fails} -body {
+    list [error_of {compare::choose [list [dict create configuration ce fits 1]]}] \
+        [error_of {compare::choose [list [judged ce 20dB 1]]}]
+} -result {{compare: a judged configuration has no gain_db} {compare: ce fits with the gain '20dB', which is not a number of dB}}
+
+test compare-swing-hand {the ideal CB swings by 0.8 of the output and a cascode's CE by 0.2, as r_e / RL gives} -body {
+    set ce [ideal_point ce]
+    set cb [ideal_point cb]
+    set cb_alone [compare::hbt_swings cb $ce $cb 1e6 50.0 1.0]
+    set cascode [compare::hbt_swings cascode $ce $cb 1e6 50.0 1.0]
+    puts "compare.test: CB [format %.5f [lindex $cb_alone 0]], cascode CE [format %.5f [lindex $cascode 0]] and CB [format %.5f [lindex $cascode 1]]"
+    list [expr {abs([lindex $cb_alone 0] - 0.8) < 1e-3}] [expr {abs([lindex $cascode 0] - 0.2) < 1e-3}] \
+        [expr {abs([lindex $cascode 1] - 0.8) < 1e-3}] [compare::hbt_swings ce $ce $cb 1e6 50.0 1.0]
+} -result {1 1 1 1.0}
+
+# By hand, a 50 ohm series resistor between 50 ohm ports passes
+# S12 = 100 / 150, which is 3.522 dB of isolation, and 150 ohm passes 0.4
+test compare-isolation-hand {the isolation of a series resistor is 3.522 dB at 50 ohm and 7.959 dB at 150 ohm} -body {
+    lmap resistance {50.0 150.0} {
+        set h [matrix::make [complex::make $resistance] [complex::make 1.0] [complex::make -1.0] [complex::make 0.0]]
+        format %.3f [compare::isolation_db $h 50.0]
+    }
+} -result {3.522 7.959}
+
+test compare-scaled-invariant {scaling to three times the current keeps MSG and k and divides rb by three} -body {
+    set scaled [compare::scaled_point $example_ce ce 3e-3]
+    set plain [compare::gain_at $example_ce ce 2.4e9]
+    set three [compare::gain_at $scaled ce 2.4e9]
+    list [expr {abs([dict get $plain gain_db] - [dict get $three gain_db]) < 1e-9}] \
+        [expr {abs([dict get $plain k] - [dict get $three k]) < 1e-9}] \
+        [format %.4f [dict get [bias_point::get $scaled] rb]] [format %.4g [dict get [bias_point::get $scaled] ic]]
+} -result {1 1 33.3333 0.003}
+
+# The CE device of the example set swings by the whole output, so 0.8 V
+# of swing leaves its 1.2 V of VCE at the 0.4 V saturation limit
+test compare-judge-saturation-edge {0.799 V of CE swing fits and 0.801 V does not} -body {
+    lmap peak {0.799 0.801} {
+        dict get [compare::judge ce $example_ce $example_cb 2.4e9 3.3 50.0 $peak 0.4] fits
+    }
+} -result {1 0}
+
+test compare-judge-supply-edge {a CE stack of 1.2 V fits a 1.2 V supply and not a 1.199 V one} -body {
+    lmap supply {1.2 1.199} {
+        dict get [compare::judge ce $example_ce $example_cb 2.4e9 $supply 50.0 0.3 0.4] fits
+    }
+} -result {1 0}
+
+test compare-answer-refuses {a supply or a load that is no number or not positive fails the command} -body {
+    lmap arguments {{--supply 3.3V} {--supply 0} {--load -50} {--power high}} {
+        lindex [split [lindex [run_command $tclsh $tool compare {*}$arguments] 1] \n] end
+    }
+} -result {{drive-compass: compare: the supply '3.3V' is not a number of V} {drive-compass: compare: the supply must be above zero} {drive-compass: compare: the load must be above zero} {drive-compass: compare: the power 'high' is not a number of dBm}}
+
+test compare-answer-ce {with the headroom of one device at 0.1 GHz the answer is CE} -body {
+    lassign [answer_of answer_ce --freq 1e8 --supply 1.8] status last
+    list $status $last
+} -result {0 {answer: ce}}
+
+test compare-answer-cb {with the headroom of one device at 2.4 GHz the answer is CB} -body {
+    lassign [answer_of answer_cb --freq 2.4e9 --supply 1.8] status last
+    list $status $last
+} -result {0 {answer: cb}}
+
+test compare-answer-cascode {from 3.3 V at 2.4 GHz the answer is the cascode, with each HBT's peak VCE printed} -body {
+    lassign [answer_of answer_cascode] status last lines
+    set hbts [lsearch -all -inline -regexp $lines {^(ce|cb|cascode)\s+Q[12] \((ce|cb)\)\s}]
+    set peaks [lmap line $hbts {
+        lassign $line configuration name role vce swing peak
+        expr {abs($peak - $vce - $swing) < 2e-3}
+    }]
+    list $status $last [llength $hbts] $peaks
+} -result {0 {answer: cascode} 4 {1 1 1 1}}
+
 cleanupTests

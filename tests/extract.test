@@ -87,10 +87,10 @@ proc restore_pdk_root {} {
 
 # Write a VBIC operating point as the CE deck of a 1 mA typ run prints it
 proc vbic_op {go} {
-    dict create temp 27 rise 13.641936 gm 2.8326172e-02 go $go gpi 5.6798460e-05 gx 1.9721321e-02 \
+    dict create temp 27 rise 13.641936 gm 2.8326172e-02 go $go gpi 5.6798460e-05 gmu 4.1642137e-08 gx 1.9721321e-02 \
         cbe 8.7693472e-15 cbc 3.6916383e-16 cbcx 1.1273257e-34 cbep 8.5213710e-16 cbcp 1.1335769e-15 \
-        cbco 5.9e-16 re 28.52 rbx 25.863675 rbi 82.106903 rcx 52.0 rci 51.6 \
-        xre -0.42 xrbx 0.9 xrbi 0.0 xrcx 0.245 xrci 0.0 tnom 27.0
+        cbco 5.9e-16 cbeo 2.0705298e-16 re 28.52 rbx 25.863675 rbi 82.106903 rcx 52.0 rci 51.6 \
+        xre -0.42 xrbx 0.9 xrbi 0.0 xrcx 0.245 xrci 0.0 tnom 27.0 rsub 400.0 csub 2.15e-14 cbcp_stacked 9.9504534e-16
 }
 
 # Join two nodes that an inductor shorts at DC
@@ -556,6 +556,6 @@ test extract-printout {the printout of one extraction at typ, 27 C and 1 mA is h
         puts "extract.test: $difference"
     }
     list $code [llength [split $printed \n]] $differences
-} -result {0 21 {}}
+} -result {0 27 {}}
 
 cleanupTests

@@ -160,4 +160,65 @@ test hbt-model-transit {f_T, f_A and f_B of the unit set match a hand calculatio
         [format %.4f [expr {[hbt_model::f_b_eq39 $unit_ce] / 1e9}]]
 } -result {281.8 70.59 0.1253}
 
+puts "hbt_model.test: the substrate branch, the overlap and the stacked junction"
+
+# Take the Y matrix of a configuration
+proc model_y {configuration point frequency {stacked 0}} {
+    twoport::convert h y [hbt_model::h_parameters $configuration $point $frequency $stacked]
+}
+
+# Take the largest distance between two complex numbers over the first's size
+proc complex_error {value expected} {
+    expr {[complex::abs [complex::sub $value $expected]] / [complex::abs $expected]}
+}
+
+set substrate_elements {gm 0.0386 r_pi 13e3 c_pi 20e-15 c_mu 1.8e-15 rb 100 rex 28.5 rc 60 ro 680e3}
+
+# By hand at 10 GHz: 1/(jw 1 fF) is -j15915.5 ohm and 400 ohm parallel to
+# 20 fF is 319.32 - j160.51 ohm, so the branch is 1.2351e-6 + j6.2180e-5 S
+test hbt-model-substrate-hand {the substrate branch adds its hand-calculated admittance to Y22 in CE and CB} -body {
+    set plain [dict create ce [bias_point::create Q1 ce 1.2 1e-3 $substrate_elements] \
+        cb [bias_point::create Q1 cb 1.2 1e-3 $substrate_elements]]
+    set branch [dict merge $substrate_elements {c_cs 1e-15 r_sub 400 c_sub 2e-14}]
+    set hand [complex::make 1.2351e-6 6.2180e-5]
+    lmap configuration {ce cb} {
+        set with [model_y $configuration [bias_point::create Q1 $configuration 1.2 1e-3 $branch] 1e10]
+        set without [model_y $configuration [dict get $plain $configuration] 1e10]
+        set added [complex::sub [matrix::entry $with 2 2] [matrix::entry $without 2 2]]
+        set others [lmap entry {1 2 3} {
+            complex::abs [complex::sub [lindex $with [expr {$entry - 1}]] [lindex $without [expr {$entry - 1}]]]
+        }]
+        list [expr {[complex_error $added $hand] < 1e-4}] [expr {[tcl::mathfunc::max {*}$others] < 1e-15}]
+    }
+} -result {{1 1} {1 1}}
+
+test hbt-model-stacked {a stacked CB device takes c_cs_stacked, 0.5 fF, in place of c_cs} -body {
+    set elements [dict merge $substrate_elements {c_cs 1e-15 r_sub 400 c_sub 2e-14 c_cs_stacked 0.5e-15}]
+    set point [bias_point::create Q1 cb 1.2 1e-3 $elements]
+    set change [complex::sub [matrix::entry [model_y cb $point 1e10 1] 2 2] [matrix::entry [model_y cb $point 1e10] 2 2]]
+    set hand [complex::sub [complex::make 3.1197e-7 3.12552e-5] [complex::make 1.2351e-6 6.2180e-5]]
+    expr {[complex_error $change $hand] < 1e-4}
+} -result 1
+
+test hbt-model-stacked-default {an element set without c_cs_stacked takes c_cs for it} -body {
+    set point [bias_point::create Q1 cb 1.2 1e-3 [dict merge $substrate_elements {c_cs 1e-15 r_sub 400 c_sub 2e-14}]]
+    dict get [bias_point::get $point] c_cs_stacked
+} -result 1e-15
+
+test hbt-model-overlap-hand {the base-emitter overlap adds jw C to Y11 in CE and CB, j1.2566e-5 S for 0.2 fF at 10 GHz} -body {
+    lmap configuration {ce cb} {
+        set with [model_y $configuration [bias_point::create Q1 $configuration 1.2 1e-3 \
+            [dict merge $substrate_elements {c_pi_outer 0.2e-15}]] 1e10]
+        set without [model_y $configuration [bias_point::create Q1 $configuration 1.2 1e-3 $substrate_elements] 1e10]
+        set added [complex::sub [matrix::entry $with 1 1] [matrix::entry $without 1 1]]
+        expr {[complex_error $added [complex::make 0.0 1.25664e-5]] < 1e-4}
+    }
+} -result {1 1}
+
+test hbt-model-parasitic-refused {a negative substrate element or g_mu is refused} -body {
+    lmap name {c_cs r_sub c_sub g_mu c_pi_outer c_cs_stacked} {
+        error_of {bias_point::create Q1 ce 1.2 1e-3 [dict merge $substrate_elements [list $name -1e-15]]}
+    }
+} -result {{bias_point: Q1 has a negative c_cs of -1e-15} {bias_point: Q1 has a negative r_sub of -1e-15} {bias_point: Q1 has a negative c_sub of -1e-15} {bias_point: Q1 has a negative g_mu of -1e-15} {bias_point: Q1 has a negative c_pi_outer of -1e-15} {bias_point: Q1 has a negative c_cs_stacked of -1e-15}}
+
 cleanupTests

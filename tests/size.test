@@ -168,4 +168,120 @@ test size-cb-unreachable {a CB stage between 50 ohm can't reach 16 dB, and the c
     list [lindex $result 0] [regexp {no cb stage reaches 16 dB at 2.4 GHz between 50 and 50 ohm, and the highest G_T found is [0-9.]+ dB} [lindex $result 1]]
 } -result {1 1}
 
+puts "size.test: stripes before current, the slack rule and the termination"
+
+test size-arrangement-slack {11 stripes are 2 devices of Nx=6 at a slack of 1/11 and 11 of Nx=1 just under it} -setup {
+    set saved $::drive_compass::size::stripe_slack
+} -body {
+    set ::drive_compass::size::stripe_slack [expr {1.0 / 11.0 + 1e-9}]
+    set at [lrange [size::arrangement 11] 0 1]
+    set ::drive_compass::size::stripe_slack [expr {1.0 / 11.0 - 1e-9}]
+    list $at [lrange [size::arrangement 11] 0 1]
+} -cleanup {
+    set ::drive_compass::size::stripe_slack $saved
+} -result {{6 2} {1 11}}
+
+test size-stripes-first {19 dB at 2.4 GHz comes at the swing's 7.906 mA in more stripes, not at a higher current} -body {
+    lassign [capture_stdout {size::run gain 19 freq 2.4e9 config cascode folder [file join $run_folder stripes_first]}] \
+        code sized printed
+    if {$code != 0} {
+        error $sized
+    }
+    dict with sized {}
+    set currents [lsort -unique -real [lmap trial $trials {lindex $trial 0}]]
+    puts "size.test: 19 dB in $count x Nx=$nx at [format %.4g [expr {$current * 1e3}]] mA with [format %.4g $degeneration] ohm"
+    list [expr {abs($current - $start_current) < 1e-12}] [format %.3f [expr {$current * 1e3}]] \
+        [expr {$nx * $count >= 20}] [llength $currents] [expr {abs($gain_db - 19.0) < 0.01}]
+} -result {1 7.906 1 1 1}
+
+test size-peak-below-largest {27.2 dB, above the gain of 100 stripes at 7.906 mA but below its peak, stays at 7.906 mA} -body {
+    lassign [capture_stdout {size::run gain 27.2 freq 2.4e9 config cascode folder [file join $run_folder peak]}] \
+        code sized printed
+    if {$code != 0} {
+        error $sized
+    }
+    set stripes [expr {[dict get $sized nx] * [dict get $sized count]}]
+    puts "size.test: 27.2 dB in [dict get $sized count] x Nx=[dict get $sized nx]"
+    list [format %.3f [expr {[dict get $sized current] * 1e3}]] [expr {$stripes < 100}]
+} -result {7.906 1}
+
+# Stand in for a trial with a gain of 30 - ((stripes - 40) / 20)^2 dB
+# The trial holds wherever the gain reaches the target.
+proc stand_in_trial {settings current stripes peak trials_name} {
+    upvar $trials_name trials
+    set gain [expr {30.0 - (($stripes - 40.0) / 20.0) ** 2}]
+    lappend trials [list $current 0 0 $gain ""]
+    if {$gain < [dict get $settings gain]} {
+        return ""
+    }
+    return [dict create holds 1 needed $stripes stripes $stripes]
+}
+
+test size-peak-search {the ternary search finds the peak at 40 stripes from either side of the bracket} -setup {
+    rename ::drive_compass::size::try_stripes ::saved_try_stripes
+    proc ::drive_compass::size::try_stripes [info args ::stand_in_trial] [info body ::stand_in_trial]
+} -body {
+    set trials {}
+    list [size::peak_stripes {gain 99} 1e-3 8 100 {} trials] [size::peak_stripes {gain 99} 1e-3 16 64 {} trials] \
+        [size::peak_stripes {gain 99} 1e-3 39 41 {} trials]
+} -cleanup {
+    rename ::drive_compass::size::try_stripes {}
+    rename ::saved_try_stripes ::drive_compass::size::try_stripes
+} -result {40 40 40}
+
+test size-reaching-past-peak {a target just below the peak is found at 36 stripes after a doubling passes the peak} -setup {
+    rename ::drive_compass::size::try_stripes ::saved_try_stripes
+    proc ::drive_compass::size::try_stripes [info args ::stand_in_trial] [info body ::stand_in_trial]
+} -body {
+    set trials {}
+    set reached [size::least_reaching {gain 29.95} 1e-3 4 100 {} trials]
+    set trials {}
+    set beyond [size::least_reaching {gain 30.01} 1e-3 4 100 {} trials]
+    list [lindex $reached 0] $beyond
+} -cleanup {
+    rename ::drive_compass::size::try_stripes {}
+    rename ::saved_try_stripes ::drive_compass::size::try_stripes
+} -result {36 {}}
+
+test size-current-rises {27.35 dB is above every arrangement at 7.906 mA, so the current rises by one step} -body {
+    set folder [file join $run_folder current_rises]
+    set result [run_command $tclsh $tool size --gain 27.35 --freq 2.4e9 --config cascode --folder $folder]
+    lassign $result status output
+    set short [lmap line [split $output \n] {
+        if {![regexp {^size: 7.906 mA in .* G_T ([0-9.]+) dB} $line -> gain]} continue
+        expr {$gain < 27.35}
+    }]
+    list $status [regexp {collector current\s+9.882 mA} $output] \
+        [regexp {current: raised from the swing's 7.906 mA, because no arrangement of up to 100 stripes meets the gain} $output] \
+        [expr {[llength $short] >= 5}] [lsort -unique $short]
+} -result {0 1 1 1 1}
+
+# The stand-in has 1 uS of feedback, so that k exists, which moves G_T by
+# about 0.001 dB and S11 by about 0.001
+test size-termination-hand {a 50 ohm shunt at the input of a transconductor halves its drive, 6.02 dB, and matches it} -body {
+    set zero [complex::make 0.0]
+    set stage [matrix::make $zero [complex::make -1e-6] [complex::make -0.1] $zero]
+    set y [size::terminated_input $stage 50.0]
+    set figures [size::terminated_figures $y 50.0 50.0]
+    set drop [expr {[invariants::db [size::transducer_gain $stage 50 50]] - [invariants::db [size::transducer_gain $y 50 50]]}]
+    list [format %.2f $drop] [expr {[complex::abs [dict get $figures s11]] < 0.01}] \
+        [expr {[size::terminated_input $stage ""] eq $stage}]
+} -result {6.02 1 1}
+
+test size-termination-refused {a garbled or non-positive termination fails} -body {
+    list [error_of {size::run gain 16 freq 2.4e9 config cascode termination 50R folder x}] \
+        [error_of {size::run gain 16 freq 2.4e9 config cascode termination 0 folder x}]
+} -result {{size: --termination '50R' is not a number of ohm} {size: --termination must be above zero}}
+
+test size-command-figures {the command prints the termination, k, mu, S11 and S22 of a collector output once each} -body {
+    set folder [file join $run_folder figures]
+    lassign [run_command $tclsh $tool size --gain 16 --freq 2.4e9 --config cascode --termination 50 --folder $folder] \
+        status output
+    set lines [split $output \n]
+    list $status {*}[lmap label {"input termination, shunt" "Rollett's k" "mu, at the source and load" \
+        "S11 against the source" "S22 against the load"} {
+        llength [lsearch -all -glob $lines "$label *"]
+    }]
+} -result {0 1 1 1 1 1}
+
 cleanupTests

@@ -70,19 +70,43 @@ def port_h(matrix):
     return np.array([1 / y[0, 0], -y[0, 1] / y[0, 0], y[1, 0] / y[0, 0], determinant / y[0, 0]])
 
 
+def substrate_nodes(e):
+    # Count the substrate node of the collector-substrate branch, if any
+    return 1 if e.get("c_cs", 0.0) > 0.0 else 0
+
+
+def stamp_substrate(matrix, e, omega, collector, substrate):
+    # Join the collector to the substrate node through C_cs, and the node to
+    # the common terminal through r_sub parallel to C_sub
+    if substrate is None:
+        return
+    stamp(matrix, collector, substrate, 1j * omega * e["c_cs"])
+    stamp(matrix, substrate, None, 1 / e["r_sub"] + 1j * omega * e.get("c_sub", 0.0))
+
+
+def inner_mu(e, omega):
+    # The inner part of C_mu, behind rb, with g_mu across it
+    return e.get("g_mu", 0.0) + 1j * omega * (e["c_mu"] - e.get("c_mu_outer", 0.0))
+
+
 def ce_nodal(e, frequency):
-    # Fig. 1(a): nodes B, C, then B', E', C'; the emitter is common
+    # Fig. 1(a): nodes B, C, then B', E', C' and the substrate; the emitter is common
     omega = 2 * np.pi * frequency
     base, collector, inner_base, inner_emitter, inner_collector = range(5)
-    matrix = np.zeros((5, 5), complex)
+    substrate = 5 if substrate_nodes(e) else None
+    matrix = np.zeros((5 + substrate_nodes(e),) * 2, complex)
     stamp(matrix, base, inner_base, 1 / e["rb"])
     stamp(matrix, inner_base, inner_emitter, 1 / e["r_pi"] + 1j * omega * e["c_pi"])
     stamp(matrix, inner_emitter, None, 1 / e["rex"])
-    stamp(matrix, inner_base, inner_collector, 1j * omega * (e["c_mu"] - e.get("c_mu_outer", 0.0)))
+    stamp(matrix, inner_base, inner_collector, inner_mu(e, omega))
     stamp(matrix, inner_collector, collector, 1 / e["rc"])
 
     # Join the outer part of C_mu from the base terminal to the collector terminal
     stamp(matrix, base, collector, 1j * omega * e.get("c_mu_outer", 0.0))
+
+    # Join the base-emitter overlap across the base and emitter terminals
+    stamp(matrix, base, None, 1j * omega * e.get("c_pi_outer", 0.0))
+    stamp_substrate(matrix, e, omega, collector, substrate)
 
     # Place ro across the external collector and emitter, as equation 4 does
     stamp(matrix, collector, None, 1 / e["ro"])
@@ -91,21 +115,26 @@ def ce_nodal(e, frequency):
 
 
 def cb_nodal(e, frequency):
-    # Fig. 1(b): nodes E, C, then B', E', C'; the base is common
+    # Fig. 1(b): nodes E, C, then B', E', C' and the substrate; the base is common
     omega = 2 * np.pi * frequency
     emitter, collector, inner_base, inner_emitter, inner_collector = range(5)
-    matrix = np.zeros((5, 5), complex)
+    substrate = 5 if substrate_nodes(e) else None
+    matrix = np.zeros((5 + substrate_nodes(e),) * 2, complex)
     stamp(matrix, emitter, inner_emitter, 1 / e["rex"])
 
     # Z2 is r_e in parallel with C_pi, with r_e = 1 / (gm + 1/r_pi)
     stamp(matrix, inner_emitter, inner_base, e["gm"] + 1 / e["r_pi"] + 1j * omega * e["c_pi"])
     stamp(matrix, inner_base, None, 1 / e["rb"])
-    stamp(matrix, inner_base, inner_collector, 1j * omega * (e["c_mu"] - e.get("c_mu_outer", 0.0)))
+    stamp(matrix, inner_base, inner_collector, inner_mu(e, omega))
     stamp(matrix, inner_collector, collector, 1 / e["rc"])
     transconductance(matrix, inner_collector, inner_base, inner_base, inner_emitter, e["gm"])
 
     # Join the outer part of C_mu from the common base to the collector terminal
     stamp(matrix, collector, None, 1j * omega * e.get("c_mu_outer", 0.0))
+
+    # Join the base-emitter overlap across the emitter and the common base
+    stamp(matrix, emitter, None, 1j * omega * e.get("c_pi_outer", 0.0))
+    stamp_substrate(matrix, e, omega, collector, substrate)
 
     # Place ro from the inner collector to the inner emitter, as equation 6 does
     stamp(matrix, inner_collector, inner_emitter, 1 / e["ro"])
@@ -167,3 +196,11 @@ def test_outer_c_mu_matches_nodal_solution(configuration):
     failures = hold_against_nodal("elements_outer.txt", configuration, solve)
     assert not failures, "; ".join(failures)
 
+
+
+@pytest.mark.parametrize("configuration", ["ce", "cb"])
+def test_parasitic_elements_match_nodal_solution(configuration):
+    # g_mu, the base-emitter overlap and the collector-substrate branch
+    solve = ce_nodal if configuration == "ce" else cb_nodal
+    failures = hold_against_nodal("elements_parasitic.txt", configuration, solve)
+    assert not failures, "; ".join(failures)

@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its S-parameter and power-on benches. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. `compare` answers whether a stage should be CE, CB or a cascode at a frequency, a supply and an output power, and `size` sizes it with the stripe count raised before the current. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its S-parameter and power-on benches. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ You need two commands.
 
 | command | what it does |
 | --- | --- |
-| `make run` | extracts one npn13G2 at tt, 27 C and 1 mA, compares CE, CB and the cascode, prints the table and the crossing frequency, writes the plot `build/run/compare/compare.png`, and sizes a cascode for 16 dB at 2.4 GHz |
+| `make run` | extracts one npn13G2 at tt, 27 C and 1 mA, compares CE, CB and the cascode, prints the table, the crossing frequency and the answer for 2.4 GHz, 3.3 V and 0 dBm into 50 ohm, writes the plot `build/run/compare/compare.png`, and sizes a cascode for 16 dB at 2.4 GHz |
 | `make test` | builds every netlist and layout from source, runs the project's layout rules, the Tcl and Python tests and `signoff run` whole, and prints `signoff/pending` |
 
 `make run` installs gnuplot from Debian when it is missing, and `make test` also installs pytest, scipy and scikit-rf for `$PYTHON_EXE`. CI runs `.ci/run`, which calls `make test`.
@@ -50,7 +50,7 @@ Each extraction runs five decks in its run folder, each beside a copy of the kit
 
 | deck | what it does |
 | --- | --- |
-| `ce.sp` | finds the bias, prints the instance and model values at the operating point and writes the CE `.sp` data |
+| `ce.sp` | finds the bias, prints the instance and model values at the operating point and writes the CE `.sp` data, then lowers the substrate by VCE and prints the collector-substrate junction again |
 | `cb.sp` | writes the CB data at the same terminal voltages |
 | `ce_isothermal.sp` | switches self-heating off, holds the device at the junction temperature of the operating point with `dtemp`, finds its own VBE for the CE deck's current and writes the CE data |
 | `cb_isothermal.sp` | writes the CB data at that VBE, with self-heating off in the same way |
@@ -68,8 +68,13 @@ The folder then holds `elements.txt`, which `compare --elements` reads, the Touc
 | `c_pi` | cbe |
 | `c_mu` | cbc + cbcx + cbep + the model card's cbco |
 | `c_mu_outer` | cbco + cbep rbi / (rbx + rbi), the part of `c_mu` that the model puts ahead of rb |
+| `c_pi_outer` | the model card's cbeo, the base-emitter overlap |
+| `g_mu` | gmu, the base-collector conductance |
 | `rb` | rbx at the junction temperature + 1 / gx, the intrinsic part as the bias modulates it |
 | `rex`, `rc` | re, and rcx + rci, at the junction temperature |
+| `c_cs` | cbcp, the collector-substrate junction |
+| `r_sub`, `c_sub` | the subcircuit's Rsub and Csub, the substrate network under the junction |
+| `c_cs_stacked` | cbcp of a second operating point at the end of `ce.sp`, with the substrate lowered by VCE |
 
 The junction temperature is the ambient plus the self-heating of the kit's thermal network, which the command prints. The command also prints two checks beside the elements. The summed C_mu is held against -Im(Y12)/w of the CE data, and -go against the slope of the VCE step.
 
@@ -82,13 +87,15 @@ Two rules stop an extraction whose elements would be wrong while every value sti
 
 `make study-saturation` extracts one npn13G2 of Nx = 1 at VCE 1.2 V from 1 to 8 mA at each corner and at 0, 27 and 85 C, with the second rule lifted, and prints VBC, f_T, the C_mu check and the rule's verdict for each. Peak f_T falls at 2.5 to 3 mA, where VBC crosses zero. The C_mu rule stops the extraction first at wcs, 85 C and 6 mA, one step above +0.42 V of VBC at 5 mA. Sizing takes the first refused current of its f_T grid as the end of the grid.
 
-`c_mu_outer` is the one element that the tool adds to Fig. 1. In VBIC, cbco joins the outer base and the collector, and cbep sits at the extrinsic base between rbx and rbi. A model with all of C_mu behind rb puts far too much feedback through rb into CB and misses the kit's CB MSG by about 4 dB. The tool therefore joins `c_mu_outer` from the base terminal to the collector terminal, and gives cbep the share of rb that lies on its inner side. Equations 1 to 8 then take `c_mu - c_mu_outer` as their C_mu. An element set without `c_mu_outer` is Fig. 1 as drawn.
+`c_mu_outer` is the first element that the tool adds to Fig. 1. In VBIC, cbco joins the outer base and the collector, and cbep sits at the extrinsic base between rbx and rbi. A model with all of C_mu behind rb puts far too much feedback through rb into CB and misses the kit's CB MSG by about 4 dB. The tool therefore joins `c_mu_outer` from the base terminal to the collector terminal, and gives cbep the share of rb that lies on its inner side. Equations 1 to 8 then take `c_mu - c_mu_outer` as their C_mu.
+
+The other added elements barely move MSG but set the real parts at the ports, and with them k, mu and S22 of a cascode, whose output is nearly an open circuit. `g_mu` sits across the inner C_mu. `c_pi_outer` joins the base and emitter terminals. `c_cs` in series with `r_sub` parallel to `c_sub` joins the collector terminal to the substrate, which is the common terminal's AC ground in CE and CB. VBIC's rbp and rs, a few ohm in series with the kilohm of Rsub, are left out. The CB device of a cascode has its collector at twice VCE above the substrate, so its junction is smaller, and the cascode takes `c_cs_stacked` for it. `tests/test_size_ngspice.py` holds the k, mu, S11 and S22 that they give a sized cascode against ngspice. An element set without any added element is Fig. 1 as drawn.
 
 ## Comparing CE, CB and the cascode
 
 `drive-compass compare` evaluates the small-signal models of one HBT in CE, in CB and as a cascode over a frequency grid and prints the gain of each, the frequency where the CE and CB curves cross, and the paper's closed forms beside them.
 
-    bin/drive-compass compare [--elements FILE | --extract [EXTRACT OPTIONS]] [--from HZ] [--to HZ] [--per-decade N] [--plot FOLDER]
+    bin/drive-compass compare [--elements FILE | --extract [EXTRACT OPTIONS]] [--freq HZ] [--supply V] [--power DBM] [--load OHM] [--from HZ] [--to HZ] [--per-decade N] [--plot FOLDER]
 
 | option | default | meaning |
 | --- | --- | --- |
@@ -97,6 +104,9 @@ Two rules stop an extraction whose elements would be wrong while every value sti
 | `--from HZ`, `--to HZ` | 1e8, 2e11 | the frequency grid |
 | `--per-decade N` | 20 | grid points per decade |
 | `--plot FOLDER` | no plot | writes `compare.png`, with its data and gnuplot script, into the folder |
+| `--freq HZ` | 2.4e9 | the frequency of the answer |
+| `--supply V` | 3.3 | the supply that the stack of HBTs must fit |
+| `--power DBM`, `--load OHM` | 0, 50 | the output power and the load resistance that set the swing |
 
 The models are equations 1 to 8 of "On the Operation Configuration of SiGe HBTs Based on Power Gain Analysis", section II, the hybrid-pi model for CE and the T model for CB. At each frequency the gain is MSG where Rollett's k is below 1, and G_MA = MSG (k - sqrt(k^2 - 1)) where k is at least 1 and the absolute value of delta is below 1. The stable gain of equation 16 equals MSG/(2k), so it is printed beside G_MA and never used in its place. A point where k is at least 1 but delta is not below 1 has no gain and prints a dash.
 
@@ -119,8 +129,12 @@ An element set is a text file with one name and one number in SI units on each l
 | `rb`, `rex`, `rc` | ohm | base, emitter and collector resistance |
 | `ro` | ohm | output resistance |
 | `c_mu_outer` | F | optional, the part of `c_mu` at the outer base, 0 by default |
+| `c_pi_outer` | F | optional, the base-emitter overlap at the terminals, 0 by default |
+| `g_mu` | S | optional, the conductance across the inner `c_mu`, 0 by default |
+| `c_cs`, `r_sub`, `c_sub` | F, ohm, F | optional, the collector-substrate branch, none by default |
+| `c_cs_stacked` | F | optional, `c_cs` of the CB device of a cascode, `c_cs` by default |
 
-Every name but `c_mu_outer` must be given, and each once. A missing or unknown name, a garbled number, a negative resistance and a non-positive gm, r_pi, ro or c_mu stop the command with the line or name at fault.
+Every name of Fig. 1 must be given, and each name once. A missing or unknown name, a garbled number, a negative resistance and a non-positive gm, r_pi, ro or c_mu stop the command with the line or name at fault.
 
 The example set, which `compare` takes when you give no element set, holds round values of the size of one npn13G2 of Nx = 1 near 1 mA. It is an example for trying the command, not an extraction of the kit's model.
 
@@ -133,13 +147,43 @@ The example set, which `compare` takes when you give no element set, holds round
 
 On this set, `bin/drive-compass compare` prints that CE is higher up to the crossing at 59.37 GHz, beside f_A at 70.59 GHz. At 2.4 GHz both configurations are below k = 1, and CE's MSG lies about 2.6 dB above CB's. Because this set has rb above rex + re, CE holds the lead from low frequency up to near f_T/4, as section II of the paper predicts.
 
-The kit's device answers differently. On the set that `make run` extracts at tt, 27 C and 1 mA, the CE and CB curves cross at 0.1352 GHz, and CB is higher above it, far below f_A at 106.7 GHz. Nearly two thirds of the npn13G2's C_mu sits ahead of most of rb, so little of it feeds back through rb into CB, which is the feedback that equations 14 and 39 rest on. The kit's own `.sp` data agree, with CB's MSG 2.0 dB above CE's at 1 GHz. At 2.4 GHz the cascode's MSG is far above both, because its reverse isolation is the product of the two stages'.
+The kit's device answers differently. On the set that `make run` extracts at tt, 27 C and 1 mA, the CE and CB curves cross at 0.1402 GHz, and CB is higher above it, far below f_A at 106.7 GHz. Nearly two thirds of the npn13G2's C_mu sits ahead of most of rb, so little of it feeds back through rb into CB, which is the feedback that equations 14 and 39 rest on. The kit's own `.sp` data agree, with CB's MSG 2.0 dB above CE's at 1 GHz. At 2.4 GHz the cascode's MSG is far above both, because its reverse isolation is the product of the two stages'.
+
+### The answer
+
+After the curves, the command answers at `--freq` which configuration to use from `--supply` with `--power` into `--load`. For each of CE, CB and the cascode it prints the gain (MSG or G_MA), Rollett's k and the reverse isolation, -20 log |S12| with both ports at the load resistance, and whether its bias fits the supply. The answer is the configuration with the highest gain among those that fit. Its last two lines give the reason and the answer, such as `answer: cascode`.
+
+A configuration fits when both of these hold.
+
+| rule | meaning |
+| --- | --- |
+| the stack fits the supply | the DC VCEs of its HBTs, one for CE and CB and two for the cascode, sum to no more than the supply. The rest of the supply drops across the load's feed and the emitter, which the command does not size |
+| the swing fits each HBT | each HBT's DC VCE less its peak swing stays at or above the 0.4 V saturation limit of `size` |
+
+Every HBT takes the element set's VCE, which the bias-point constructor holds at or below 1.5 V, the same rule as for every other command. The printout gives each HBT's DC VCE, its swing and its peak VCE, the DC VCE plus the swing, which is shown and not judged. The stage is scaled to the class-A current that the swing needs, as `size` takes it, which leaves MSG, G_MA and k as they are. The top HBT carries the output swing. A CB device swings by its collector less its emitter. The cascode's CE device swings by the CB emitter's share of the output, taken from the CB two-port into the load.
+
+For the driver's own case, 2.4 GHz from 3.3 V with 0 dBm into 50 ohm a side, `bin/drive-compass compare --extract --corner tt` (the first command of `make run`) gives these figures on the extraction at tt, 27 C and 1 mA.
+
+| configuration | gain | k | isolation | stack | fits |
+| --- | --- | --- | --- | --- | --- |
+| CE | 27.61 dB MSG | 0.018 | 33.52 dB | 1.2 V | yes |
+| CB | 31.05 dB MSG | 0.152 | 57.39 dB | 1.2 V | yes |
+| cascode | 58.66 dB MSG | -0.968 | 95.57 dB | 2.4 V | yes |
+
+| HBT | DC VCE | swing | peak VCE |
+| --- | --- | --- | --- |
+| CE alone | 1.2 V | 0.316 V | 1.516 V |
+| CB alone | 1.2 V | 0.265 V | 1.465 V |
+| cascode CE | 1.2 V | 0.051 V | 1.251 V |
+| cascode CB | 1.2 V | 0.265 V | 1.465 V |
+
+The answer is the cascode. With `--supply 1.8`, the cascode's 2.4 V stack no longer fits and the answer is CB, 3.44 dB above CE. With `--supply 1.8 --freq 1e8`, below the crossing, it is CE, 1.58 dB above CB. The tests `compare-answer-ce`, `compare-answer-cb` and `compare-answer-cascode` run these three cases. The crossing moves with the thermal model (finding R25), so the CE case sits at 0.1 GHz, where every thermal model gives CE.
 
 ## Sizing a stage
 
 `drive-compass size` returns the device size, the count of devices and the collector current that reach a target transducer gain between a source and a load resistance at an output power.
 
-    bin/drive-compass size --gain DB --freq HZ --config ce|cb|cascode [--source OHM] [--load OHM] [--power DBM] [--corner C] [--temp C] [--vce V] [--folder FOLDER]
+    bin/drive-compass size --gain DB --freq HZ --config ce|cb|cascode [--source OHM] [--load OHM] [--power DBM] [--termination OHM] [--corner C] [--temp C] [--vce V] [--folder FOLDER]
 
 | option | default | meaning |
 | --- | --- | --- |
@@ -148,6 +192,7 @@ The kit's device answers differently. On the set that `make run` extracts at tt,
 | `--config` | required | ce, cb or cascode |
 | `--source`, `--load` | 50, 50 | the source and load resistance in ohm |
 | `--power` | 0 | the output power into the load in dBm |
+| `--termination` | none | a shunt resistor across the input, in ohm, which G_T and the figures include |
 | `--corner`, `--temp` | typ, 27 | the corner and temperature of the extractions |
 | `--vce` | 1.2 | the DC VCE of each HBT, raised where the swing needs more |
 | `--output` | collector | collector, where the gain stage drives the load, or follower, where an emitter follower drives it |
@@ -159,48 +204,56 @@ The command takes these steps.
 
 1. The collector current is the peak signal current into the load times a class-A margin of 1.25. The VCE must leave 0.4 V at the bottom of the swing, and a VCE above 1.5 V is refused by the breakdown rule.
 2. The current per stripe of peak f_T comes from extractions of an Nx = 1 device on a grid from 1 to 5 mA. The grid ends below the first current that the extraction refuses as quasi-saturation, which at wcs is 5 mA. The stage never runs a stripe above the peak's current.
-3. At each count of stripes, the command extracts one device at its share of the current and finds the emitter degeneration that brings G_T down to the target. rex must stay at or below 10 percent of degeneration + re + rex, so the count of stripes rises until it does. A bisection finds the least count that holds.
-4. The stripes go into the fewest devices whose total is within 25 percent of the count, because each device is a route of its own in the layout. Nx is at most 10, and the emitter length is Nx x 0.90 um.
-5. Where no degeneration is needed and G_T still falls short, the current rises in steps of 25 percent, eight times at most. Where the target is still out of reach, the command stops with the highest G_T it found.
+3. At each count of stripes, the command extracts one device at its share of the current and finds the emitter degeneration that brings G_T down to the target. At a fixed current G_T rises with the stripe count, so the count starts at the density's count and doubles while G_T falls short. A bisection then finds the least count that reaches the target.
+4. rex must stay at or below 10 percent of degeneration + re + rex, so the count of stripes rises until it does. A bisection finds the least count that holds.
+5. The stripes go into the fewest devices whose total is within 25 percent of the count, because each device is a route of its own in the layout. Nx is at most 10, and the emitter length is Nx x 0.90 um. The largest arrangement is 10 devices of Nx = 10.
+6. Only where no arrangement at the current reaches the target does the current rise, in steps of 25 percent, eight times at most. Past a peak near 70 stripes at 7.906 mA, more stripes lower G_T, so where a doubling lowers it, a ternary search finds the count of the peak. Where the target is still out of reach, the command stops with the highest G_T it found.
 
 N devices at N times the current scale every Y-parameter by N and leave MSG unchanged, which is why sizing holds G_T between the given resistances and never MSG. The CB stage is the same device at the same current as the CE stage, and the degeneration sits in the CE emitter only.
 
-For 16 dB at 2.4 GHz between 50 ohm with 0 dBm out, `make run` returns a cascode at tt, 27 C with these figures.
+A stage that meets G_T can still be potentially unstable or unmatched (finding R23), so the printout ends with Rollett's k, mu, and S11 and S22 against the source and load resistances, at the frequency and with the termination given.
 
-| quantity | value |
-| --- | --- |
-| Nx, emitter length | 10, 9 um |
-| devices | 2 |
-| collector current | 7.906 mA |
-| emitter degeneration | 10.4 ohm |
-| peak f_T of one stripe | 349.6 GHz at 2.5 mA |
+For 16 and 19 dB at 2.4 GHz between 50 ohm with 0 dBm out, `bin/drive-compass size --gain 16 --freq 2.4e9 --config cascode` (the second command of `make run`) and the same with `--gain 19` return these cascodes at tt, 27 C. The peak f_T of one stripe is 349.6 GHz at 2.5 mA.
+
+| quantity | 16 dB | 19 dB |
+| --- | --- | --- |
+| Nx, emitter length | 10, 9 um | 9, 8.1 um |
+| devices | 2 | 3 |
+| collector current | 7.906 mA | 7.906 mA |
+| emitter degeneration | 10.37 ohm | 6.236 ohm |
+| Rollett's k, mu | -0.840, 0.973 | -0.863, 0.961 |
+| S11, S22 | -0.09 dB, -0.02 dB | -0.12 dB, -0.02 dB |
+
+Both stages are potentially unstable, with k below 1, and their inputs reflect nearly all the power. `tests/test_size_ngspice.py` runs each sized stage in ngspice with ideal bias tees and holds G_T within 0.1 dB, k within 0.01 (1 percent where k is above 1), mu within 0.01, and S11 and S22 within 0.1 dB of the printout. It runs the 16 dB case with `--termination 50` as well, which takes 4 devices of Nx = 10 with 3.468 ohm and gives S11 of -22.42 dB.
 
 A CB stage between 50 ohm can't reach 16 dB, since its gain is bounded by about 4 RL / Rs, and the command says so with the highest G_T it found.
 
 ### A driver with an emitter-follower output
 
-When the driver's output is an emitter follower, you give `--output follower` and the gain stage's collector resistor with `--collector-load`. The follower's quiescent current is the peak load current. It takes no class-A margin, because its sink clips one side of the wave only, and the 1 dB compression point then lies about 2.5 dB above the onset of clipping. Its stripes come from the density of peak f_T. The command forms the follower's common-collector two-port from the same extracted elements, loads the gain stage with RL to AC ground, and holds G_T over the whole chain. The gain stage's collector swing is the load swing over the follower's voltage gain. Its current is the class-A margin times that swing over RL in parallel with the follower's input resistance. The degeneration, the stripes and the current then follow the steps above, and the VCE of each HBT leaves 0.4 V under the collector swing. For a follower output the printout also gives Rollett's k, mu, and S11 and S22 against the source and load resistances.
+When the driver's output is an emitter follower, you give `--output follower` and the gain stage's collector resistor with `--collector-load`. The follower's quiescent current is the peak load current. It takes no class-A margin, because its sink clips one side of the wave only, and the 1 dB compression point then lies about 2.5 dB above the onset of clipping. Its stripes come from the density of peak f_T. The command forms the follower's common-collector two-port from the same extracted elements, loads the gain stage with RL to AC ground, and holds G_T over the whole chain. The gain stage's collector swing is the load swing over the follower's voltage gain. Its current is the class-A margin times that swing over RL in parallel with the follower's input resistance. The degeneration, the stripes and the current then follow the steps above, and the VCE of each HBT leaves 0.4 V under the collector swing.
 
-With `--differential` you give the driver's differential source and load and its total output power. The command then sizes one half-circuit of half the resistance and half the power, whose G_T is the differential G_T. `--collector-load` is always the resistor of one side.
+With `--differential` you give the driver's differential source and load and its total output power. The command then sizes one half-circuit of half the resistance and half the power, whose G_T is the differential G_T. `--collector-load` and `--termination` are always the resistor of one side.
 
 For the block `driver_2g4`, the command below returns these figures for one side at tt, 27 C.
 
     bin/drive-compass size --gain 16 --freq 2.4e9 --config cascode --differential --source 100 --load 100 --power 0 --output follower --collector-load 190
 
-| quantity | value |
-| --- | --- |
-| gain stage Nx, emitter length | 8, 7.2 um |
-| gain stage devices | 1 |
-| gain stage collector current | 2.721 mA |
-| emitter degeneration | 25.8 ohm |
-| follower Nx, emitter length | 2, 1.8 um |
-| follower devices | 1 |
-| follower current | 4.472 mA |
-| follower voltage gain, input resistance | 0.682, 21.6 kohm |
-| Rollett's k, mu | 1663, 2.85 |
-| S11, S22 | -0.03 dB, -9.09 dB |
+The second column adds `--termination 50`, the block's rppd termination of each input.
 
-The follower current lies within 1 percent of the block's 4.5 mA. The gain stage's current lies 15 percent under the block's 3.2 mA a side, and `doc/design_review.rst`, section Sizing, says why the block keeps its own.
+| quantity | bare base | with `--termination 50` |
+| --- | --- | --- |
+| gain stage Nx, emitter length | 8, 7.2 um | 8, 7.2 um |
+| gain stage devices | 1 | 2 |
+| gain stage collector current | 2.177 mA | 2.177 mA |
+| emitter degeneration | 23.25 ohm | 5.375 ohm |
+| follower Nx, emitter length | 2, 1.8 um | 2, 1.8 um |
+| follower devices | 1 | 1 |
+| follower current | 4.472 mA | 4.472 mA |
+| follower voltage gain, input resistance | 0.682, 21.7 kohm | 0.682, 21.7 kohm |
+| Rollett's k, mu | 1644, 2.85 | 2.15e5, 2.86 |
+| S11, S22 | -0.03 dB, -9.09 dB | -29.13 dB, -9.12 dB |
+
+The follower current lies within 1 percent of the block's 4.5 mA. The gain stage's current is the swing's own, 32 percent under the block's 3.2 mA a side, and `doc/design_review.rst`, section Sizing, says why the block keeps its own.
 
 ## The proof
 
@@ -225,12 +278,12 @@ The package `drive_compass` lives in `compass/`, one file for each job.
 | `multiport.tcl` | matrices of any size, S to Y and back, the differential-mode and common-mode S of port pairs, swept S data, and Touchstone files of three or more ports |
 | `invariants.tcl` | MSG, the stable gain of equation 16, Rollett's k, G_MA, Mason's U, the Edwards-Sinsky mu and delta |
 | `bias_point.tcl` | the bias point constructor with the breakdown rule, and the element set reader |
-| `hbt_model.tcl` | the CE and CB H-parameters of equations 1 to 8 and the closed forms 11, 14, 15, 21, 26, 27, 30, 31, 37, 38 and 39 |
-| `compare.tcl` | the frequency grid, the CE, CB and cascode gain curves, the crossing search and the plot |
+| `hbt_model.tcl` | the CE and CB H-parameters of equations 1 to 8 with the added elements, and the closed forms 11, 14, 15, 21, 26, 27, 30, 31, 37, 38 and 39 |
+| `compare.tcl` | the frequency grid, the CE, CB and cascode gain curves, the crossing search, the plot, and the answer at a supply and an output power |
 | `ngspice.tcl` | writes a deck beside the kit's `.spiceinit`, runs ngspice with one thread and reads its printed values and tables |
 | `touchstone.tcl` | reads the two-port Touchstone files that ngspice's `wrs2p` writes |
 | `extract.tcl` | the per-corner extraction of one npn13G2 |
-| `size.tcl` | the sizing on transducer gain with the swing, density and rex rules, and with an emitter-follower output |
+| `size.tcl` | the sizing on transducer gain with the swing, density and rex rules, stripes before current, an input termination, and an emitter-follower output |
 | `netlist.tcl` | the subcircuit hierarchy of a SPICE netlist, down to each npn13G2 and the nodes ngspice gives its terminals |
 | `trim.tcl` | the trim code of a bench, from signoff's `--at code=N`, a `--code N` option or the size table, and the levels of the TRIM pins |
 
