@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 
 PAIR_RUN := $(BUILD)/run/pair_table
 
-.PHONY: run pair-op study-pair test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof count-tests signoff pending clean
+.PHONY: run pair-op study-pair study-trim test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -39,6 +39,10 @@ study-pair: netlist layout
 	signoff sim signoff/driver_2g4.toml pair_sp --corner tt --at temp=27 || echo "study-pair: signoff sim reports a missed row or a failure"
 	cp -r build/signoff/driver_2g4.sim.pair_sp/spec/pair_sp/tt_temp_27.0 $(PAIR_RUN)/extracted
 	tclsh benches/pair_table.tcl $(PAIR_RUN)/schematic $(PAIR_RUN)/extracted
+
+# Tabulate the untrimmed gain and the held-code drift over the corners
+study-trim: netlist | kit
+	tclsh benches/trim_table.tcl $(BUILD)/netlist/driver_2g4.spice $(BUILD)/run/trim_table
 
 # Build everything, run every suite and the whole sign-off
 test: setup netlist layout check-layout check-buses test-tcl test-python proof count-tests signoff pending

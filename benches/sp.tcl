@@ -6,9 +6,6 @@ package require drive_compass
 namespace eval ::sp {
     namespace path ::drive_compass
 
-    # Project root, for the size table
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-
     # Block, its ports in the order of its subcircuit line, and the nets
     # of the testbench on them
     variable cell driver_2g4
@@ -35,7 +32,7 @@ namespace eval ::sp {
     variable gain_hz 2.4e9
 
     # Figures, in the order printed
-    variable names {gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min idd_ma vce_max_v trim_code}
+    variable names {gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min idd_ma vce_max_v trim_code trim_margin_codes}
 }
 
 # Find every device of the block with its ngspice node names
@@ -292,7 +289,7 @@ proc ::sp::report {result} {
     }
     foreach name $names {
         set value [dict get $result $name]
-        if {$name eq "trim_code"} {
+        if {$name in {trim_code trim_margin_codes}} {
             lappend lines "$name = $value"
             continue
         }
@@ -313,6 +310,7 @@ proc ::sp::reduce {log data touchstone devices code} {
         "Written by benches/sp.tcl at trim code $code: ports 1 INP, 2 INN, 3 OUTP, 4 OUTN"
     set result [dict merge $result [figures $rows]]
     dict set result trim_code $code
+    dict set result trim_margin_codes [calibrate::margin $code]
     return $result
 }
 
@@ -339,17 +337,20 @@ proc ::sp::run {header netlist folder supply code} {
 
 # Run as signoff's command bench
 proc ::sp::main {arguments} {
-    variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "sp: $name is unset; run the bench through signoff run or signoff sim"
         }
     }
-    lassign [trim::choose $arguments [file join $root design driver_2g4 sizes.tcl] \
-        "sp: usage: tclsh benches/sp.tcl ?--code N?"] code source
+    lassign [held_code $arguments] code source
     puts "sp: trim code $code from $source"
     set result [run $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD) $code]
     puts [report $result]
+}
+
+# Take the code asked for, else the calibration's
+proc ::sp::held_code {arguments} {
+    return [calibrate::held $arguments "sp: usage: tclsh benches/sp.tcl ?--code N?" sp]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,7 +5,6 @@ package require drive_compass
 
 namespace eval ::startup {
     namespace path ::drive_compass
-    variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Loop nets of the bias, with the rail each sits at when no current
     # flows and its working voltage from that rail. The working voltages are
@@ -305,16 +304,19 @@ proc ::startup::run {header netlist folder supply code} {
     return $result
 }
 
+# Take the code asked for, else the calibration's
+proc ::startup::held_code {arguments} {
+    return [calibrate::held $arguments "startup: usage: tclsh benches/startup.tcl ?--code N?" startup]
+}
+
 # Run as signoff's command bench
 proc ::startup::main {arguments} {
-    variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "startup: $name is unset; run the bench through signoff run or signoff sim"
         }
     }
-    lassign [trim::choose $arguments [file join $root design driver_2g4 sizes.tcl] \
-        "startup: usage: tclsh benches/startup.tcl ?--code N?"] trim source
+    lassign [held_code $arguments] trim source
     set temperature [expr {[info exists ::env(SIGNOFF_TEMP)] ? "$::env(SIGNOFF_TEMP) C" : "the header's temperature"}]
     puts "startup: trim code $trim from $source, $::env(SIGNOFF_VDD) V, $temperature"
     set result [run $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD) $trim]

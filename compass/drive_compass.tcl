@@ -8,7 +8,7 @@ namespace eval ::drive_compass {
 }
 
 # Load the parts in order of use
-foreach part {complex twoport multiport invariants bias_point hbt_model compare ngspice netlist touchstone extract size trim} {
+foreach part {complex twoport multiport invariants bias_point hbt_model compare ngspice netlist touchstone extract size trim calibrate} {
     source [file join $::drive_compass::home $part.tcl]
 }
 unset part

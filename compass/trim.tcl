@@ -42,11 +42,11 @@ proc ::drive_compass::trim::sized {path} {
     return [check $value "the size table $path"]
 }
 
-# Choose the trim code and say where it came from
-# SIGNOFF_CODE comes first when set and not empty, then --code N, then the
-# size table. The arguments are checked before SIGNOFF_CODE is read, so a
-# stray one fails under signoff as well.
-proc ::drive_compass::trim::choose {arguments sizes usage} {
+# Take the trim code that a caller asks for and say where it came from
+# SIGNOFF_CODE comes first when set and not empty, then --code N. The
+# result is empty where neither is given. The arguments are checked before
+# SIGNOFF_CODE is read, so a stray one fails under signoff as well.
+proc ::drive_compass::trim::requested {arguments usage} {
     set given [expr {[llength $arguments] == 2 && [lindex $arguments 0] eq "--code"}]
     if {[llength $arguments] != 0 && !$given} {
         error $usage
@@ -61,8 +61,16 @@ proc ::drive_compass::trim::choose {arguments sizes usage} {
     if {$given} {
         return [list [check [lindex $arguments 1] --code] --code]
     }
+    return {}
+}
 
-    # Take the size table's code
+# Choose the trim code and say where it came from
+# The code asked for comes first, then the size table's.
+proc ::drive_compass::trim::choose {arguments sizes usage} {
+    set requested [requested $arguments $usage]
+    if {[llength $requested] > 0} {
+        return $requested
+    }
     return [list [sized $sizes] $sizes]
 }
 

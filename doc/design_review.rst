@@ -348,9 +348,11 @@ Figures of the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table comes from ``signoff sim signoff/driver_2g4.toml sp --schematic
---samples 0`` at the held code 8 of ``sizes.tcl``, which is the code
-nearest 16.0 dB at tt, 27 C. The calibration at 27 C for each corner is
-not built yet, so code 8 is held at every corner.
+--samples 0`` from before the calibration, when the bench held code 8 of
+``sizes.tcl``, the code nearest 16.0 dB at tt, 27 C, at every corner.
+``--at code=8`` holds that code now, and ``make study-trim`` on this
+commit gives the same gains at code 8. Section Trim calibration and
+common-mode kick gives the gains at the calibrated codes.
 
 .. list-table:: driver_2g4 schematic at code 8
    :header-rows: 1
@@ -455,7 +457,8 @@ impedance peaks at 12.25 ohm at 0.827 GHz, and its half-power band runs
 from 0.484 to 1.524 GHz, a Q of 0.80. A plain cmim of 15 pF with the same
 wires rings at about 0.9 GHz with a Q near 60 (finding R16), so the 12
 ohm in series with 45.5 pF brings the Q near 1 as the plan asks. The
-``cm_kick`` transient that judges the ringing is not built yet.
+``cm_kick`` bench of section Trim calibration and common-mode kick judges
+the ringing in a transient.
 
 .. list-table:: Findings on the block's schematic
    :header-rows: 1
@@ -487,7 +490,7 @@ ohm in series with 45.5 pF brings the Q near 1 as the plan asks. The
        load swing and the gain stage behind RL in parallel with the
        follower's input.
      - ``tests/size_follower.test`` and section Sizing, where the tail
-       current differs from the block's by 15 percent and the reason is
+       current differs from the block's by 32 percent and the reason is
        given.
    * - R15
      - With the start-up circuit removed, an ``.op`` from zero node
@@ -508,8 +511,9 @@ ohm in series with 45.5 pF brings the Q near 1 as the plan asks. The
      - 45.5 pF of the decoupling sits behind a 12 ohm rppd, beside 11.4 pF
        direct.
      - ``make study-supply``: a peak of 12.25 ohm at 0.827 GHz with a Q of
-       0.80. The ``cm_kick`` bench is pending as
-       ``brief:bench:common_mode``.
+       0.80. The ``cm_kick`` bench, whose test fits a Q of 1.16 to the
+       block's rail against 10.44 for a copy with a plain cmim (section
+       Trim calibration and common-mode kick).
    * - R18
      - The model's own vbe and vbc read a device at 1.55 V as 1.39 V.
      - high
@@ -520,6 +524,172 @@ ohm in series with 45.5 pF brings the Q near 1 as the plan asks. The
        separate ``.op`` of the device it names, and
        ``netlist-driver-against-ngspice``, which holds the nodes of all 34
        HBTs against ngspice's own expansion.
+
+Trim calibration and common-mode kick
+-------------------------------------
+
+A part is trimmed once, at test and at 27 C. ``compass/calibrate.tcl``
+runs the sp bench at 27 C for the corner or mismatch sample, bisects
+over the 16 codes towards 16.0 dB and ends on the nearest code, and the
+sp, startup and cm_kick benches hold that code at 0, 27 and 85 C.
+
+The first table comes from ``make study-trim`` on this commit's schematic.
+Each code moves the gain by 0.109 to 0.110 dB, under the budget's 0.2 dB
+step, and the 15 codes span 1.63 to 1.65 dB.
+
+.. list-table:: Untrimmed gain in dB at 2.4 GHz
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - code 0
+     - code 7
+     - code 8
+     - code 15
+   * - tt
+     - 0 C
+     - 15.032
+     - 15.946
+     - 16.058
+     - 16.677
+   * - tt
+     - 27 C
+     - 14.980
+     - 15.893
+     - 16.005
+     - 16.623
+   * - tt
+     - 85 C
+     - 14.857
+     - 15.767
+     - 15.878
+     - 16.491
+   * - slow
+     - 0 C
+     - 14.928
+     - 15.838
+     - 15.950
+     - 16.569
+   * - slow
+     - 27 C
+     - 14.869
+     - 15.778
+     - 15.890
+     - 16.509
+   * - slow
+     - 85 C
+     - 14.721
+     - 15.629
+     - 15.742
+     - 16.362
+   * - fast
+     - 0 C
+     - 15.070
+     - 15.990
+     - 16.103
+     - 16.724
+   * - fast
+     - 27 C
+     - 15.017
+     - 15.936
+     - 16.048
+     - 16.668
+   * - fast
+     - 85 C
+     - 14.899
+     - 15.813
+     - 15.925
+     - 16.537
+
+Both rails keep a margin. The search ends on code 8 or 9 at every corner,
+6 or 7 codes from the nearer rail, and on codes 4 to 11 for the 20
+mismatch samples. At 27 C code 15 lies 0.51 dB above 16.0 dB at the slow
+corner and code 0 lies 1.03 dB below it at the fast corner, so the trim
+still reaches 16.0 dB with an extraction loss of up to 0.51 dB. The crossings
+of resistor and transistor corners are not run yet (``make crossings``,
+pending as ``brief:bench:crossings``).
+
+The second table comes from the same run. The drift at the held code lies
+within the budget's 0.25 dB at every corner, largest at slow, 85 C.
+
+.. list-table:: Gain at the code held from 27 C
+   :header-rows: 1
+
+   * - corner
+     - code
+     - 0 C
+     - 27 C
+     - 85 C
+     - drift to 0 C
+     - drift to 85 C
+   * - tt
+     - 8
+     - 16.058 dB
+     - 16.005 dB
+     - 15.878 dB
+     - +0.053 dB
+     - -0.127 dB
+   * - slow
+     - 9
+     - 16.051 dB
+     - 15.991 dB
+     - 15.843 dB
+     - +0.060 dB
+     - -0.148 dB
+   * - fast
+     - 8
+     - 16.103 dB
+     - 16.048 dB
+     - 15.925 dB
+     - +0.054 dB
+     - -0.123 dB
+
+``signoff run`` on the schematic gives the same codes and gains through
+the sp bench, and the 20 mismatch samples at tt, 27 C lie from 15.95 to
+16.05 dB, each trimmed with its own draw.
+
+The ``cm_kick`` bench puts 1 nH and 0.1 ohm of bond wire in each of VCC
+and VSS, kicks both inputs with 300 uA for 200 ps and lets the block ring
+for 20 periods of the slowest mode of its sweep. At every corner that mode
+is the peak of the supply impedance. The table comes from the same
+``signoff run``.
+
+.. list-table:: Common-mode kick at the held code
+   :header-rows: 1
+
+   * - corner
+     - slowest mode
+     - cm_decay_ratio at 0 C
+     - at 27 C
+     - at 85 C
+   * - tt
+     - 0.820 GHz
+     - 0.000718
+     - 0.000713
+     - 0.000722
+   * - slow
+     - 0.839 GHz
+     - 0.000804
+     - 0.000797
+     - 0.000804
+   * - fast
+     - 0.774 GHz
+     - 0.000569
+     - 0.000561
+     - 0.000571
+
+The row's 0.1 holds by three orders of magnitude, but the figure does not
+tell the block from a copy whose decoupling is a plain cmim. In
+``tests/cm_kick.test`` at tt, 27 C the copy's rail rings at 0.47 GHz with
+a fitted Q of 10.44, against 1.16 for the block, yet the copy reads
+0.000099 against the block's 0.000713. The common-mode output moves by
+about 0.05 mV with the supply ringing against 6.7 mV from the kick, and its
+envelope in the last period is the tail mirror's gate settling with a
+time constant of about 8 ns, which the copy's longer window lets settle
+further. The test that expects the copy to read higher is a listed miss,
+and ``brief:bench:cm_kick_figure`` keeps it open. The plain copy's Q of
+about 10 also stands far from the Q of 58 of finding R16, because the
+block's own devices and the ports load the rails.
 
 Findings of the design review
 -----------------------------
@@ -544,8 +714,9 @@ Findings of the design review
      - The sp bench at tt, 85 C with the code forced to 15 gives 16.49
        dB on the schematic with RL of 190 ohm and no pull-down (``signoff
        sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0
-       --at temp=85 --at code=15``). The untrimmed-gain table is pending
-       as ``brief:table:untrimmed_gain``.
+       --at temp=85 --at code=15``). The untrimmed-gain table stands in
+       section Trim calibration and common-mode kick, and its rows at the
+       crossings are pending as ``brief:table:untrimmed_gain``.
    * - R2
      - The code moves only re, so the trim spans plus 0.6 and minus 1.0
        dB, not plus or minus 1.2 dB. A resistor-referenced tail loses 1.2
@@ -555,8 +726,11 @@ Findings of the design review
        rex under 10 percent of the emitter impedance, which the pair now
        does with 24 stripes per side (section Cascode pair sizing). The trim
        span is set from the untrimmed-gain table.
-     - ``make crossings`` and the stretch row trim_margin. Pending as
-       ``brief:bench:crossings`` and ``brief:spec:trim_margin``.
+     - The tables of section Trim calibration and common-mode kick from
+       ``make study-trim``, a step of 0.11 dB and a drift at the held code
+       of 0.15 dB at most, and the stretch row trim_margin, 6 or 7 at every
+       corner in ``signoff run``. ``make crossings`` is pending as
+       ``brief:bench:crossings``.
    * - R3
      - Flipping the sign of the Cmu term in h_re moves MSG_e by 4 to 11
        dB, but the proof only lists misses and the low-frequency claim is
@@ -573,10 +747,14 @@ Findings of the design review
      - A calibration that stops on code 15 returns the nearest code, 0.05
        dB inside the window, and prints nothing about the rail.
      - medium
-     - The calibration prints the code and trim_margin_codes. A search
-       that can't reach the window is an error of the bench.
-     - A calibration test on a saturating stand-in curve. Pending as
-       ``brief:compass:calibrate``.
+     - The calibration prints the code, its gain and trim_margin_codes,
+       and says when the code is a rail code or lies outside the window.
+       It still ends on the nearest code, and the bench's gain_db then
+       fails gain_window, as the fault ``shorted_degeneration`` shows.
+     - The tcltests ``calibrate-rail-low``, ``calibrate-rail-high`` and
+       ``calibrate-outside-window``, the last on a stand-in curve that
+       saturates near 15.3 dB, and the fault ``shorted_degeneration`` in
+       ``signoff run``.
    * - R5
      - An Idd printed as -16.4 mA passes a lone maximum of 22 mA.
      - medium
@@ -635,8 +813,10 @@ Findings of the design review
        printed once from the final run.
      - The tcltest ``sp-second-signoff-once`` runs ``signoff sim`` of the
        sp bench and finds one gain_db, and ``sp-report-once`` prints each
-       figure once. The trim search that makes trial runs is pending as
-       ``brief:compass:calibrate``.
+       figure once. The trim search writes each trial's printout to
+       ``code_N/report.txt`` of its calibration folder, and the tcltest
+       ``calibrate-bench-prints-once`` finds each figure once in the
+       bench's output after the search.
 
 Cases of the second review
 --------------------------
@@ -660,8 +840,10 @@ concerns, and the last column says how far that part is built.
        sample, then hold that code at 0 and 85 C for every figure. The
        datasheet publishes one trim procedure at 27 C. The PTAT tail must
        then keep the held gain inside the window.
-     - Not built yet. Pending as ``brief:compass:calibrate``,
-       ``brief:bench:sp`` and ``brief:bench:lsig``.
+     - The sp, startup and cm_kick benches search the code at 27 C and
+       hold it (section Trim calibration and common-mode kick). The lsig
+       bench and the datasheet are pending as ``brief:bench:lsig`` and
+       ``brief:view:datasheet``.
    * - 2
      - A delta-Vbe reference has a zero-current state, and every planned
        bench starts from an operating point, so a missing start-up circuit
@@ -717,7 +899,10 @@ concerns, and the last column says how far that part is built.
        cm_mu_min holds on the schematic at every corner and temperature,
        least 1.64 at fast, 0 C (section Figures of the schematic). The CB
        bases reach their decoupling through 500 ohm of rppd. The
-       ``cm_kick`` transient is pending as ``brief:bench:common_mode``.
+       ``cm_kick`` bench holds the own row cm_decay_ratio at every corner
+       and temperature, with a weakness that stays open as
+       ``brief:bench:cm_kick_figure`` (section Trim calibration and
+       common-mode kick).
 
 Common-mode study of the CB base node
 -------------------------------------

@@ -463,6 +463,7 @@ puts "sp.test: the printed figures"
 test sp-report-once {each figure is printed once as name = number, in order, and no progress line takes that form (finding R10)} -body {
     set result [dict merge [sp::figures [synthetic_sweep]] [sp::dc_figures [point 0.0164 {2.6 2.3 1.3}]]]
     dict set result trim_code 8
+    dict set result trim_margin_codes 7
     set figures {}
     set others 0
     foreach line [split [sp::report $result] \n] {
@@ -475,7 +476,7 @@ test sp-report-once {each figure is printed once as name = number, in order, and
         }
     }
     list $figures [expr {$others >= 2}]
-} -result {{gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min idd_ma vce_max_v trim_code} 1}
+} -result {{gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min idd_ma vce_max_v trim_code trim_margin_codes} 1}
 
 test sp-report-not-finite {a figure that is nan is refused, never printed} -body {
     set result [dict merge [sp::figures [synthetic_sweep]] [sp::dc_figures [point 0.0164 {2.6 2.3 1.3}]]]

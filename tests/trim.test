@@ -160,4 +160,17 @@ test trim-sources-refused {a code past the rail fails rather than write a source
     error_of {trim::sources 16 3.3}
 } -result {trim: the code '16' from the caller is not an integer from 0 to 15}
 
+puts "trim.test: the code asked for, before the calibration"
+
+test trim-requested {SIGNOFF_CODE comes before --code, and neither gives no code, which leaves the calibration to run} -body {
+    list [with_signoff {SIGNOFF_CODE 11} {trim::requested {--code 4} $usage}] \
+        [with_signoff {} {trim::requested {--code 4} $usage}] \
+        [with_signoff {SIGNOFF_CODE ""} {trim::requested {} $usage}] \
+        [with_signoff {} {error_of {trim::requested {--cod 4} $usage}}]
+} -result [list {11 SIGNOFF_CODE} {4 --code} {} $usage]
+
+test trim-margin {the margin is the codes to the nearer rail, and a code off the table fails} -body {
+    list {*}[lmap code {0 1 7 8 14 15} {calibrate::margin $code}] [error_of {calibrate::margin 16}]
+} -result {0 1 7 7 1 0 {trim: the code '16' from the search is not an integer from 0 to 15}}
+
 cleanupTests

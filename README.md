@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. `compare` answers whether a stage should be CE, CB or a cascode at a frequency, a supply and an output power, and `size` sizes it with the stripe count raised before the current. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its S-parameter and power-on benches. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. `compare` answers whether a stage should be CE, CB or a cascode at a frequency, a supply and an output power, and `size` sizes it with the stripe count raised before the current. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its trim calibration at 27 C and its S-parameter, power-on and common-mode kick benches. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -285,7 +285,8 @@ The package `drive_compass` lives in `compass/`, one file for each job.
 | `extract.tcl` | the per-corner extraction of one npn13G2 |
 | `size.tcl` | the sizing on transducer gain with the swing, density and rex rules, stripes before current, an input termination, and an emitter-follower output |
 | `netlist.tcl` | the subcircuit hierarchy of a SPICE netlist, down to each npn13G2 and the nodes ngspice gives its terminals |
-| `trim.tcl` | the trim code of a bench, from signoff's `--at code=N`, a `--code N` option or the size table, and the levels of the TRIM pins |
+| `trim.tcl` | the trim code that a bench is given, from signoff's `--at code=N` or a `--code N` option, the size table's code, and the levels of the TRIM pins |
+| `calibrate.tcl` | the trim search at 27 C, the headers of a corner or sample, and the reading of a trial's printout |
 
 k, MSG, U and G_MA come out the same from Y, Z and H. Equation 3 of the avalanche paper gives U as written for Y and Z, but not for H, so the package takes U in H with the sign of the reverse terms changed. mu and delta depend on the reference impedance, 50 ohm unless you give another.
 
@@ -353,7 +354,31 @@ The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating w
 | start-up | pulls the PTAT mirror's gate low until the tails' mirror carries current |
 | supply decoupling | 11.4 pF of cmim from VCC to VSS, and 45.5 pF more behind 12 ohm of rppd |
 
-Only the tails are PTAT, so re = VT / I tracks the rppd degeneration over temperature and resistor corner, while the followers and the bias stay nearly flat. The trim code moves only the tails. Code 8, the code nearest 16.0 dB at tt, 27 C, is `trim_code` in `sizes.tcl`, and the benches hold it at every corner until the calibration at 27 C is built. `doc/design_review.rst`, section The driver_2g4 schematic, gives the sizes, the reasons behind them and the figures at every corner and temperature.
+Only the tails are PTAT, so re = VT / I tracks the rppd degeneration over temperature and resistor corner, while the followers and the bias stay nearly flat. The trim code moves only the tails. The benches take the code from the calibration at 27 C below. Code 8, the code nearest 16.0 dB at tt, 27 C, stays as `trim_code` in `sizes.tcl` for the studies. `doc/design_review.rst`, section The driver_2g4 schematic, gives the sizes, the reasons behind them and the figures at every corner and temperature.
+
+### The trim calibration
+
+A part is trimmed once, at test and at 27 C, and has no sensor that could change its code later. The calibration therefore searches the code at 27 C for the corner or mismatch sample, and the benches hold that code for their measurements at 0, 27 and 85 C. The gain rises with the code, so the search bisects over the 16 codes for the least code at or above 16.0 dB and ends on the nearer of it and the code below. It runs the sp bench at four or five codes. Each trial writes its printout to `code_N/report.txt` in the calibration folder, never to the bench's output, because signoff judges every "name = number" line that a bench prints (finding R10). The search prints the chosen code, its gain and `trim_margin_codes`, the codes to the nearer rail. It still ends on the nearest code where that code lies outside the window of 15.5 to 16.5 dB, and it says so, as it does for a rail code.
+
+    bin/drive-compass calibrate [--corner tt|slow|fast] [--sample N] [--netlist FILE] [--supply V] [--folder FOLDER]
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--corner` | tt | the corner of the specification's table, with its mos, res, cap, hbt and dio sections |
+| `--sample` | none | a mismatch sample, with the mismatch sections and the seed N |
+| `--netlist` | `build/netlist/driver_2g4.spice` | the block's netlist |
+| `--supply` | 3.3 | VCC in V |
+| `--folder` | `build/calibrate/CORNER` | the run folder, which holds the header, every trial and `search.txt` |
+
+Under signoff, the sp and startup benches run the same search in `calibration/` of their run folder, on a copy of signoff's header at 27 C. The copy keeps the corner sections and the mismatch seed, so a sample keeps its draw. `signoff run` on the schematic gives these codes.
+
+| corner | code | gain at 0 C | gain at 27 C | gain at 85 C |
+| --- | --- | --- | --- | --- |
+| tt | 8 | 16.058 dB | 16.005 dB | 15.878 dB |
+| slow | 9 | 16.051 dB | 15.991 dB | 15.843 dB |
+| fast | 8 | 16.103 dB | 16.048 dB | 15.925 dB |
+
+The 20 mismatch samples at tt, 27 C take codes from 4 to 11 and lie from 15.95 to 16.05 dB. `make study-trim` prints the untrimmed gain at codes 0, 7, 8 and 15 at every corner and temperature, the span and step of the trim, and the drift at the held code. `doc/design_review.rst`, section Trim calibration, holds its tables.
 
 ### The sp bench
 
@@ -368,12 +393,13 @@ Only the tails are PTAT, so re = VT / I tracks the rppd degeneration over temper
 | `idd_ma` | current drawn from VCC at the operating point, positive | idd_ma |
 | `vce_max_v` | largest VCE of any npn13G2 of the block, from its terminal node voltages | vce_max_v |
 | `trim_code` | the code used | none |
+| `trim_margin_codes` | the codes from `trim_code` to the nearer rail, 0 or 15 | trim_margin (stretch) |
 
-The code comes from `--at code=N` of signoff, else from `--code N`, else from `trim_code` in `sizes.tcl`. The bench finds every npn13G2 through the subcircuit hierarchy and names the device with the largest VCE on a progress line. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0`. Without `--samples 0`, signoff also runs the 20 mismatch samples of gain_window_mc.
+The code comes from `--at code=N` of signoff, else from `--code N`, else from the calibration at 27 C. The bench finds every npn13G2 through the subcircuit hierarchy and names the device with the largest VCE on a progress line. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0`. Without `--samples 0`, signoff also runs the 20 mismatch samples of gain_window_mc.
 
 ### The startup bench
 
-`benches/startup.tcl` checks that the bias reaches its working point from power-on (finding R15 of the design review). It runs four decks of one analysis each at the held code, with only ideal sources in the testbench and the inputs and outputs open, as AC coupling leaves them.
+`benches/startup.tcl` checks that the bias reaches its working point from power-on (finding R15 of the design review). It runs four decks of one analysis each at the code of the calibration at 27 C, with only ideal sources in the testbench and the inputs and outputs open, as AC coupling leaves them.
 
 | deck | what it runs |
 | --- | --- |
@@ -387,6 +413,25 @@ It prints each deck's supply current as a progress line, then `startup_idd_error
 On the schematic at tt, 27 C every deck gives 16.450 mA. A whole run under `signoff sim signoff/driver_2g4.toml startup --corner tt --schematic` takes about 7 s.
 
 The bench can't tell the block without its start-up circuit from the block as drawn. In ngspice the PTAT loop leaves its zero-current state as VCC passes about 1.7 V, carried by the nA that the pmos mirror leaks, so both ramps reach the working point, and every `.op` falls back to gmin stepping and finds it too. The fault `no_startup` therefore stays on `signoff/pending` with what it gives.
+
+### The cm_kick bench
+
+`benches/cm_kick.tcl` checks that a common-mode kick dies out while the bond wires are in place (findings R16 and S5 of the design review). Its testbench puts 1 nH and 0.1 ohm of bond wire in each of VCC and VSS, and the TRIM sources follow the block's VSS behind its wire. The bench runs two decks at the code of the calibration at 27 C.
+
+| deck | what it runs |
+| --- | --- |
+| `cm_kick_modes` | `.op`, a 4-port `.sp` from 10 MHz to 30 GHz with the sp bench's ports, and an `.ac` sweep of the impedance across the block's rails |
+| `cm_kick` | a transient from its own `.op` with a current pulse of 300 uA for 200 ps into each input |
+
+The slowest mode is the lowest-frequency peak of Scc21, Scc11 or the supply impedance that stands at least 0.5 dB above its surroundings. The transient runs for 20 periods of that mode after the kick. ngspice can't start this transient with 1 uF DC blocks, so each pin is terminated by 50 ohm to a source at its own bias. This loads the pin as a port would and adds no slow pole.
+
+| figure | meaning | row |
+| --- | --- | --- |
+| `cm_decay_ratio` | largest move of the common-mode output over the last period, over its largest move after the kick | cm_decay_ratio, at most 0.1 (own row) |
+
+The bench fails when no mode is found, when the kick leaves the output still, when the output drifts before the kick and when the waveform ends early. It also prints the Q of the ringing of the rail voltage. On the schematic, `signoff run` gives 0.00056 to 0.00080 at every corner and temperature, with the slowest mode, the supply's, at 0.77 to 0.84 GHz.
+
+The figure does not tell the block from a copy whose decoupling is all plain cmim. `tests/cm_kick.test` runs both at tt, 27 C. The copy's rail rings at 0.47 GHz with a Q of 10.44, against 1.16 for the block, yet the copy reads a smaller ratio, because the common-mode output barely sees the supply and its last-period envelope is the tail mirror's gate settling. The fitted Q tells them apart, and the ratio's weakness stays on `signoff/pending`.
 
 ### The supply impedance
 
@@ -410,6 +455,8 @@ The bench can't tell the block without its start-up circuit from the block as dr
 | `benches/pair_sp.tcl` | the sign-off bench of the pair's input reflection and P to N balance |
 | `benches/sp.tcl` | the sign-off bench of the block's S-parameters, supply current and largest VCE |
 | `benches/startup.tcl` | the sign-off bench of the block's power-on |
+| `benches/cm_kick.tcl` | the sign-off bench of the block's common-mode kick with bond wires in both rails |
+| `benches/trim_table.tcl` | the untrimmed gain and the held-code drift that `make study-trim` prints |
 | `benches/supply_impedance.tcl` | the supply impedance study that `make study-supply` prints |
 | `benches/pair_table.tcl` | the table of schematic against extracted figures that `make study-pair` prints |
 | `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
@@ -445,6 +492,7 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make check-buses` | prints the resistance from each port of the pair to each HBT terminal, and the largest base, emitter and collector figures |
 | `make study-pair` | prints the pair's input capacitance, Sdd11, P to N balance and wiring capacitance at tt, 27 C, schematic against extracted |
 | `make study-supply` | prints the block's supply impedance behind the bond wires at tt, 27 C, with its peak and Q |
+| `make study-trim` | prints the untrimmed gain at codes 0, 7, 8 and 15, the trim span and step, and the drift at the held code, at every corner and at 0, 27 and 85 C |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
 | `make proof` | runs the proof at the three corners and three temperatures and prints its table |
