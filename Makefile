@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 
 PAIR_RUN := $(BUILD)/run/pair_table
 
-.PHONY: run pair-op study-pair study-trim test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof count-tests signoff pending clean
+.PHONY: run pair-op study-pair study-trim mc crossings test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -43,6 +43,15 @@ study-pair: netlist layout
 # Tabulate the untrimmed gain and the held-code drift over the corners
 study-trim: netlist | kit
 	tclsh benches/trim_table.tcl $(BUILD)/netlist/driver_2g4.spice $(BUILD)/run/trim_table
+
+# Run N mismatch samples at tt, 27 C, each at its own trim code, and tabulate them
+N ?= 200
+mc: netlist | kit
+	tclsh benches/monte_carlo.tcl $(N)
+
+# Run the sp and lsig benches at the resistor and transistor crossings
+crossings: netlist | kit
+	tclsh benches/crossings.tcl $(BUILD)/run/crossings
 
 # Build everything, run every suite and the whole sign-off
 test: setup netlist layout check-layout check-buses test-tcl test-python proof count-tests signoff pending
@@ -143,8 +152,12 @@ count-tests: test-tcl test-python
 	@$(PYTHON) tests/count_tests.py $(BUILD)/tests/tcltest.out $(BUILD)/tests/pytest.xml
 
 # Run the whole sign-off
+# Print the time of each bench even when a check fails
 signoff: netlist layout
-	signoff run signoff/driver_2g4.toml
+	@status=0; signoff run signoff/driver_2g4.toml || status=$$?; \
+		echo "signoff: time of each command bench"; \
+		tclsh benches/bench_times.tcl $(BUILD)/signoff/driver_2g4/spec || status=1; \
+		exit $$status
 
 # Print the open items
 pending:

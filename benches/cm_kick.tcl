@@ -59,16 +59,7 @@ proc ::cm_kick::held_code {arguments} {
 
 # Refuse a netlist whose block differs from the testbench's
 proc ::cm_kick::check_ports {netlist} {
-    variable cell
-    variable ports
-    set parsed [netlist::read $netlist]
-    if {![dict exists $parsed subckts $cell]} {
-        error "cm_kick: $netlist has no subcircuit $cell"
-    }
-    set found [dict get $parsed subckts $cell ports]
-    if {$found ne $ports} {
-        error "cm_kick: $cell in $netlist has the ports '$found', and the bench drives '$ports'"
-    }
+    netlist::check_block $netlist $::cm_kick::cell $::cm_kick::ports cm_kick
 }
 
 # Write the testbench lines shared by both decks

@@ -32,7 +32,10 @@ namespace eval ::sp {
     variable gain_hz 2.4e9
 
     # Figures, in the order printed
-    variable names {gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min idd_ma vce_max_v trim_code trim_margin_codes}
+    variable names {gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min nf_db idd_ma vce_max_v vout_offset_mv trim_code trim_margin_codes}
+
+    # Temperature of the source in the noise figure
+    variable noise_kelvin 290.0
 }
 
 # Find every device of the block with its ngspice node names
@@ -97,7 +100,8 @@ proc ::sp::deck {header netlist supply code devices} {
 
     # Print the supply current and every device's terminal voltages
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=9" "op" \
-        "let supply_current = -i(vcc)" "echo \"supply \$&supply_current\""
+        "let supply_current = -i(vcc)" "echo \"supply \$&supply_current\"" \
+        "let output_offset = v(outp) - v(outn)" "echo \"offset \$&output_offset\""
     set index 0
     foreach entry $devices {
         incr index
@@ -118,6 +122,7 @@ proc ::sp::deck {header netlist supply code devices} {
 # terminal voltages in the order of the device list.
 proc ::sp::operating_point {text devices} {
     set supply ""
+    set offset ""
     set voltages [dict create]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -130,6 +135,15 @@ proc ::sp::operating_point {text devices} {
                     error "sp: the supply current is printed twice"
                 }
                 set supply [lindex $words 1]
+            }
+            offset {
+                if {[llength $words] != 2 || ![ngspice::finite [lindex $words 1]]} {
+                    error "sp: unparsed offset line '[string trim $line]'"
+                }
+                if {$offset ne ""} {
+                    error "sp: the output offset is printed twice"
+                }
+                set offset [lindex $words 1]
             }
             device {
                 if {[llength $words] != 5 || ![string is integer -strict [lindex $words 1]]} {
@@ -151,6 +165,9 @@ proc ::sp::operating_point {text devices} {
     if {$supply eq ""} {
         error "sp: the log holds no supply current"
     }
+    if {$offset eq ""} {
+        error "sp: the log holds no output offset"
+    }
     set result {}
     set index 0
     foreach entry $devices {
@@ -160,7 +177,7 @@ proc ::sp::operating_point {text devices} {
         }
         lappend result [list [lindex $entry 0] [lindex $entry 1] {*}[dict get $voltages $index]]
     }
-    return [dict create supply $supply devices $result]
+    return [dict create supply $supply offset $offset devices $result]
 }
 
 # Turn the operating point into idd_ma and vce_max_v
@@ -182,7 +199,8 @@ proc ::sp::dc_figures {point} {
     if {$largest eq ""} {
         error "sp: the operating point holds no device"
     }
-    return [dict create idd_ma [expr {$supply * 1e3}] vce_max_v [lindex $largest 0] vce_device [lrange $largest 1 end]]
+    return [dict create idd_ma [expr {$supply * 1e3}] vce_max_v [lindex $largest 0] vce_device [lrange $largest 1 end] \
+        vout_offset_mv [expr {[dict get $point offset] * 1e3}]]
 }
 
 # Convert a magnitude to dB
@@ -277,8 +295,10 @@ proc ::sp::figures {rows} {
 # Print the progress lines and then each figure once
 # Only the figures take the form "name = number", since signoff judges
 # every line of that form (finding R10).
-proc ::sp::report {result} {
-    variable names
+proc ::sp::report {result {names ""}} {
+    if {$names eq ""} {
+        set names $::sp::names
+    }
     lassign [dict get $result vce_device] device nodes collector base emitter
     set lines {}
     lappend lines [format "sp: largest VCE %.4f V in %s, collector %s at %.4f V, base %s at %.4f V, emitter %s at %.4f V" \
@@ -315,7 +335,7 @@ proc ::sp::reduce {log data touchstone devices code} {
 }
 
 # Run the bench in a folder on a header and a netlist
-proc ::sp::run {header netlist folder supply code} {
+proc ::sp::run {header netlist folder supply code {noise 1}} {
     variable device
     foreach {what path} [list header $header netlist $netlist] {
         if {![file isfile $path]} {
@@ -332,7 +352,87 @@ proc ::sp::run {header netlist folder supply code} {
     set data [file join $folder driver_sp.data]
     file delete $data
     set log [ngspice::run $deck]
-    return [reduce $log $data [file join $folder driver.s4p] $devices $code]
+    set result [reduce $log $data [file join $folder driver.s4p] $devices $code]
+    if {!$noise} {
+        return $result
+    }
+
+    # Run the noise at 2.4 GHz
+    set deck [ngspice::write_deck $folder driver_noise.sp [noise_deck $header $netlist $supply $code]]
+    set values [ngspice::values [ngspice::run $deck] {total source_p source_n load_p load_n}]
+    set figure [noise_figure $values [header_kelvin $header]]
+    puts [format "sp: output noise %.4g nV/rtHz, %.1f percent of its power from the source" \
+        [expr {[dict get $values total] * 1e9}] [expr {100.0 * [dict get $figure source_share]}]]
+    dict set result nf_db [dict get $figure nf_db]
+    return $result
+}
+
+# Write the deck of the noise figure
+# A source at INP and its inverse at INN drive the block through 50 ohm
+# each, and 50 ohm a side load the outputs, as the sp bench's ports do.
+proc ::sp::noise_deck {header netlist supply code} {
+    variable nets
+    variable instance
+    variable cell
+    variable reference_ohm
+    variable block_farad
+    variable gain_hz
+    set lines [list "driver_2g4 noise bench" \
+        ".include [file normalize $header]" \
+        ".include [file normalize $netlist]" \
+        "" "* supply" "Vcc vcc 0 $supply" "" "* trim code $code" {*}[trim::sources $code $supply] \
+        "" "* differential source and loads behind DC blocks" \
+        "Vsource sourcep 0 dc 0 ac 1" "Esource sourcen 0 sourcep 0 -1" \
+        "Rsourcep sourcep blockp $reference_ohm" "Rsourcen sourcen blockn $reference_ohm" \
+        "Cinp blockp inp $block_farad" "Cinn blockn inn $block_farad" \
+        "Coutp outp loadp $block_farad" "Coutn outn loadn $block_farad" \
+        "Rloadp loadp 0 $reference_ohm" "Rloadn loadn 0 $reference_ohm" \
+        "" "* block under test" "$instance [join $nets] $cell" "" \
+        ".control" "set num_threads=1" "option numdgt=9" \
+        "noise v(loadp,loadn) vsource lin 1 $gain_hz $gain_hz 1" "setplot noise1" \
+        "let total = onoise_spectrum" "let source_p = onoise_rsourcep" "let source_n = onoise_rsourcen" \
+        "let load_p = onoise_rloadp" "let load_n = onoise_rloadn"]
+    foreach name {total source_p source_n load_p load_n} {
+        lappend lines "print $name"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Read the temperature of a model header in kelvin
+proc ::sp::header_kelvin {header} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line {^\s*\.temp\s+(\S+)\s*$} $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "sp: the model header $header holds no single .temp line with a number"
+    }
+    return [expr {[lindex $found 1] + 273.15}]
+}
+
+# Turn output noise densities into the noise figure
+# The loads' own noise is no part of the figure, and the source's noise is
+# taken at 290 K from its value at the circuit's temperature.
+proc ::sp::noise_figure {values kelvin} {
+    variable noise_kelvin
+    foreach name {total source_p source_n load_p load_n} {
+        if {![dict exists $values $name] || ![ngspice::finite [dict get $values $name]] || [dict get $values $name] < 0.0} {
+            error "sp: the noise run gives no density $name that is a number from 0"
+        }
+        set $name [expr {[dict get $values $name] ** 2}]
+    }
+    if {!($kelvin > 0.0)} {
+        error "sp: the temperature of $kelvin K is not above zero"
+    }
+    set source [expr {$source_p + $source_n}]
+    set added [expr {$total - $source - $load_p - $load_n}]
+    if {!($source > 0.0) || $added < 0.0} {
+        error "sp: the noise run gives a source share of $source V^2/Hz and an added noise of $added V^2/Hz"
+    }
+    set reference [expr {$source * $noise_kelvin / $kelvin}]
+    return [dict create nf_db [expr {10.0 * log10(($added + $reference) / $reference)}] \
+        source_share [expr {$source / $total}]]
 }
 
 # Run as signoff's command bench

@@ -130,22 +130,30 @@ proc ::drive_compass::calibrate::write_header {path corner sample temperature su
         error "calibrate: PDK_ROOT is unset, so the kit's models can't be found"
     }
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set suffix [expr {$sample eq "" ? "" : "_mismatch"}]
-    set sections [dict get $corners $corner]
-    set lines [list "* $corner[expr {$sample eq "" ? "" : " sample $sample"}], written by drive-compass calibrate"]
-    foreach {library kind} {cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res cornerCAP.lib cap cornerHBT.lib hbt} {
-        lappend lines ".lib [file join $models $library] ${kind}_[dict get $sections $kind]$suffix"
-    }
-    lappend lines ".lib [file join $models cornerDIO.lib] dio_[dict get $sections dio]" \
-        ".include [file join $models sg13g2_bondpad.lib]" \
-        ".option seed=[expr {$sample eq "" ? 1 : $sample}]" \
-        ".temp $temperature" \
-        ".param vdd=$supply"
+    set title "$corner[expr {$sample eq "" ? "" : " sample $sample"}], written by drive-compass calibrate"
+    set lines [list [header_text $title $models [dict get $corners $corner] [expr {$sample eq "" ? "" : "_mismatch"}] \
+        [expr {$sample eq "" ? 1 : $sample}] $temperature $supply]]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
     return $path
+}
+
+# Give the text of a model header from its sections
+# The sections name mos, res, cap, hbt and dio, and the suffix picks the
+# mismatch sections of all but dio.
+proc ::drive_compass::calibrate::header_text {title models sections suffix seed temperature supply} {
+    set lines [list "* $title"]
+    foreach {library kind} {cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res cornerCAP.lib cap cornerHBT.lib hbt} {
+        lappend lines ".lib [file join $models $library] ${kind}_[dict get $sections $kind]$suffix"
+    }
+    lappend lines ".lib [file join $models cornerDIO.lib] dio_[dict get $sections dio]" \
+        ".include [file join $models sg13g2_bondpad.lib]" \
+        ".option seed=$seed" \
+        ".temp $temperature" \
+        ".param vdd=$supply"
+    return [join $lines \n]
 }
 
 # Load the sp bench where it is not loaded yet
@@ -165,10 +173,10 @@ proc ::drive_compass::calibrate::load_bench {} {
 # every "name = number" line that a bench prints.
 proc ::drive_compass::calibrate::trial {header netlist folder supply code} {
     set run [file join $folder code_$code]
-    set result [::sp::run $header $netlist $run $supply $code]
+    set result [::sp::run $header $netlist $run $supply $code 0]
     set path [file join $run report.txt]
     set handle [open $path w]
-    puts $handle [::sp::report $result]
+    puts $handle [::sp::report $result [lsearch -all -inline -not $::sp::names nf_db]]
     close $handle
     set handle [open $path]
     set text [read $handle]

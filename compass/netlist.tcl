@@ -184,3 +184,15 @@ proc ::drive_compass::netlist::walk {parsed cell ports prefix device terminals s
     }
     return $found
 }
+
+# Refuse a netlist whose block lacks the ports that a bench drives
+proc ::drive_compass::netlist::check_block {path cell ports who} {
+    set parsed [read $path]
+    if {![dict exists $parsed subckts $cell]} {
+        error "$who: $path has no subcircuit $cell"
+    }
+    set found [dict get $parsed subckts $cell ports]
+    if {$found ne $ports} {
+        error "$who: $cell in $path has the ports '$found', and the bench drives '$ports'"
+    }
+}

@@ -605,9 +605,9 @@ Both rails keep a margin. The search ends on code 8 or 9 at every corner,
 6 or 7 codes from the nearer rail, and on codes 4 to 11 for the 20
 mismatch samples. At 27 C code 15 lies 0.51 dB above 16.0 dB at the slow
 corner and code 0 lies 1.03 dB below it at the fast corner, so the trim
-still reaches 16.0 dB with an extraction loss of up to 0.51 dB. The crossings
-of resistor and transistor corners are not run yet (``make crossings``,
-pending as ``brief:bench:crossings``).
+still reaches 16.0 dB with an extraction loss of up to 0.51 dB at the
+corners. At the crossing of res bcs and hbt wcs it reaches only 15.74 dB
+on code 15 (section Crossings).
 
 The second table comes from the same run. The drift at the held code lies
 within the budget's 0.25 dB at every corner, largest at slow, 85 C.
@@ -691,6 +691,203 @@ and ``brief:bench:cm_kick_figure`` keeps it open. The plain copy's Q of
 about 10 also stands far from the Q of 58 of finding R16, because the
 block's own devices and the ports load the rails.
 
+Large signal and noise
+----------------------
+
+The table comes from ``signoff sim signoff/driver_2g4.toml lsig
+--schematic`` and ``signoff sim signoff/driver_2g4.toml sp --schematic
+--samples 0`` on this commit's schematic, each bench at the code of its
+calibration at 27 C. The specification asks OP1dB at 0 and 85 C only.
+
+.. list-table:: OP1dB, OIP3 and NF of the schematic
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - op1db_dbm
+     - oip3_dbm
+     - nf_db
+   * - tt
+     - 0 C
+     - -0.65
+     - 11.25
+     - 6.33
+   * - tt
+     - 27 C
+     -
+     -
+     - 6.65
+   * - tt
+     - 85 C
+     - -0.21
+     - 11.80
+     - 7.27
+   * - slow
+     - 0 C
+     - -1.34
+     - 10.45
+     - 6.36
+   * - slow
+     - 27 C
+     -
+     -
+     - 6.68
+   * - slow
+     - 85 C
+     - -0.94
+     - 10.94
+     - 7.30
+   * - fast
+     - 0 C
+     - 0.15
+     - 12.12
+     - 6.32
+   * - fast
+     - 27 C
+     -
+     -
+     - 6.64
+   * - fast
+     - 85 C
+     - 0.53
+     - 12.75
+     - 7.27
+
+OP1dB misses 0 dBm in 4 of the 6 runs, as finding R28 expects of class-A
+followers with 4.44 mA sinks. The row stays open as
+``driver_2g4:spec:op1db_dbm/schematic`` until the output pull-down is
+built. The noise figure holds the stretch row's 8 dB everywhere, and it
+rises by about 0.95 dB from 0 to 85 C at each corner.
+
+Mismatch
+--------
+
+The table comes from ``make mc N=200`` on this commit's schematic, 200
+samples at tt, 27 C with seeds 1 to 200, each trimmed at 27 C with its own
+draw.
+
+.. list-table:: 200 mismatch samples at tt, 27 C
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - gain_db
+     - 16.0008 dB
+     - 0.0323 dB
+     - 15.8869 dB, sample 105
+     - 16.0547 dB, sample 193
+   * - vout_offset_mv
+     - 1.33 mV
+     - 20.03 mV
+     - -60.90 mV, sample 178
+     - 59.45 mV, sample 92
+
+Every sample lies inside the gain window. The codes run from 2 to 15.
+Samples 105 and 168 end on code 15 below 16.0 dB, so the top of the trim
+range is the first limit that mismatch reaches, well before the window.
+The kit draws the area factor of each npn13G2 instance with a sigma of 10
+percent whatever its Nx (finding R19), so these figures rest on that
+draw for the pair's 4 devices of 6 stripes a side.
+
+Crossings
+---------
+
+The table comes from ``make crossings`` on this commit's schematic, which
+ran for 556 s. Each bench searches its code at 27 C on the crossing's
+header and holds it at the crossing's temperature.
+
+.. list-table:: The sp and lsig benches at the crossings
+   :header-rows: 1
+
+   * - figure
+     - slow, 0 C
+     - fast, 85 C
+     - res bcs, hbt wcs, 0 C
+     - res bcs, hbt wcs, 85 C
+     - res wcs, hbt bcs, 0 C
+     - res wcs, hbt bcs, 85 C
+   * - gain_db
+     - 16.051
+     - 15.925
+     - 15.784
+     - 15.616
+     - 16.080
+     - 15.874
+   * - s11_max_db
+     - -21.35
+     - -22.82
+     - -21.43
+     - -21.14
+     - -22.87
+     - -22.65
+   * - k_min
+     - 101.7
+     - 132.2
+     - 96.4
+     - 82.6
+     - 163.9
+     - 143.1
+   * - cm_mu_min
+     - 2.05
+     - 1.74
+     - 1.95
+     - 2.08
+     - 1.72
+     - 1.85
+   * - nf_db
+     - 6.36
+     - 7.27
+     - 6.60
+     - 7.54
+     - 6.15
+     - 7.09
+   * - idd_ma
+     - 14.56
+     - 19.86
+     - 18.82
+     - 21.80
+     - 13.27
+     - 15.15
+   * - vce_max_v
+     - 1.339
+     - 1.240
+     - 1.327
+     - 1.426
+     - 1.386
+     - 1.107
+   * - trim_code, margin
+     - 9, 6
+     - 8, 7
+     - 15, 0
+     - 15, 0
+     - 2, 2
+     - 2, 2
+   * - op1db_dbm
+     - -1.34
+     - 0.53
+     - 0.33
+     - 0.76
+     - -1.64
+     - -1.15
+   * - oip3_dbm
+     - 10.45
+     - 12.75
+     - 13.08
+     - 13.40
+     - 9.44
+     - 10.19
+
+Every binding row but op1db_dbm holds. OP1dB misses 0 dBm at slow, 0 C
+and at both temperatures of res wcs with hbt bcs, with the class-A
+followers, which ``brief:crossing:op1db_dbm`` records. At res bcs with hbt
+wcs the search ends on code 15 at 15.74 dB at 27 C, as finding R2 foresaw,
+so no trim is left on that side. The held gain there stays in the window
+by 0.12 dB at 85 C, where idd_ma comes within 0.2 mA of its 22 mA limit.
+``brief:crossing:trim_rail`` records it.
+
 Findings of the design review
 -----------------------------
 
@@ -729,8 +926,9 @@ Findings of the design review
      - The tables of section Trim calibration and common-mode kick from
        ``make study-trim``, a step of 0.11 dB and a drift at the held code
        of 0.15 dB at most, and the stretch row trim_margin, 6 or 7 at every
-       corner in ``signoff run``. ``make crossings`` is pending as
-       ``brief:bench:crossings``.
+       corner in ``signoff run``. ``make crossings`` (section Crossings)
+       finds code 15 at 15.74 dB at res bcs with hbt wcs, which stays open
+       as ``brief:crossing:trim_rail``.
    * - R3
      - Flipping the sign of the Cmu term in h_re moves MSG_e by 4 to 11
        dB, but the proof only lists misses and the low-frequency claim is
@@ -840,10 +1038,9 @@ concerns, and the last column says how far that part is built.
        sample, then hold that code at 0 and 85 C for every figure. The
        datasheet publishes one trim procedure at 27 C. The PTAT tail must
        then keep the held gain inside the window.
-     - The sp, startup and cm_kick benches search the code at 27 C and
-       hold it (section Trim calibration and common-mode kick). The lsig
-       bench and the datasheet are pending as ``brief:bench:lsig`` and
-       ``brief:view:datasheet``.
+     - The sp, startup, cm_kick and lsig benches search the code at 27 C
+       and hold it (section Trim calibration and common-mode kick). The
+       datasheet is pending as ``brief:view:datasheet``.
    * - 2
      - A delta-Vbe reference has a zero-current state, and every planned
        bench starts from an operating point, so a missing start-up circuit

@@ -117,7 +117,7 @@ proc point {supply args} {
         incr index
         lappend devices [list x1.xq$index [list x1.c$index x1.b$index x1.e$index 0] {*}$voltages]
     }
-    return [dict create supply $supply devices $devices]
+    return [dict create supply $supply offset 0.00123 devices $devices]
 }
 
 # Run the bench on the block's netlist at tt, 27 C once for the file
@@ -429,7 +429,7 @@ test sp-op-log {the operating point lines of a log read back, and a missing, gar
     set devices {{x1.xpair.xqcep1 {x1.xpair.midp inp x1.ep 0}} {x1.xpair.xqcbp1 {colp x1.vcb x1.xpair.midp 0}}}
     set good [sp::operating_point [read_case sp/op_good.log] $devices]
     set messages [list [dict get $good supply] [lindex [dict get $good devices] 1]]
-    foreach name {op_missing_device.log op_not_finite.log op_garbled.log op_no_supply.log op_supply_twice.log op_garbled_supply.log} {
+    foreach name {op_missing_device.log op_not_finite.log op_garbled.log op_no_supply.log op_supply_twice.log op_garbled_supply.log op_no_offset.log op_garbled_offset.log} {
         lappend messages [error_of {sp::operating_point [read_case sp/$name] $devices}]
     }
     lappend messages [error_of {sp::operating_point [read_case sp/op_good.log] [lrange $devices 0 0]}]
@@ -442,6 +442,8 @@ sp: unparsed device line 'device 2 2.68405 2.38266'
 sp: the log holds no supply current
 sp: the supply current is printed twice
 sp: unparsed supply line 'supply 0.01645x4'
+sp: the log holds no output offset
+sp: unparsed offset line 'offset none'
 sp: device line 'device 2 2.68405 2.38266 1.51837' names no device, or one printed before}
 
 test sp-data-files {a missing, garbled, not finite, short, falling or empty sweep fails the reduction} -body {
@@ -464,6 +466,7 @@ test sp-report-once {each figure is printed once as name = number, in order, and
     set result [dict merge [sp::figures [synthetic_sweep]] [sp::dc_figures [point 0.0164 {2.6 2.3 1.3}]]]
     dict set result trim_code 8
     dict set result trim_margin_codes 7
+    dict set result nf_db 6.65
     set figures {}
     set others 0
     foreach line [split [sp::report $result] \n] {
@@ -476,7 +479,7 @@ test sp-report-once {each figure is printed once as name = number, in order, and
         }
     }
     list $figures [expr {$others >= 2}]
-} -result {{gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min idd_ma vce_max_v trim_code trim_margin_codes} 1}
+} -result {{gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min nf_db idd_ma vce_max_v vout_offset_mv trim_code trim_margin_codes} 1}
 
 test sp-report-not-finite {a figure that is nan is refused, never printed} -body {
     set result [dict merge [sp::figures [synthetic_sweep]] [sp::dc_figures [point 0.0164 {2.6 2.3 1.3}]]]
@@ -599,6 +602,45 @@ test sp-second-gain-ac {runs ngspice: gain_db at tt, 27 C agrees within 0.1 dB w
     puts [format "sp.test: gain_db %.4f dB from the bench, %.4f dB from .ac" [dict get $result gain_db] $gain]
     expr {abs($gain - [dict get $result gain_db]) <= 0.1}
 } -result 1
+
+# By hand, referred to the amplifier's input the source gives 4kT 100/4,
+# the terminations 4kT 100/4 and the degeneration 4kT 25.4, all at
+# 300.15 K, and the source counts at 290 K, so
+# F = 1 + 50.4 / (25 x 290 / 300.15) = 3.0866, 4.8946 dB.
+test sp-second-noise-hand {runs ngspice: a stand-in of terminations, degeneration and a noiseless amplifier gives the hand's 4.8946 dB} -body {
+    set folder [file join $work noise_hand]
+    file mkdir $folder
+    set header [write_header [file join $folder header.spice] sp.test]
+    set deck [ngspice::write_deck $folder driver_noise.sp \
+        [sp::noise_deck $header [file join $cases sp noise_standin.spice] 3.3 8]]
+    set values [ngspice::values [ngspice::run $deck] {total source_p source_n load_p load_n}]
+    set figure [sp::noise_figure $values [sp::header_kelvin $header]]
+    puts [format "sp.test: nf_db %.4f dB from the bench's reduction, 4.8946 dB by hand" [dict get $figure nf_db]]
+    expr {abs([dict get $figure nf_db] - 4.8946) < 0.01}
+} -result 1
+
+test sp-noise-figure-broken {a missing, negative or garbled density, or a noise below the source's, fails} -body {
+    set good {total 8e-9 source_p 2.8e-9 source_n 2.8e-9 load_p 1e-9 load_n 1e-9}
+    list [error_of {sp::noise_figure [dict remove $good load_n] 300.15}] \
+        [error_of {sp::noise_figure [dict replace $good total -1e-9] 300.15}] \
+        [error_of {sp::noise_figure [dict replace $good source_p nan] 300.15}] \
+        [string match "sp: the noise run gives a source share of * and an added noise of -*" \
+            [error_of {sp::noise_figure [dict replace $good total 3e-9] 300.15}]]
+} -result {{sp: the noise run gives no density load_n that is a number from 0} {sp: the noise run gives no density total that is a number from 0} {sp: the noise run gives no density source_p that is a number from 0} 1}
+
+# Run on mismatch sample 1, so that the offset is not zero and its sense counts
+test sp-second-offset-op {runs ngspice: vout_offset_mv of mismatch sample 1 equals v(outp) - v(outn) of a separate .op deck with the ports open at DC} -body {
+    set header [calibrate::write_header [file join $work sample_1 header.spice] tt 1 27 3.3]
+    set result [sp::run $header $real_netlist [file join $work sample_1] 3.3 8]
+    set lines [list "driver_2g4 output offset" ".include $header" ".include $real_netlist" "Vcc vcc 0 3.3" \
+        {*}[trim::sources 8 3.3] "X1 vcc 0 inp inn outp outn trim0 trim1 trim2 trim3 driver_2g4" \
+        .control "set num_threads=1" "option numdgt=9" op "let offset = v(outp) - v(outn)" "print offset" .endc .end]
+    set offset [dict get [ngspice::values [run_deck offset_op $lines] offset] offset]
+    puts [format "sp.test: vout_offset_mv %.6f mV from the bench, %.6f mV from the .op deck" \
+        [dict get $result vout_offset_mv] [expr {$offset * 1e3}]]
+    list [expr {abs([dict get $result vout_offset_mv]) > 0.01}] \
+        [expr {abs($offset * 1e3 - [dict get $result vout_offset_mv]) < 1e-3}]
+} -result {1 1}
 
 test sp-second-vce-op {runs ngspice: vce_max_v equals the node voltages of the device it names, printed by a separate .op deck that takes the nodes from ngspice's own expansion} -body {
     set result [real_run]

@@ -390,12 +390,72 @@ The 20 mismatch samples at tt, 27 C take codes from 4 to 11 and lie from 15.95 t
 | `s11_max_db` | largest Sdd11 from 1.5 to 3.5 GHz | s11_db |
 | `k_min`, `mu_min` | least Rollett k and Edwards-Sinsky mu of the differential two-port from 0.1 to 30 GHz | k_min, mu_min |
 | `cm_k_min`, `cm_mu_min` | the same of the common-mode two-port | cm_mu_min, at least 1 (own row) |
+| `nf_db` | noise figure at 2.4 GHz between the same ports, from a separate `.noise` run | nf_db (stretch) |
 | `idd_ma` | current drawn from VCC at the operating point, positive | idd_ma |
 | `vce_max_v` | largest VCE of any npn13G2 of the block, from its terminal node voltages | vce_max_v |
+| `vout_offset_mv` | DC voltage of OUTP less OUTN at the operating point | offset_mc (stretch) |
 | `trim_code` | the code used | none |
 | `trim_margin_codes` | the codes from `trim_code` to the nearer rail, 0 or 15 | trim_margin (stretch) |
 
 The code comes from `--at code=N` of signoff, else from `--code N`, else from the calibration at 27 C. The bench finds every npn13G2 through the subcircuit hierarchy and names the device with the largest VCE on a progress line. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0`. Without `--samples 0`, signoff also runs the 20 mismatch samples of gain_window_mc.
+
+The noise run drives INP from a source and INN from its inverse, each through 50 ohm, and loads each output with 50 ohm, all behind the sp bench's DC blocks. ngspice gives the output noise density of every element. The noise figure counts all of it but the loads', and takes the source's share at 290 K from its value at the circuit's temperature. ngspice linearizes VBIC's self-heating with the wrong sign in `.noise` as in `.sp` (finding R21), which at the block's current per stripe moves the figure little. On the schematic `nf_db` lies from 6.32 dB at fast, 0 C to 7.30 dB at slow, 85 C, from `signoff sim signoff/driver_2g4.toml sp --schematic --samples 0`. At tt, 27 C the bench prints that the source gives 22 percent of the output noise power. `sp-second-noise-hand` holds the reduction against a stand-in of 50 ohm terminations, 25.4 ohm of degeneration and a noiseless amplifier, whose figure by hand is 4.8946 dB.
+
+### The lsig bench
+
+`benches/lsig.tcl` measures the output 1 dB compression point and the third-order intercept at the code of the calibration at 27 C. Each input is driven through 50 ohm from a source at its pin's own bias, found by an `.op` with the inputs open, so no DC block has to settle. A 100 ohm resistor joins OUTP and OUTN with no capacitor, as the specification's load (finding R29).
+
+| run | what it does |
+| --- | --- |
+| `lsig_steps` | one transient at 2.4 GHz with the available input power stepped from -30 to -7 dBm, 1 dB apart from -19 dBm on, 32 periods a step |
+| `lsig_tones` | two tones of -26 dBm each at 2.40 and 2.41 GHz, read over 100 ns after 20 ns of settling |
+
+Each step's output fundamental comes from a DFT over its last 8 periods, and the output common mode must move less than 1 mV between their two halves. The small-signal gain is the first step's. The compression point lies where the gain has first fallen 1 dB below it, on a straight line between two steps. A sweep whose gain never falls 1 dB fails the bench. OIP3 takes the mean of the two tones and the larger of the products at 2.39 and 2.42 GHz. A 0.1 V reference sine in the testbench passes the same DFT and must read back within 0.01 dB, which is why ngspice steps at 96 points a period.
+
+| figure | meaning | row |
+| --- | --- | --- |
+| `op1db_dbm` | output power into 100 ohm at 1 dB compression | op1db_dbm, at least 0 dBm, at 0 and 85 C |
+| `oip3_dbm` | output third-order intercept | oip3_dbm (stretch) |
+
+On the schematic, `signoff sim signoff/driver_2g4.toml lsig --schematic` gives these figures. OP1dB misses 0 dBm in 4 of the 6 runs, because the followers are class A with 4.44 mA sinks (finding R28), and the row stays on `signoff/pending` until the output pull-down is built.
+
+| corner | OP1dB at 0 C | at 85 C | OIP3 at 0 C | at 85 C |
+| --- | --- | --- | --- | --- |
+| tt | -0.65 dBm | -0.21 dBm | 11.25 dBm | 11.80 dBm |
+| slow | -1.34 dBm | -0.94 dBm | 10.45 dBm | 10.94 dBm |
+| fast | +0.15 dBm | +0.53 dBm | 12.12 dBm | 12.75 dBm |
+
+A run takes about 90 s. The tests hold the gain of the lowest step within 0.2 dB of the sp bench's gain_db at the same code, 15.98 against 16.00 dB at tt, 27 C and code 8.
+
+### The Monte Carlo run
+
+`make mc` runs the sp bench on mismatch samples at tt, 27 C, 200 unless you give another count, as in `make mc N=500`. Each sample draws the kit's MOS, resistor, capacitor and HBT mismatch with a fixed seed of its own, and searches its own trim code at 27 C with that draw, as a part trimmed at test would. `benches/monte_carlo.tcl` runs `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples N` and reads `gain_db`, `vout_offset_mv` and `trim_code` from each sample's log. It prints the count, mean, sigma, 3 sigma, least and greatest of the gain and the offset with the sample of each extreme. It also prints the count of gains outside 15.5 to 16.5 dB, the spread of the codes and the samples that end on a rail code. It stops on a failed run and on a sample whose log lacks a figure, garbles it or prints it twice. N must be 2 or more, because `signoff sim` takes no single sample. `make test` does not run it.
+
+`make mc N=200` on the schematic, with seeds 1 to 200, took 3 min 27 s on 8 cores and gave these figures.
+
+| figure | mean | sigma | least | greatest |
+| --- | --- | --- | --- | --- |
+| `gain_db` | 16.0008 dB | 0.0323 dB | 15.8869 dB, sample 105 | 16.0547 dB, sample 193 |
+| `vout_offset_mv` | 1.33 mV | 20.03 mV | -60.90 mV, sample 178 | 59.45 mV, sample 92 |
+
+No sample lies outside the gain window. The codes run from 2 to 15, and code 8 is the most common, with 46 samples. Samples 105 and 168 end on code 15 without reaching 16.0 dB, so the top of the trim range is the first limit that mismatch reaches.
+
+The kit draws the mismatch of each npn13G2 instance as its own area factor with a sigma of 10 percent, whatever its Nx, so a block of a few large devices sees more mismatch in the models than one of many devices of Nx = 1 (finding R19 of the design review). Every mismatch figure here carries that draw.
+
+### The crossings
+
+`make crossings` runs the sp and lsig benches at six crossings of the kit's corners, outside `make test`. Each crossing has its own model header. Each bench searches its trim code at 27 C on that header and holds it at the crossing's temperature, as it does under signoff.
+
+| crossing | mos | res | cap | hbt | dio | temperature |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow_0C | ss | wcs | wcs | wcs | ss | 0 C |
+| fast_85C | ff | bcs | bcs | bcs | ff | 85 C |
+| res_bcs_hbt_wcs_0C, res_bcs_hbt_wcs_85C | tt | bcs | typ | wcs | tt | 0 and 85 C |
+| res_wcs_hbt_bcs_0C, res_wcs_hbt_bcs_85C | tt | wcs | typ | bcs | tt | 0 and 85 C |
+
+The run prints every figure at each crossing beside the limits of the specification's rows and the project's own, read from the sign-off files, and writes the table to `build/run/crossings/table.txt`. A value past a binding row reads FAIL, and one past a stretch row reads miss. The run fails when a binding row fails, or when a bench exits non-zero or prints a figure twice, garbled or not at all. `tclsh benches/crossings.tcl FOLDER --benches sp` runs the sp bench alone.
+
+The `make crossings` run on the schematic takes about 9 minutes. It fails op1db_dbm at slow_0C, res_wcs_hbt_bcs_0C and res_wcs_hbt_bcs_85C, from -1.64 to -1.15 dBm. With res bcs and hbt wcs the search ends on code 15 at 15.74 dB at 27 C, so no trim is left on that side, and at 85 C the gain is 15.62 dB. `doc/design_review.rst`, section Crossings, holds the whole table.
 
 ### The startup bench
 
@@ -456,6 +516,10 @@ The figure does not tell the block from a copy whose decoupling is all plain cmi
 | `benches/sp.tcl` | the sign-off bench of the block's S-parameters, supply current and largest VCE |
 | `benches/startup.tcl` | the sign-off bench of the block's power-on |
 | `benches/cm_kick.tcl` | the sign-off bench of the block's common-mode kick with bond wires in both rails |
+| `benches/lsig.tcl` | the sign-off bench of the block's compression point and intercept |
+| `benches/monte_carlo.tcl` | the Monte Carlo that `make mc` prints |
+| `benches/crossings.tcl` | the crossings run that `make crossings` prints |
+| `benches/bench_times.tcl` | the time of each command bench of a `signoff run`, which `make signoff` prints |
 | `benches/trim_table.tcl` | the untrimmed gain and the held-code drift that `make study-trim` prints |
 | `benches/supply_impedance.tcl` | the supply impedance study that `make study-supply` prints |
 | `benches/pair_table.tcl` | the table of schematic against extracted figures that `make study-pair` prints |
@@ -492,6 +556,8 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make check-buses` | prints the resistance from each port of the pair to each HBT terminal, and the largest base, emitter and collector figures |
 | `make study-pair` | prints the pair's input capacitance, Sdd11, P to N balance and wiring capacitance at tt, 27 C, schematic against extracted |
 | `make study-supply` | prints the block's supply impedance behind the bond wires at tt, 27 C, with its peak and Q |
+| `make mc N=200` | runs the sp bench on N mismatch samples at tt, 27 C, each trimmed with its own draw, and prints the mean, sigma and worst sample of the gain and the offset |
+| `make crossings` | runs the sp and lsig benches at the six resistor and transistor crossings and prints every figure against its row |
 | `make study-trim` | prints the untrimmed gain at codes 0, 7, 8 and 15, the trim span and step, and the drift at the held code, at every corner and at 0, 27 and 85 C |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
