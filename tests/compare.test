@@ -216,7 +216,7 @@ test compare-swing-hand {the ideal CB swings by 0.8 of the output and a cascode'
         [expr {abs([lindex $cascode 1] - 0.8) < 1e-3}] [compare::hbt_swings ce $ce $cb 1e6 50.0 1.0]
 } -result {1 1 1 1.0}
 
-# By hand, a 50 ohm series resistor between 50 ohm ports passes
+# In a hand calculation, a 50 ohm series resistor between 50 ohm ports passes
 # S12 = 100 / 150, which is 3.522 dB of isolation, and 150 ohm passes 0.4
 test compare-isolation-hand {the isolation of a series resistor is 3.522 dB at 50 ohm and 7.959 dB at 150 ohm} -body {
     lmap resistance {50.0 150.0} {

@@ -174,7 +174,7 @@ proc complex_error {value expected} {
 
 set substrate_elements {gm 0.0386 r_pi 13e3 c_pi 20e-15 c_mu 1.8e-15 rb 100 rex 28.5 rc 60 ro 680e3}
 
-# By hand at 10 GHz: 1/(jw 1 fF) is -j15915.5 ohm and 400 ohm parallel to
+# In a hand calculation at 10 GHz, 1/(jw 1 fF) is -j15915.5 ohm and 400 ohm parallel to
 # 20 fF is 319.32 - j160.51 ohm, so the branch is 1.2351e-6 + j6.2180e-5 S
 test hbt-model-substrate-hand {the substrate branch adds its hand-calculated admittance to Y22 in CE and CB} -body {
     set plain [dict create ce [bias_point::create Q1 ce 1.2 1e-3 $substrate_elements] \

@@ -130,7 +130,7 @@ test lsig-steps-drift {an output common mode that moves 1.2 mV between the halve
     set ::lsig::powers_dbm $saved
 } -result {{lsig: at -30.0 dBm the output common mode moves 1.200 mV between the last two groups of 4 periods} passed}
 
-# By hand, tones of 0.1 V across 100 ohm are 10 log(0.05) = -13.0103 dBm,
+# In a hand calculation, tones of 0.1 V across 100 ohm are 10 log(0.05) = -13.0103 dBm,
 # products of 1 mV are -53.0103 dBm, and OIP3 = -13.0103 + 40 / 2 = 6.9897 dBm
 test lsig-tones-hand {tones of 0.1 V and products of 1 mV and 0.5 mV give OIP3 of 6.9897 dBm, from the larger product} -body {
     set stop [expr {[dict get [lsig::timing] lead] + $::lsig::tone_window}]

@@ -603,7 +603,7 @@ test sp-second-gain-ac {runs ngspice: gain_db at tt, 27 C agrees within 0.1 dB w
     expr {abs($gain - [dict get $result gain_db]) <= 0.1}
 } -result 1
 
-# By hand, referred to the amplifier's input the source gives 4kT 100/4,
+# In a hand calculation, referred to the amplifier's input the source gives 4kT 100/4,
 # the terminations 4kT 100/4 and the degeneration 4kT 25.4, all at
 # 300.15 K, and the source counts at 290 K, so
 # F = 1 + 50.4 / (25 x 290 / 300.15) = 3.0866, 4.8946 dB.
@@ -615,7 +615,7 @@ test sp-second-noise-hand {runs ngspice: a stand-in of terminations, degeneratio
         [sp::noise_deck $header [file join $cases sp noise_standin.spice] 3.3 8]]
     set values [ngspice::values [ngspice::run $deck] {total source_p source_n load_p load_n}]
     set figure [sp::noise_figure $values [sp::header_kelvin $header]]
-    puts [format "sp.test: nf_db %.4f dB from the bench's reduction, 4.8946 dB by hand" [dict get $figure nf_db]]
+    puts [format "sp.test: nf_db %.4f dB from the bench's reduction, 4.8946 dB from the hand calculation" [dict get $figure nf_db]]
     expr {abs([dict get $figure nf_db] - 4.8946) < 0.01}
 } -result 1
 

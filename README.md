@@ -2,7 +2,7 @@
 
 drive-compass is a sizing tool for SiGe HBT driver stages on the IHP SG13G2 open kit, and a proving block designed with it. The tool, written in Tcl, tells from first principles whether a driver stage should be common-emitter (CE), common-base (CB) or a cascode. The proving block, `driver_2g4`, is a 2.4 GHz differential cascode driver signed off after extraction over corners, 0 to 85 C and mismatch.
 
-This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. `compare` answers whether a stage should be CE, CB or a cascode at a frequency, a supply and an output power, and `size` sizes it with the stripe count raised before the current. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its trim calibration at 27 C and its S-parameter, power-on and common-mode kick benches. Everything else of the plan is listed in `signoff/pending`.
+This release holds the tool's two-port algebra, gain invariants, HBT models and breakdown rule, the extraction of one npn13G2 from ngspice at each corner from 0 to 85 C, the proof of the tool's gain figures against the kit's own data at 0, 27 and 85 C, and the commands `drive-compass extract`, `compare` and `size`. `compare` answers whether a stage should be CE, CB or a cascode at a frequency, a supply and an output power, and `size` sizes it with the stripe count raised before the current. It also holds the first central cell of the block, `cascode_pair`, taken from schematic through a Magic layout to sign-off, with its S-parameter bench and a measure of its bus resistance, and the whole block's schematic, `driver_2g4`, with its trim calibration at 27 C and its S-parameter, power-on, common-mode kick and large-signal benches, a Monte Carlo run and a run at the corners' crossings. Everything else of the plan is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -399,7 +399,7 @@ The 20 mismatch samples at tt, 27 C take codes from 4 to 11 and lie from 15.95 t
 
 The code comes from `--at code=N` of signoff, else from `--code N`, else from the calibration at 27 C. The bench finds every npn13G2 through the subcircuit hierarchy and names the device with the largest VCE on a progress line. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0`. Without `--samples 0`, signoff also runs the 20 mismatch samples of gain_window_mc.
 
-The noise run drives INP from a source and INN from its inverse, each through 50 ohm, and loads each output with 50 ohm, all behind the sp bench's DC blocks. ngspice gives the output noise density of every element. The noise figure counts all of it but the loads', and takes the source's share at 290 K from its value at the circuit's temperature. ngspice linearizes VBIC's self-heating with the wrong sign in `.noise` as in `.sp` (finding R21), which at the block's current per stripe moves the figure little. On the schematic `nf_db` lies from 6.32 dB at fast, 0 C to 7.30 dB at slow, 85 C, from `signoff sim signoff/driver_2g4.toml sp --schematic --samples 0`. At tt, 27 C the bench prints that the source gives 22 percent of the output noise power. `sp-second-noise-hand` holds the reduction against a stand-in of 50 ohm terminations, 25.4 ohm of degeneration and a noiseless amplifier, whose figure by hand is 4.8946 dB.
+The noise run drives INP from a source and INN from its inverse, each through 50 ohm, and loads each output with 50 ohm, all behind the sp bench's DC blocks. ngspice gives the output noise density of every element. The noise figure counts all of it but the loads', and takes the source's share at 290 K from its value at the circuit's temperature. ngspice linearizes VBIC's self-heating with the wrong sign in `.noise` as in `.sp` (finding R21), which at the block's current per stripe moves the figure little. On the schematic `nf_db` lies from 6.32 dB at fast, 0 C to 7.30 dB at slow, 85 C, from `signoff sim signoff/driver_2g4.toml sp --schematic --samples 0`. At tt, 27 C the bench prints that the source gives 22 percent of the output noise power. `sp-second-noise-hand` holds the reduction against a stand-in of 50 ohm terminations, 25.4 ohm of degeneration and a noiseless amplifier, whose figure from a hand calculation is 4.8946 dB.
 
 ### The lsig bench
 
