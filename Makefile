@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 
 PAIR_RUN := $(BUILD)/run/pair_table
 
-.PHONY: run pair-op study-pair study-trim mc crossings test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof count-tests signoff pending clean
+.PHONY: run pair-op study-pair study-trim mc crossings test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof proof-thermal proof-thermal-2g4 count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -54,7 +54,7 @@ crossings: netlist | kit
 	tclsh benches/crossings.tcl $(BUILD)/run/crossings
 
 # Build everything, run every suite and the whole sign-off
-test: setup netlist layout check-layout check-buses test-tcl test-python proof count-tests signoff pending
+test: setup netlist layout check-layout check-buses test-tcl test-python proof proof-thermal-2g4 count-tests signoff pending
 
 # Install gnuplot from Debian when it is missing
 gnuplot:
@@ -146,6 +146,14 @@ test-python: setup
 # Prove the tool's MSG and MAG against the kit's ngspice data
 proof: setup | kit
 	$(PYTHON) verify/proof.py
+
+# Prove the thermal branch against transient Y-parameters at 2.4 GHz
+proof-thermal-2g4: setup | kit
+	$(PYTHON) verify/thermal_proof.py --freq 2.4e9
+
+# Prove it at every frequency from 0.1 to 5 GHz
+proof-thermal: setup | kit
+	$(PYTHON) verify/thermal_proof.py
 
 # Count the Tcl and Python tests of this run
 count-tests: test-tcl test-python

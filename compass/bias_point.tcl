@@ -17,10 +17,27 @@ namespace eval ::drive_compass::bias_point {
     # c_cs_stacked is the junction with the collector at twice VCE above
     # the substrate, as in a cascode's CB device, and it is c_cs where an
     # element set leaves it out.
-    variable optional_elements {c_mu_outer 0.0 c_pi_outer 0.0 g_mu 0.0 c_cs 0.0 r_sub 0.0 c_sub 0.0 c_cs_stacked ""}
+    # The thermal elements are the electrothermal branch in CE terms: the
+    # thermal resistance and capacitance, the temperature derivatives of
+    # the base and collector currents at fixed terminal voltages, and the
+    # derivatives of the dissipated power against VBE, VCE and temperature.
+    # A set without them has no branch, the isothermal model of Fig. 1.
+    # r_degeneration is a resistor outside the device in its emitter lead.
+    variable optional_elements {c_mu_outer 0.0 c_pi_outer 0.0 g_mu 0.0 c_cs 0.0 r_sub 0.0 c_sub 0.0 c_cs_stacked ""
+        r_th 0.0 c_th 0.0 dib_dt 0.0 dic_dt 0.0 dp_dvbe 0.0 dp_dvce 0.0 dp_dt 0.0 r_degeneration 0.0}
 
     # Elements that count devices in parallel multiply, the rest divide
-    variable parallel_elements {gm g_mu c_pi c_pi_outer c_mu c_mu_outer c_cs c_sub c_cs_stacked}
+    # Each device keeps its own thermal node, so N devices act as one
+    # branch of r_th/N and N c_th driven by N times the power.
+    variable parallel_elements {gm g_mu c_pi c_pi_outer c_mu c_mu_outer c_cs c_sub c_cs_stacked
+        c_th dib_dt dic_dt dp_dvbe dp_dvce dp_dt}
+
+    # Signs of the thermal branch: the device's own, the sign that
+    # ngspice's .ac, .sp and .noise use, and none
+    variable thermal_modes {device 1 simulator -1 off 0}
+
+    # Mode of every point made from here on
+    variable thermal_mode device
 
     # Points made so far, by handle
     variable points {}
@@ -59,7 +76,8 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
             error "bias_point: $device has an unknown element '$name'"
         }
     }
-    set values [dict create device $device role $role vce $vce ic $ic]
+    variable thermal_mode
+    set values [dict create device $device role $role vce $vce ic $ic thermal $thermal_mode]
     foreach name $element_names {
         if {![dict exists $elements $name]} {
             error "bias_point: $device has no $name"
@@ -89,10 +107,16 @@ proc ::drive_compass::bias_point::create {device role vce ic elements} {
         if {$c_pi < 0.0} {
             error "bias_point: $device has a negative c_pi of $c_pi F"
         }
-        foreach name {c_pi_outer g_mu c_cs r_sub c_sub c_cs_stacked} {
+        foreach name {c_pi_outer g_mu c_cs r_sub c_sub c_cs_stacked r_th c_th r_degeneration} {
             if {[set $name] < 0.0} {
                 error "bias_point: $device has a negative $name of [set $name]"
             }
+        }
+
+        # Refuse a thermal loop that runs away at DC
+        if {!($r_th * $dp_dt < 1.0)} {
+            error [format "bias_point: %s has a thermal loop gain r_th dp_dt of %.4g, so it runs away" \
+                $device [expr {$r_th * $dp_dt}]]
         }
         if {$c_mu_outer < 0.0 || !($c_mu_outer < $c_mu)} {
             error "bias_point: $device has c_mu_outer = $c_mu_outer F, which must be from 0 to below c_mu = $c_mu F"
@@ -128,6 +152,43 @@ proc ::drive_compass::bias_point::parallel {elements count} {
         }
     }
     return $scaled
+}
+
+# Check the name of a thermal mode
+proc ::drive_compass::bias_point::check_thermal_mode {mode} {
+    variable thermal_modes
+    if {![dict exists $thermal_modes $mode]} {
+        error "bias_point: unknown thermal mode '$mode', expected one of [join [dict keys $thermal_modes] {, }]"
+    }
+    return $mode
+}
+
+# Set the thermal mode of the points made from here on
+proc ::drive_compass::bias_point::set_thermal_mode {mode} {
+    variable thermal_mode
+    set thermal_mode [check_thermal_mode $mode]
+}
+
+# Make a copy of a point with another sign of its thermal branch
+proc ::drive_compass::bias_point::with_thermal {handle mode} {
+    variable points
+    variable count
+    set values [get $handle]
+    dict set values thermal [check_thermal_mode $mode]
+    set copy "bias_point[incr count]"
+    dict set points $copy $values
+    return $copy
+}
+
+# Take the sign of a point's thermal branch
+proc ::drive_compass::bias_point::thermal_sign {handle} {
+    variable thermal_modes
+    return [dict get $thermal_modes [dict get [get $handle] thermal]]
+}
+
+# Tell whether a point carries a thermal branch
+proc ::drive_compass::bias_point::has_thermal {handle} {
+    return [expr {[dict get [get $handle] r_th] > 0.0}]
 }
 
 # Check a DC VCE against the breakdown rule

@@ -242,6 +242,29 @@ proc ::drive_compass::compare::report {ce_point cb_point rows found title} {
     puts [format "f_B (equation 39): %.4g GHz" [expr {[hbt_model::f_b_eq39 $ce_point] / 1e9}]]
 }
 
+# Print the crossings of the three thermal modes
+# The device's sign is the one that the answer uses, the simulator's is
+# where ngspice's .sp data put the crossing.
+proc ::drive_compass::compare::report_thermal_crossings {ce_point cb_point grid} {
+    if {![bias_point::has_thermal $ce_point]} {
+        puts "thermal branch: this element set has none, so every crossing above is the isothermal one"
+        return
+    }
+    foreach mode {off device simulator} label {"without the thermal branch" "with the thermal branch, device sign" \
+        "with the thermal branch, simulator sign"} {
+        lassign [run [bias_point::with_thermal $ce_point $mode] [bias_point::with_thermal $cb_point $mode] $grid] rows found
+        set words {}
+        foreach result $found {
+            if {[dict get $result kind] eq "crossing"} {
+                lappend words [format "%.4g GHz (%s higher below)" [expr {[dict get $result frequency] / 1e9}] \
+                    [dict get $result below]]
+            }
+        }
+        puts [format "crossing %s: %s" $label [expr {[llength $words] ? [join $words ", "] : "none on this grid"}]]
+    }
+    puts "thermal branch: the table above and the answer below use mode [dict get [bias_point::get $ce_point] thermal]"
+}
+
 # Print a gain in dB or a dash
 proc ::drive_compass::compare::decibels {value} {
     if {$value eq ""} {

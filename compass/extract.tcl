@@ -13,6 +13,11 @@ namespace eval ::drive_compass::extract {
     # VCE step of the output conductance check
     variable vce_step 0.01
 
+    # VBE and temperature steps of the thermal derivatives, each taken
+    # to both sides of the bias
+    variable vbe_step 1e-4
+    variable temperature_step 2.0
+
     # Steps of the bias search, and its relative error at the end
     variable search_steps 40
     variable search_error 1e-7
@@ -22,7 +27,8 @@ namespace eval ::drive_compass::extract {
 
     # Instance and model values read from the .op run
     variable instance_values {gm go gpi gmu gx cbe cbc cbcx cbep cbcp vbc}
-    variable model_values {cbco cbeo re rbx rbi rcx rci xre xrbx xrbi xrcx xrci tnom}
+    # ngspice prints cth after raising a value below 1 pJ/K to 1 pJ/K.
+    variable model_values {cbco cbeo re rbx rbi rcx rci xre xrbx xrbi xrcx xrci tnom rth cth}
 
     # Substrate network of the kit's npn13G2 subcircuit, by short name
     variable substrate_values {rsub @r.x1.rsub[resistance] csub @c.x1.csub[capacitance]}
@@ -278,29 +284,83 @@ proc ::drive_compass::extract::check_search {miss current log} {
     }
 }
 
-# Write the deck of the output conductance check
+# Write the deck of the output conductance check and the thermal derivatives
 # Self-heating is switched off and the heating of the .op run is given
 # as dtemp, because the thermal feedback of a DC step would otherwise
-# add hundreds of uS to an output conductance of a few uS. Two copies of
-# the device, each with its own sources, take the VCE step in one run.
-# The step goes down from the requested VCE, so that no deck puts an HBT
-# above the breakdown rule's limit.
+# add hundreds of uS to an output conductance of a few uS. Each copy of
+# the device has its own sources and takes one step, all in one run. The
+# VCE step goes down from the requested VCE, so that no deck puts an HBT
+# above the breakdown rule's limit. Every device of the deck is
+# isothermal, since an isothermal npn13G2 ahead of a self-heated one in
+# the same deck heats anyway.
 proc ::drive_compass::extract::difference_deck {settings vbe rise} {
     variable vce_step
+    variable vbe_step
+    variable temperature_step
     set vce [dict get $settings vce]
     set nx [dict get $settings nx]
-    set lines [header "npn13G2 output conductance check" $settings]
-    foreach {name collector} [list low [expr {$vce - $vce_step}] high $vce] {
+    set lines [header "npn13G2 output conductance check and thermal derivatives" $settings]
+    foreach {name base collector heating} [list \
+        low $vbe [expr {$vce - $vce_step}] $rise \
+        high $vbe $vce $rise \
+        vbe_low [expr {$vbe - $vbe_step}] $vce $rise \
+        vbe_high [expr {$vbe + $vbe_step}] $vce $rise \
+        cool $vbe $vce [expr {$rise - $temperature_step}] \
+        warm $vbe $vce [expr {$rise + $temperature_step}]] {
         lappend lines \
             "Vc_$name c_$name 0 $collector" \
-            "Vb_$name b_$name 0 $vbe" \
-            "X_$name c_$name b_$name 0 0 npn13G2 Nx=$nx selft=0 dtemp=$rise"
+            "Vb_$name b_$name 0 $base" \
+            "X_$name c_$name b_$name 0 0 npn13G2 Nx=$nx selft=0 dtemp=$heating"
     }
     lappend lines ".control" "set num_threads=1" "option numdgt=9" "op"
-    foreach name {low high} {
-        lappend lines "let ic_$name = -i(vc_$name)" "print ic_$name"
+    foreach name [difference_names] {
+        lappend lines "let ic_$name = -i(vc_$name)" "print ic_$name" "let ib_$name = -i(vb_$name)" "print ib_$name"
     }
     lappend lines ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Name the devices of the difference deck
+proc ::drive_compass::extract::difference_names {} {
+    return {low high vbe_low vbe_high cool warm}
+}
+
+# Take the thermal derivatives from the currents of the difference deck
+# The dissipated power is the terminal power IB VBE + IC VCE, with the
+# emitter and substrate at ground.
+proc ::drive_compass::extract::thermal_derivatives {currents vbe vce} {
+    variable vce_step
+    variable vbe_step
+    variable temperature_step
+    foreach name [difference_names] {
+        set ib [dict get $currents ib_$name]
+        set ic [dict get $currents ic_$name]
+        set base_drive [expr {$name in {vbe_low vbe_high} ? $vbe + ($name eq "vbe_low" ? -1 : 1) * $vbe_step : $vbe}]
+        set collector_drive [expr {$name eq "low" ? $vce - $vce_step : $vce}]
+        set power($name) [expr {$ib * $base_drive + $ic * $collector_drive}]
+    }
+    dict with currents {}
+    return [dict create \
+        dib_dt [expr {($ib_warm - $ib_cool) / (2.0 * $temperature_step)}] \
+        dic_dt [expr {($ic_warm - $ic_cool) / (2.0 * $temperature_step)}] \
+        dp_dvbe [expr {($power(vbe_high) - $power(vbe_low)) / (2.0 * $vbe_step)}] \
+        dp_dvce [expr {($power(high) - $power(low)) / $vce_step}] \
+        dp_dt [expr {($power(warm) - $power(cool)) / (2.0 * $temperature_step)}]]
+}
+
+# Write the deck of the self-heated output conductance
+# The device heats itself at VBE with VCE one step down, and the CE deck
+# gives the current at VCE.
+proc ::drive_compass::extract::heated_step_deck {settings vbe} {
+    variable vce_step
+    set lines [header "npn13G2 output conductance with self-heating" $settings]
+    lappend lines \
+        "Vcollector c 0 [expr {[dict get $settings vce] - $vce_step}]" \
+        "Vbase b 0 $vbe" \
+        "X1 c b 0 0 npn13G2 Nx=[dict get $settings nx]" \
+        ".control" "set num_threads=1" "option numdgt=9" "op" \
+        "let ic_stepped = -i(vcollector)" "print ic_stepped" \
+        ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -374,7 +434,9 @@ proc ::drive_compass::extract::elements {op} {
         c_cs $cbcp \
         r_sub $rsub \
         c_sub $csub \
-        c_cs_stacked $cbcp_stacked]
+        c_cs_stacked $cbcp_stacked \
+        r_th $rth \
+        c_th $cth]
 }
 
 # Convert the S data of a Touchstone file to another kind
@@ -462,15 +524,27 @@ proc ::drive_compass::extract::run {args} {
     set isothermal_vbe [dict get $isothermal_ce vbe]
     set isothermal_cb [run_two_port $folder cb $settings $isothermal_vbe $ce_current $rise]
 
-    # Step VCE at fixed terminal voltages
+    # Step VCE, VBE and temperature at fixed terminal voltages
     set log [file join $folder difference.log]
     set deck [ngspice::write_deck $folder difference.sp [difference_deck $settings $isothermal_vbe $rise] $kit]
-    set currents [read_values [ngspice::run $deck $kit] {ic_low ic_high} $log]
-    dict with currents {}
-    set terminal_conductance [expr {($ic_high - $ic_low) / $vce_step}]
+    set current_names {}
+    foreach name [difference_names] {
+        lappend current_names ic_$name ib_$name
+    }
+    set currents [read_values [ngspice::run $deck $kit] $current_names $log]
+    set terminal_conductance [expr {([dict get $currents ic_high] - [dict get $currents ic_low]) / $vce_step}]
     if {!($terminal_conductance > 0.0)} {
         error "extract: a VCE step gives a terminal output conductance of $terminal_conductance S, which is not positive, see $log"
     }
+    set elements [dict merge $elements \
+        [thermal_derivatives $currents $isothermal_vbe [dict get $settings vce]]]
+
+    # Step VCE at fixed VBE with the device heating itself
+    set log [file join $folder heated_step.log]
+    set deck [ngspice::write_deck $folder heated_step.sp [heated_step_deck $settings $vbe] $kit]
+    set stepped [dict get [read_values [ngspice::run $deck $kit] ic_stepped $log] ic_stepped]
+    set hot_conductance [expr {($ce_current - $stepped) / $vce_step}]
+    check_deck_kinds $folder
 
     # Make the bias point
     set point [bias_point::create Q1 ce [dict get $settings vce] $ce_current $elements]
@@ -489,6 +563,7 @@ proc ::drive_compass::extract::run {args} {
         rise $rise \
         go [dict get $op go] \
         terminal_conductance $terminal_conductance \
+        hot_conductance $hot_conductance \
         c_mu_parts [dict create cbc [dict get $op cbc] cbcx [dict get $op cbcx] \
             cbep [dict get $op cbep] cbco [dict get $op cbco]] \
         c_mu_y12 $c_mu_y12 \
@@ -497,8 +572,45 @@ proc ::drive_compass::extract::run {args} {
         ce_isothermal_touchstone [dict get $isothermal_ce path] \
         cb_isothermal_touchstone [dict get $isothermal_cb path]]]
     write_elements [file join $folder elements.txt] $result
-    write_prediction [file join $folder prediction.txt] $result
+    write_prediction [file join $folder prediction.txt] $result simulator
+    write_prediction [file join $folder prediction_isothermal.txt] $result off
     return $result
+}
+
+# Take Re(y22) of the CE model with its thermal branch at 1 kHz
+proc ::drive_compass::extract::low_frequency_conductance {point} {
+    set y [twoport::convert h y [hbt_model::h_parameters ce $point 1e3]]
+    return [complex::re [matrix::entry $y 2 2]]
+}
+
+# Refuse a deck of a run folder that mixes isothermal and self-heated devices
+# An isothermal npn13G2 ahead of a self-heated one in the same deck heats
+# anyway, so its current is wrong without a word from ngspice.
+proc ::drive_compass::extract::check_deck_kinds {folder} {
+    set decks [lsort [glob -nocomplain -directory $folder *.sp]]
+    if {[llength $decks] == 0} {
+        error "extract: the run folder $folder holds no deck"
+    }
+    foreach deck $decks {
+        set handle [open $deck]
+        set text [read $handle]
+        close $handle
+        set isothermal 0
+        set heated 0
+        foreach line [split $text \n] {
+            if {![regexp -nocase {^x\S*\s.*\mnpn13g2\M} $line]} {
+                continue
+            }
+            if {[regexp -nocase {\mselft\s*=\s*0\M} $line]} {
+                incr isothermal
+            } else {
+                incr heated
+            }
+        }
+        if {$isothermal > 0 && $heated > 0} {
+            error "extract: $deck holds $isothermal isothermal and $heated self-heated npn13G2 devices, and an isothermal device ahead of a self-heated one heats anyway"
+        }
+    }
 }
 
 # Write the element set that compare --elements reads
@@ -519,13 +631,26 @@ proc ::drive_compass::extract::write_elements {path result} {
 }
 
 # Write the tool's gain figures at the frequencies of the .sp data
-proc ::drive_compass::extract::write_prediction {path result} {
+# The thermal mode is simulator for the .sp data of a self-heated device,
+# whose thermal term ngspice linearizes with the wrong sign, and off for
+# the isothermal data.
+proc ::drive_compass::extract::write_prediction {path result mode} {
     set text [bias_point::read_text [file join [file dirname $path] elements.txt]]
+    set frequencies [lmap row [dict get [touchstone::read [dict get $result ce_touchstone]] rows] {lindex $row 0}]
+    set lines [list "# drive-compass prediction from elements.txt of this folder, thermal branch $mode, written by drive-compass extract"]
+    lappend lines {*}[prediction_lines $text $mode $frequencies]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Form the header and rows of a prediction of an element set
+proc ::drive_compass::extract::prediction_lines {text mode frequencies} {
     lassign [compare::points $text "the extracted element set"] ce_point cb_point
-    set lines [list "# drive-compass prediction from elements.txt of this folder, written by drive-compass extract" \
-        "frequency_hz configuration figure gain_db msg_db k"]
-    foreach row [dict get [touchstone::read [dict get $result ce_touchstone]] rows] {
-        set frequency [lindex $row 0]
+    set ce_point [bias_point::with_thermal $ce_point $mode]
+    set cb_point [bias_point::with_thermal $cb_point $mode]
+    set lines [list "frequency_hz configuration figure gain_db msg_db k"]
+    foreach frequency $frequencies {
         foreach configuration {ce cb} point [list $ce_point $cb_point] {
             set gain [compare::gain_at $point $configuration $frequency]
             set h [hbt_model::h_parameters $configuration $point $frequency]
@@ -537,9 +662,7 @@ proc ::drive_compass::extract::write_prediction {path result} {
                 [dict get $gain gain_db] [invariants::db [invariants::msg h $h]] [dict get $gain k]]
         }
     }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    return $lines
 }
 
 # Print the extracted elements and their checks
@@ -552,7 +675,8 @@ proc ::drive_compass::extract::report {result} {
     puts [format "isothermal decks: VBE %.5f V for the same Ic with self-heating off at %.2f K of dtemp" \
         $isothermal_vbe $rise]
     puts ""
-    set units {gm S r_pi ohm c_pi F c_mu F c_mu_outer F c_pi_outer F g_mu S rb ohm rex ohm rc ohm ro ohm c_cs F r_sub ohm c_sub F c_cs_stacked F}
+    set units {gm S r_pi ohm c_pi F c_mu F c_mu_outer F c_pi_outer F g_mu S rb ohm rex ohm rc ohm ro ohm c_cs F r_sub ohm c_sub F c_cs_stacked F
+        r_th K/W c_th J/K dib_dt A/K dic_dt A/K dp_dvbe W/V dp_dvce W/V dp_dt W/K}
     puts [format "%-12s %14s %s" element value unit]
     dict for {name value} $elements {
         puts [format "%-12s %14.5g %s" $name $value [dict get $units $name]]
@@ -564,5 +688,7 @@ proc ::drive_compass::extract::report {result} {
         [expr {[dict get $elements c_mu] * 1e15}] [expr {$c_mu_y12 * 1e15}]]
     puts [format "output conductance, -go: %.4g uS, and a VCE step at the terminals: %.4g uS" \
         [expr {1e6 / [dict get $elements ro]}] [expr {$terminal_conductance * 1e6}]]
+    puts [format "output conductance with self-heating, a VCE step at fixed VBE: %.4g uS, and Re(y22) of the thermal branch at 1 kHz: %.4g uS" \
+        [expr {$hot_conductance * 1e6}] [expr {[low_frequency_conductance $point] * 1e6}]]
     puts "files: $folder"
 }

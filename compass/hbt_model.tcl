@@ -127,7 +127,10 @@ proc ::drive_compass::hbt_model::h_parameters {configuration point frequency {st
     }
     set outer [dict get $values c_mu_outer]
     set overlap [dict get $values c_pi_outer]
-    if {$outer == 0.0 && $overlap == 0.0 && [dict get $values c_cs] == 0.0} {
+    set sign [bias_point::thermal_sign $point]
+    set thermal [expr {$sign != 0 && [bias_point::has_thermal $point]}]
+    set degeneration [dict get $values r_degeneration]
+    if {$outer == 0.0 && $overlap == 0.0 && [dict get $values c_cs] == 0.0 && !$thermal && $degeneration == 0.0} {
         return $h
     }
     set omega [omega $frequency]
@@ -144,10 +147,54 @@ proc ::drive_compass::hbt_model::h_parameters {configuration point frequency {st
     # Add the base-emitter overlap across the input, which it shunts in both
     set input [matrix::make [complex::j [expr {$omega * $overlap}]] $zero $zero $zero]
 
-    # Add the substrate branch across the output
+    set y [matrix::add [matrix::add [twoport::convert h y $h] $bridge] $input]
+
+    # Add the electrothermal branch
+    if {$thermal} {
+        set y [matrix::add $y [thermal_admittance $configuration $values $omega $sign]]
+    }
+
+    # Add the degeneration in the emitter lead, outside the thermal loop
+    # In CE the emitter is common to both ports, in CB it is port 1.
+    if {$degeneration != 0.0} {
+        set r [complex::make $degeneration]
+        set lead [expr {$configuration eq "ce" ? [matrix::make $r $r $r $r] : [matrix::make $r $zero $zero $zero]}]
+        set y [twoport::convert z y [matrix::add [twoport::convert y z $y] $lead]]
+    }
+
+    # Add the substrate branch from the collector to ground
     set substrate [matrix::make $zero $zero $zero [substrate_admittance $values $omega]]
-    set y [matrix::add [matrix::add [matrix::add [twoport::convert h y $h] $bridge] $input] $substrate]
-    return [twoport::convert y h $y]
+    return [twoport::convert y h [matrix::add $y $substrate]]
+}
+
+# Y of the electrothermal loop, a dI/dT dP/dV^T Z_th / (1 - dP/dT Z_th)
+# The power raises the temperature through Z_th = r_th / (1 + jw r_th c_th),
+# and the temperature moves the terminal currents. The loop is the same
+# device in CE and CB, so the CE derivatives are mapped to the CB ports,
+# the emitter taking -(dIb/dT + dIc/dT) and VBE = -V1, VCE = V2 - V1. The
+# simulator's sign negates the temperature derivatives of the currents
+# and of the power, which reproduces ngspice's .ac of a self-heated device.
+proc ::drive_compass::hbt_model::thermal_admittance {configuration values omega sign} {
+    dict with values {}
+    set current_slopes [list [expr {$sign * $dib_dt}] [expr {$sign * $dic_dt}]]
+    set power_slopes [list $dp_dvbe $dp_dvce]
+    if {$configuration eq "cb"} {
+        lassign $current_slopes base collector
+        set current_slopes [list [expr {-($base + $collector)}] $collector]
+        set power_slopes [list [expr {-($dp_dvbe + $dp_dvce)}] $dp_dvce]
+    }
+
+    # Close the loop through the thermal impedance
+    set impedance [complex::div [complex::make $r_th] [complex::make 1.0 [expr {$omega * $r_th * $c_th}]]]
+    set loop [complex::sub [complex::make 1.0] [complex::scale $impedance [expr {$sign * $dp_dt}]]]
+    set gain [complex::div $impedance $loop "1 - dP/dT Z_th"]
+    set entries {}
+    foreach current $current_slopes {
+        foreach power $power_slopes {
+            lappend entries [complex::scale $gain [expr {$current * $power}]]
+        }
+    }
+    return [matrix::make {*}$entries]
 }
 
 # Y = 1 / (1/(jw C_cs) + r_sub / (1 + jw r_sub C_sub))

@@ -202,7 +202,7 @@ proc ::drive_compass::size::arrangement {stripes} {
 # Make a bias point of count devices in parallel with a degeneration
 proc ::drive_compass::size::parallel_point {result count degeneration role {device Q1}} {
     set scaled [bias_point::parallel [dict get $result elements] $count]
-    dict set scaled rex [expr {[dict get $scaled rex] + $degeneration}]
+    dict set scaled r_degeneration $degeneration
     return [bias_point::create $device $role [dict get $result vce] [expr {[dict get $result ic] * $count}] $scaled]
 }
 

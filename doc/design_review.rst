@@ -1407,12 +1407,16 @@ go wrong.
        with the wrong sign in ``.ac``, ``.sp`` and ``.noise``, so the
        kit's CB data of a hot device are wrong near 1 GHz.
      - high
-     - None in the simulator. The proof keeps its points outside 1 dB as
-       misses, each with this reason, and the tool's model stays
-       isothermal until its electrothermal branch is built.
-     - The tcltest ``extract-thermal-three-ways``, and the 22 proof rows
-       of ``signoff/pending``, each stating its error and the isothermal
-       agreement.
+     - None in the simulator. The tool's models gain an electrothermal
+       branch of the right sign, proved against transient Y-parameters,
+       and a simulator mode that negates its thermal derivatives for the
+       proof against ``.sp`` data.
+     - The tcltests ``extract-thermal-three-ways``,
+       ``extract-thermal-hand-check`` (the branch's Re(y22) at 1 kHz,
+       +754.9 uS, against the self-heated DC slope, +751.2 uS) and
+       ``extract-thermal-simulator-sign`` (-463.9 uS against -466.6 uS
+       from ``.ac``), and ``make proof-thermal`` (section The
+       electrothermal branch).
    * - R22
      - ``drive-compass extract --temp 60 --ic 1e-3`` stopped with "the
        ce_isothermal deck carries 1.0036086e-03 A against 1.0000000e-03
@@ -1423,16 +1427,88 @@ go wrong.
        and the proof runs at 0, 27 and 85 C at each corner.
      - The tcltest ``extract-temperatures``, and ``make proof`` in CI
        with its 1080 points.
+   * - R24
+     - At 60 C, VBE 0.8704 V and VCE 1.2 V, an isothermal npn13G2 of Nx =
+       6 carries 7.070 mA alone and 9.024 mA placed ahead of a self-heated
+       npn13G2 in the same deck.
+     - medium
+     - Every deck holds isothermal or self-heated devices, never both.
+       The self-heated output conductance step runs in a deck of its
+       own, ``heated_step.sp``, and the transient reference runs one
+       device a deck.
+     - ``extract::check_deck_kinds``, which every extraction runs on its
+       run folder, and the tcltest ``extract-deck-kinds``, which fails a
+       mixed deck in either order.
+   * - R26
+     - With a right-sign branch, the CB point at 3 mA would miss the
+       ``.sp`` data at 27 C by 9.3 dB at 1 GHz, and every such miss would
+       carry the simulator's sign as its reason, hiding a real fault of
+       the tool at the same point.
+     - high
+     - The proof against ``.sp`` data evaluates the branch with its
+       thermal derivatives negated (``prediction.txt``), and the
+       isothermal column takes the branch out
+       (``prediction_isothermal.txt``).
+     - ``make proof`` in CI, whose 1080 points at 0, 27 and 85 C all lie
+       within 0.1 dB, with no row left in ``signoff/pending``.
+
+The electrothermal branch
+-------------------------
+
+The tool's CE and CB models carry the device's thermal loop (README,
+section The electrothermal branch). The table gives the figures of one
+run of ``make proof-thermal`` on this tree, CB of one npn13G2 of Nx = 1 at
+typ, 3 mA, VCE 1.2 V and 27 C, where the design review measured 41.13 dB
+at 1 GHz and 32.06 dB at 2.4 GHz from transients (finding R21).
+
+.. list-table:: CB MSG at 3 mA and 27 C, make proof-thermal
+   :header-rows: 1
+
+   * - frequency
+     - transient
+     - tool, device sign
+     - tool, no branch
+   * - 0.1 GHz
+     - 24.66 dB
+     - 24.65 dB
+     - 41.36 dB
+   * - 0.5 GHz
+     - 32.65 dB
+     - 32.65 dB
+     - 37.64 dB
+   * - 1 GHz
+     - 41.13 dB
+     - 41.14 dB
+     - 34.88 dB
+   * - 1.5 GHz
+     - 35.94 dB
+     - 35.94 dB
+     - 33.17 dB
+   * - 2.4 GHz
+     - 32.06 dB
+     - 32.06 dB
+     - 31.15 dB
+   * - 5 GHz
+     - 28.17 dB
+     - 28.17 dB
+     - 27.98 dB
+
+Over all 48 points of the run, CE and CB at 1 and 3 mA at 27 C and at 3
+mA at 0 and 85 C, the largest error is +0.28 dB, CB at 0 C, 3 mA and 1
+GHz, so ``signoff/pending`` lists no row of this proof. At 0 and 85 C the
+errors of CB from 0.1 to 1.5 GHz lie from 0.10 to 0.28 dB, against at most
+0.012 dB at 27 C. Where that larger error at 0 and 85 C comes from has
+not been looked into.
 
 Sizing
 ------
 
 ``drive-compass size --gain 16 --freq 2.4e9 --config cascode`` between 50
 ohm with 0 dBm out returns two devices of Nx = 10 at 7.906 mA with 10.37
-ohm of emitter degeneration at tt, 27 C, with k = -0.840 and mu = 0.973.
+ohm of emitter degeneration at tt, 27 C, with k = -0.829 and mu = 0.974.
 The same command for CE returns the same devices with 10.17 ohm and k =
 0.021, and CB can't reach 16 dB between 50 ohm. For 19 dB the cascode
-takes three devices of Nx = 9 at the same 7.906 mA with 6.236 ohm, where
+takes three devices of Nx = 9 at the same 7.906 mA with 6.239 ohm, where
 the sizing that raised the current first returned 12.35 mA.
 
 For the block, the command sizes the cascode with its emitter-follower
@@ -1441,9 +1517,9 @@ output (finding R14), as the README shows: ``drive-compass size --gain 16
 --power 0 --output follower --collector-load 190``. It returns a follower
 of 4.472 mA, within 1 percent of the block's 4.44 mA at tt, 27 C, and a
 gain stage of 2.177 mA a side, the swing's own current with the class-A
-margin, in one device of Nx = 8 with 23.25 ohm of degeneration. With
+margin, in one device of Nx = 8 with 23.26 ohm of degeneration. With
 ``--termination 50``, the block's input termination, the gain stage takes
-two devices of Nx = 8 with 5.375 ohm at the same current. The block's
+two devices of Nx = 8 with 5.377 ohm at the same current. The block's
 tail carries 3.2 mA a side at code 8, so the tool's answer lies 32 percent
 under it.
 
@@ -1482,9 +1558,11 @@ window.
        ``c_pi_outer``, ``c_cs``, ``r_sub``, ``c_sub`` and ``c_cs_stacked``.
      - ``tests/test_size_ngspice.py``, which holds the 16 and 19 dB
        cascodes and the 16 dB cascode with ``--termination 50`` against
-       ngspice, and the tcltests ``size-stripes-first``,
+       ngspice with the thermal branch at the simulator's sign. The
+       terminated case misses its k and S11 bars and is listed in
+       ``tests/python_misses`` with the figures. The tcltests ``size-stripes-first``,
        ``size-current-rises``, ``size-peak-search`` and
-       ``size-reaching-past-peak``.
+       ``size-reaching-past-peak`` hold the sizing steps.
    * - R25
      - The CE and CB crossing lies at 0.17 GHz in the isothermal model,
        about 0.65 GHz with a right-sign thermal term and 1.39 GHz in
@@ -1492,12 +1570,14 @@ window.
        f_A would return CB.
      - high
      - The CE answer case runs at 0.1 GHz and the CB case at 2.4 GHz, both
-       with the headroom of one device (1.8 V). The electrothermal branch,
-       and the printing of both crossings, are pending as
-       ``brief:compass:electrothermal``.
-     - The tcltests ``compare-answer-ce`` and ``compare-answer-cb``. On the
-       extraction at tt, 27 C and 1 mA the isothermal crossing lies at
-       0.1402 GHz.
+       with the headroom of one device (1.8 V). The comparison prints the
+       crossing without the branch, with the device's sign and with the
+       simulator's, and its answer uses the device's sign.
+     - The tcltests ``compare-answer-ce``, ``compare-answer-cb`` and
+       ``compare-thermal-crossings``, and the transient proof's points at
+       0.1 and 0.5 GHz (``make proof-thermal``). On the extraction at tt,
+       27 C and 1 mA the crossing lies at 0.1402 GHz without the branch,
+       0.3558 GHz with it and 0.5738 GHz with the simulator's sign.
    * - R27
      - The comparison held DC VCE plus the swing to 1.5 V and the sizing
        held DC VCE only, so the two commands disagreed on the driver's

@@ -118,4 +118,34 @@ test bias-point-parallel-refused {a count of zero, a negative count and a garble
     lmap count {0 -2 two} {error_of {bias_point::parallel $elements $count}}
 } -result {{bias_point: the count of parallel devices '0' is not a positive number} {bias_point: the count of parallel devices '-2' is not a positive number} {bias_point: the count of parallel devices 'two' is not a positive number}}
 
+puts "bias_point.test: the thermal branch"
+
+set thermal {r_th 10000 c_th 1e-12 dib_dt 1e-7 dic_dt 1e-5 dp_dvbe 0.02 dp_dvce 0.003}
+
+test bias-point-thermal-parallel {three devices in parallel divide r_th and multiply c_th and every thermal derivative by three} -body {
+    set scaled [bias_point::parallel [dict merge $elements $thermal {dp_dt 2e-5}] 3]
+    lmap name {r_th c_th dib_dt dic_dt dp_dvbe dp_dvce dp_dt} {format %.6g [dict get $scaled $name]}
+} -result {3333.33 3e-12 3e-07 3e-05 0.06 0.009 6e-05}
+
+# The loop gain r_th dp_dt is 0.9999 just under the limit and 1.0001 just past it
+test bias-point-thermal-runaway {a thermal loop gain just past 1 is refused and one just under it is accepted} -body {
+    list [dict get [bias_point::get [bias_point::create Q1 ce 1.2 1e-3 [dict merge $elements $thermal {dp_dt 0.9999e-4}]]] dp_dt] \
+        [error_of {bias_point::create Q1 ce 1.2 1e-3 [dict merge $elements $thermal {dp_dt 1.0001e-4}]}]
+} -result {9.999e-5 {bias_point: Q1 has a thermal loop gain r_th dp_dt of 1, so it runs away}}
+
+test bias-point-thermal-refused {a negative r_th or c_th and an unknown thermal mode are refused} -body {
+    set point [bias_point::create Q1 ce 1.2 1e-3 [dict merge $elements $thermal]]
+    list [error_of {bias_point::create Q1 ce 1.2 1e-3 [dict merge $elements $thermal {r_th -1}]}] \
+        [error_of {bias_point::create Q1 ce 1.2 1e-3 [dict merge $elements $thermal {c_th -1e-12}]}] \
+        [error_of {bias_point::with_thermal $point isothermal}]
+} -result {{bias_point: Q1 has a negative r_th of -1.0} {bias_point: Q1 has a negative c_th of -1e-12} {bias_point: unknown thermal mode 'isothermal', expected one of device, simulator, off}}
+
+test bias-point-thermal-modes {a point starts in mode device, and a copy in another mode leaves it so} -body {
+    set point [bias_point::create Q1 ce 1.2 1e-3 [dict merge $elements $thermal]]
+    set copy [bias_point::with_thermal $point simulator]
+    list [bias_point::thermal_sign $point] [bias_point::thermal_sign $copy] \
+        [bias_point::thermal_sign [bias_point::with_thermal $point off]] [bias_point::has_thermal $point] \
+        [bias_point::has_thermal [bias_point::create Q1 ce 1.2 1e-3 $elements]]
+} -result {1 -1 0 1 0}
+
 cleanupTests

@@ -274,4 +274,36 @@ test compare-answer-cascode {from 3.3 V at 2.4 GHz the answer is the cascode, wi
     list $status $last [llength $hbts] $peaks
 } -result {0 {answer: cascode} 4 {1 1 1 1}}
 
+puts "compare.test: the crossing in the three thermal modes"
+
+# Hold the three crossings at 3 mA against the design review's figures
+# The review found 0.17 GHz isothermal, about 0.65 GHz with a right-sign
+# term and 1.39 GHz in ngspice's self-heated .sp data (finding R25).
+test compare-thermal-crossings {at 3 mA the crossings without the branch, with the device's sign and with the simulator's lie within 3 percent of 0.17, 0.65 and 1.39 GHz} -body {
+    lassign [answer_of thermal_crossings --ic 3e-3] status last lines
+    set outcome [list $status]
+    foreach label {"without the thermal branch" "with the thermal branch, device sign" \
+        "with the thermal branch, simulator sign"} review {0.17 0.65 1.39} {
+        set line [lsearch -inline $lines "crossing $label: *"]
+        puts "compare.test: $line, review $review GHz"
+        if {![regexp {: ([0-9.]+) GHz \(CE higher below\)$} $line -> ghz]} {
+            lappend outcome "no crossing $label"
+            continue
+        }
+        lappend outcome [expr {[relative_error $review $ghz] <= 0.03}]
+    }
+    lappend outcome [expr {"thermal branch: the table above and the answer below use mode device" in $lines}]
+} -result {0 1 1 1 1}
+
+test compare-thermal-none {an element set without the branch says so and prints one crossing} -body {
+    lassign [run_command $::tclsh $::tool compare] status output
+    set lines [split [string trimright $output \n] \n]
+    list $status [lsearch -inline $lines "thermal branch: *"] [llength [lsearch -all $lines "crossing with*"]]
+} -result {0 {thermal branch: this element set has none, so every crossing above is the isothermal one} 0}
+
+test compare-thermal-mode-refused {an unknown thermal mode stops the command} -body {
+    lassign [run_command $::tclsh $::tool compare --thermal hot] status output
+    list $status [string match "*unknown thermal mode 'hot'*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -23,8 +23,10 @@ def tcl_counts(path):
 
 def python_counts(path):
     # Sum the test suites of pytest's JUnit report
+    # A listed miss is a strict xfail that tests/listed_misses.py set from
+    # tests/python_misses, and JUnit books it as skipped.
     suites = ElementTree.parse(path).getroot().iter("testsuite")
-    counts = dict(total=0, failed=0, errors=0, skipped=0)
+    counts = dict(total=0, failed=0, errors=0, skipped=0, misses=0)
     found = False
     for suite in suites:
         found = True
@@ -32,9 +34,11 @@ def python_counts(path):
         counts["failed"] += int(suite.get("failures"))
         counts["errors"] += int(suite.get("errors"))
         counts["skipped"] += int(suite.get("skipped"))
+        counts["misses"] += sum(1 for skipped in suite.iter("skipped") if skipped.get("type") == "pytest.xfail")
     if not found:
         raise ValueError(f"{path} holds no test suite")
-    counts["passed"] = counts["total"] - counts["failed"] - counts["errors"] - counts["skipped"]
+    counts["skipped"] -= counts["misses"]
+    counts["passed"] = counts["total"] - counts["failed"] - counts["errors"] - counts["skipped"] - counts["misses"]
     return counts
 
 
@@ -50,8 +54,8 @@ def main(arguments):
         return 1
     print(f"tests: {tcl['total']} Tcl tests ({tcl['passed']} passed, {tcl['failed']} failed, "
           f"{tcl['misses']} listed misses among them, {tcl['skipped']} skipped) and {python['total']} Python tests "
-          f"({python['passed']} passed, {python['failed']} failed, {python['errors']} errors, "
-          f"{python['skipped']} skipped)")
+          f"({python['passed']} passed, {python['failed']} failed, {python['misses']} listed misses, "
+          f"{python['errors']} errors, {python['skipped']} skipped)")
     bad = tcl["failed"] > tcl["misses"] or tcl["skipped"] or python["failed"] or python["errors"] or python["skipped"]
     return 1 if bad else 0
 

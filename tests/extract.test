@@ -90,7 +90,8 @@ proc vbic_op {go} {
     dict create temp 27 rise 13.641936 gm 2.8326172e-02 go $go gpi 5.6798460e-05 gmu 4.1642137e-08 gx 1.9721321e-02 \
         cbe 8.7693472e-15 cbc 3.6916383e-16 cbcx 1.1273257e-34 cbep 8.5213710e-16 cbcp 1.1335769e-15 \
         cbco 5.9e-16 cbeo 2.0705298e-16 re 28.52 rbx 25.863675 rbi 82.106903 rcx 52.0 rci 51.6 \
-        xre -0.42 xrbx 0.9 xrbi 0.0 xrcx 0.245 xrci 0.0 tnom 27.0 rsub 400.0 csub 2.15e-14 cbcp_stacked 9.9504534e-16
+        xre -0.42 xrbx 0.9 xrbi 0.0 xrcx 0.245 xrci 0.0 tnom 27.0 rsub 400.0 csub 2.15e-14 cbcp_stacked 9.9504534e-16 \
+        rth 11351.98 cth 1e-12
 }
 
 # Join two nodes that an inductor shorts at DC
@@ -432,6 +433,69 @@ test extract-thermal-three-ways {at 3 mA the DC and transient output conductance
     list [expr {$dc_slope > 0.0}] [expr {abs($transient_slope / $dc_slope - 1.0) <= 0.01}] $sign
 } -result {1 1 opposite}
 
+puts "extract.test: the electrothermal branch"
+
+# Hold the branch at 1 kHz against the DC slope at fixed VBE
+# Well below the thermal pole the branch's Re(y22) is the output
+# conductance of the hot device, +752 uS at this bias (finding R21).
+test extract-thermal-hand-check {at 3 mA Re(y22) of the thermal branch at 1 kHz is within 2 percent of the DC slope at fixed VBE with self-heating} -body {
+    set result [extraction extract-thermal-hand-check corner typ temp 27 nx 1 ic 3e-3 vce 1.2]
+    set branch [extract::low_frequency_conductance [dict get $result point]]
+    within "Re(y22) of the branch at 1 kHz against the DC slope" [dict get $result hot_conductance] $branch 0.02
+} -result 1
+
+# Hold the simulator's sign against ngspice's own .ac at 1 kHz
+test extract-thermal-simulator-sign {at 3 mA the branch with the simulator's sign gives Re(y22) at 1 kHz within 1 percent of ngspice's .ac} -body {
+    set result [extraction extract-thermal-simulator-sign corner typ temp 27 nx 1 ic 3e-3 vce 1.2]
+    set lines [list "npn13G2 output conductance from .ac" ".lib cornerHBT.lib hbt_typ" ".temp 27" \
+        "Vcollector c 0 1.2 ac 1" "Vbase b 0 [dict get $result vbe]" "X1 c b 0 0 npn13G2 Nx=1" \
+        ".control" "set num_threads=1" "option numdgt=12" "ac lin 1 1e3 1e3" \
+        "let ac_conductance = real(-i(vcollector))" "print ac_conductance" ".endc" ".end" ""]
+    set folder [file join $::runs extract-thermal-simulator-sign deck]
+    set text [ngspice::run [ngspice::write_deck $folder ac.sp [join $lines \n]]]
+    set measured [dict get [ngspice::values $text ac_conductance] ac_conductance]
+    set point [bias_point::with_thermal [dict get $result point] simulator]
+    within "Re(y22) of the branch with the simulator's sign at 1 kHz against .ac" $measured \
+        [extract::low_frequency_conductance $point] 0.01
+} -result 1
+
+# Hold the power derivatives against the isothermal model at 1 kHz
+# P = IB VBE + IC VCE, so dP/dVBE = IB + VBE y11 + VCE y21 and
+# dP/dVCE = IC + VBE y12 + VCE y22 at fixed temperature.
+test extract-thermal-power-derivatives {at 3 mA the finite-difference dP/dVBE and dP/dVCE are within 2 percent of the isothermal model's Y at 1 kHz} -body {
+    set result [extraction extract-thermal-power-derivatives corner typ temp 27 nx 1 ic 3e-3 vce 1.2]
+    set y [twoport::convert h y [hbt_model::h_parameters ce [bias_point::with_thermal [dict get $result point] off] 1e3]]
+    lassign [lmap entry $y {complex::re $entry}] y11 y12 y21 y22
+    set vbe [dict get $result isothermal_vbe]
+    set vce [dict get $result vce]
+    set ic [dict get $result ic]
+    set ib [expr {$ic / [dict get $result beta]}]
+    set elements [dict get $result elements]
+    list [within "dP/dVBE against IB + VBE y11 + VCE y21" [expr {$ib + $vbe * $y11 + $vce * $y21}] \
+            [dict get $elements dp_dvbe] 0.02] \
+        [within "dP/dVCE against IC + VBE y12 + VCE y22" [expr {$ic + $vbe * $y12 + $vce * $y22}] \
+            [dict get $elements dp_dvce] 0.02] \
+        [within "dP/dT against VBE dIB/dT + VCE dIC/dT" \
+            [expr {$vbe * [dict get $elements dib_dt] + $vce * [dict get $elements dic_dt]}] [dict get $elements dp_dt] 0.01]
+} -result {1 1 1}
+
+puts "extract.test: decks that mix isothermal and self-heated devices"
+
+# An isothermal npn13G2 ahead of a self-heated one in a deck heats anyway
+# (finding R24), so no deck of a run folder may hold both kinds.
+test extract-deck-kinds {an extraction's run folder passes, and a deck that mixes the two kinds fails in either order} -body {
+    set result [extraction extract-deck-kinds corner typ temp 27 nx 1 ic 1e-3 vce 1.2]
+    set empty [file join $::runs extract-deck-kinds empty]
+    file mkdir $empty
+    set folder [file join $::cases deck_kinds]
+    puts "extract.test: deck kind cases in $folder"
+    list [extract::check_deck_kinds [dict get $result folder]] \
+        [extract::check_deck_kinds [file join $folder separate_decks]] \
+        [regsub {^.*/} [error_of {extract::check_deck_kinds [file join $folder isothermal_first]}] {}] \
+        [regsub {^.*/} [error_of {extract::check_deck_kinds [file join $folder heated_first]}] {}] \
+        [regsub {^.*/} [error_of {extract::check_deck_kinds $empty}] {}]
+} -result {{} {} {mixed.sp holds 1 isothermal and 1 self-heated npn13G2 devices, and an isothermal device ahead of a self-heated one heats anyway} {mixed.sp holds 1 isothermal and 1 self-heated npn13G2 devices, and an isothermal device ahead of a self-heated one heats anyway} {empty holds no deck}}
+
 puts "extract.test: temperatures away from 27 C"
 
 # Away from tnom the isothermal device carries a little more current than
@@ -457,7 +521,7 @@ test extract-decks-vce-1.5 {no deck of an extraction at VCE 1.5 V puts an HBT ab
     lassign [largest_vce [dict get $result folder]] deck name vce
     puts [format "extract.test: the largest VCE is %.4f V, of %s in %s" $vce $name $deck]
     list [llength [glob -directory [dict get $result folder] *.sp]] [expr {$vce <= 1.5}] [expr {$vce >= 1.5 - 1e-12}]
-} -result {5 1 1}
+} -result {6 1 1}
 
 test extract-decks-reader {the deck reader finds 1.505 V and 1.51 V, the larger of two decks in both orders, and fails where it can't decide} -body {
     set folder [file join $cases vce_decks]
@@ -556,6 +620,6 @@ test extract-printout {the printout of one extraction at typ, 27 C and 1 mA is h
         puts "extract.test: $difference"
     }
     list $code [llength [split $printed \n]] $differences
-} -result {0 27 {}}
+} -result {0 35 {}}
 
 cleanupTests

@@ -221,4 +221,77 @@ test hbt-model-parasitic-refused {a negative substrate element or g_mu is refuse
     }
 } -result {{bias_point: Q1 has a negative c_cs of -1e-15} {bias_point: Q1 has a negative r_sub of -1e-15} {bias_point: Q1 has a negative c_sub of -1e-15} {bias_point: Q1 has a negative g_mu of -1e-15} {bias_point: Q1 has a negative c_pi_outer of -1e-15} {bias_point: Q1 has a negative c_cs_stacked of -1e-15}}
 
+puts "hbt_model.test: the electrothermal branch"
+
+set thermal_text [read_case elements_thermal.txt]
+set thermal_names {r_th c_th dib_dt dic_dt dp_dvbe dp_dvce dp_dt}
+
+# Take the thermal set without its thermal lines
+proc isothermal_text {} {
+    set lines {}
+    foreach line [split $::thermal_text \n] {
+        if {[lindex [regsub {#.*$} $line {}] 0] ni $::thermal_names} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Map a CE admittance matrix to the CB ports through the indefinite matrix
+proc ce_to_cb {y} {
+    lassign $y y11 y12 y21 y22
+    return [list [complex::add $y11 $y12 $y21 $y22] [complex::neg [complex::add $y12 $y22]] \
+        [complex::neg [complex::add $y21 $y22]] $y22]
+}
+
+test hbt-model-thermal-absent {a set without thermal entries and the thermal set in mode off give the same H in CE and CB} -body {
+    lmap configuration {ce cb} {
+        set plain [bias_point::from_text [isothermal_text] $configuration plain]
+        set off [bias_point::with_thermal [bias_point::from_text $thermal_text $configuration thermal] off]
+        set error [matrix_error [hbt_model::h_parameters $configuration $plain 2.4e9] \
+            [hbt_model::h_parameters $configuration $off 2.4e9]]
+        puts [format "hbt_model: %s without thermal entries against mode off, largest difference %.2g" $configuration $error]
+        expr {$error == 0.0}
+    }
+} -result {1 1}
+
+test hbt-model-thermal-cb-mapping {the CB branch equals the CE branch mapped through the indefinite matrix, in both signs} -body {
+    set values [bias_point::get [bias_point::from_text $thermal_text ce thermal]]
+    set omega [hbt_model::omega 2.4e9]
+    lmap sign {1 -1} {
+        set mapped [ce_to_cb [hbt_model::thermal_admittance ce $values $omega $sign]]
+        set error [matrix_error $mapped [hbt_model::thermal_admittance cb $values $omega $sign]]
+        puts [format "hbt_model: CB branch against the mapped CE branch at sign %+d, largest difference %.2g" $sign $error]
+        expr {$error < 1e-12}
+    }
+} -result {1 1}
+
+# Hold the CE output conductance at 1 kHz against a hand calculation
+# Well below the thermal pole the branch adds dIc/dT dP/dVCE r_th / (1 - dP/dT r_th)
+# with the device's sign, and -dIc/dT dP/dVCE r_th / (1 + dP/dT r_th) with the
+# simulator's, 750.7 and -468.1 uS for the 3 mA set.
+test hbt-model-thermal-sign {at 1 kHz the branch adds +750.7 uS to Re(y22) of CE in mode device and -468.1 uS in mode simulator, within 0.1 percent} -body {
+    set point [bias_point::from_text $thermal_text ce thermal]
+    set base [complex::re [matrix::entry [model_y ce [bias_point::with_thermal $point off] 1e3] 2 2]]
+    lmap mode {device simulator} hand {750.69e-6 -468.10e-6} {
+        set added [expr {[complex::re [matrix::entry [model_y ce [bias_point::with_thermal $point $mode] 1e3] 2 2]] - $base}]
+        puts [format "hbt_model: mode %s adds %+.4g uS to Re(y22) at 1 kHz, hand calculation %+.4g uS" \
+            $mode [expr {$added * 1e6}] [expr {$hand * 1e6}]]
+        expr {[relative_error $hand $added] < 1e-3}
+    }
+} -result {1 1}
+
+test hbt-model-thermal-parallel {three devices in parallel have three times the Y of one, thermal branch included} -body {
+    set one [bias_point::from_text $thermal_text cb one]
+    set values [bias_point::get $one]
+    set elements [dict remove $values device role vce ic thermal beta alpha re]
+    set three [bias_point::create Q1 cb 1.2 9e-3 [bias_point::parallel $elements 3]]
+    lmap frequency {1e6 2.4e9} {
+        set tripled [lmap entry [model_y cb $one $frequency] {complex::scale $entry 3.0}]
+        set error [matrix_error $tripled [model_y cb $three $frequency]]
+        puts [format "hbt_model: three in parallel against three times one at %.3g Hz, largest difference %.2g" $frequency $error]
+        expr {$error < 1e-9}
+    }
+} -result {1 1}
+
 cleanupTests

@@ -26,7 +26,19 @@ def test_counts_both_suites():
     status, line = count("tcl_with_miss.out", "pytest_passing.xml")
     assert status == 0
     assert line == ("tests: 5 Tcl tests (4 passed, 1 failed, 1 listed misses among them, 0 skipped) and 7 Python "
-                    "tests (7 passed, 0 failed, 0 errors, 0 skipped)")
+                    "tests (7 passed, 0 failed, 0 listed misses, 0 errors, 0 skipped)")
+
+
+def test_counts_python_listed_miss():
+    status, line = count("tcl_with_miss.out", "pytest_with_miss.xml")
+    assert status == 0
+    assert line.endswith("and 7 Python tests (6 passed, 0 failed, 1 listed misses, 0 errors, 0 skipped)")
+
+
+def test_plain_skip_fails():
+    status, line = count("tcl_with_miss.out", "pytest_with_skip.xml")
+    assert status == 1
+    assert line.endswith("and 7 Python tests (6 passed, 0 failed, 0 listed misses, 0 errors, 1 skipped)")
 
 
 @pytest.mark.parametrize("tcl, python", [

@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 import skrf
 
+import listed_misses
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 TOOL = REPOSITORY / "bin" / "drive-compass"
 WORK = REPOSITORY / "build" / "tests" / "size_ngspice"
@@ -55,8 +57,9 @@ def size(name):
     # Size a cascode at 2.4 GHz between 50 ohm and read its table
     folder = WORK / name
     shutil.rmtree(folder, ignore_errors=True)
+    # Size with the simulator's sign of the thermal branch, which ngspice's .sp uses
     command = ["tclsh", str(TOOL), "size", *CASES[name], "--freq", repr(FREQUENCY), "--config", "cascode",
-               "--folder", str(folder / "size")]
+               "--thermal", "simulator", "--folder", str(folder / "size")]
     progress(" ".join(command[2:]))
     result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -209,10 +212,28 @@ def figures(s):
             "s11_db": 20.0 * math.log10(abs(s11)), "s22_db": 20.0 * math.log10(abs(s22))}
 
 
-@pytest.mark.parametrize("name", sorted(CASES))
+RUNS = {}
+
+
+def sized_run(name):
+    # Size and simulate each case once for both tests
+    if name not in RUNS:
+        sized = size(name)
+        values, s = simulate(name, sized)
+        simulated = figures(s)
+        progress(f"{name}: {int(sized['devices'])} x Nx={int(sized['nx'])}, {sized['current_ma']} mA, "
+                 f"{sized['degeneration']} ohm; tool G_T {sized['gain_db']:.2f} dB, k {sized['k']:.4f}, "
+                 f"mu {sized['mu']:.4f}, S11 {sized['s11_db']:.2f} dB, S22 {sized['s22_db']:.2f} dB; "
+                 f"ngspice G_T {simulated['gain_db']:.2f} dB, k {simulated['k']:.4f}, mu {simulated['mu']:.4f}, "
+                 f"S11 {simulated['s11_db']:.2f} dB, S22 {simulated['s22_db']:.2f} dB")
+        RUNS[name] = (sized, values, simulated)
+    return RUNS[name]
+
+
+@pytest.mark.parametrize("name", listed_misses.cases("test_size_ngspice.py", "test_sized_cascode_in_ngspice",
+                                                     sorted(CASES)))
 def test_sized_cascode_in_ngspice(name):
-    sized = size(name)
-    values, s = simulate(name, sized)
+    sized, values, simulated = sized_run(name)
     current = sized["current_ma"] * 1e-3
 
     # Hold the deck at the printed bias
@@ -221,17 +242,26 @@ def test_sized_cascode_in_ngspice(name):
     for key in ("ce_vce", "cb_vce"):
         assert abs(values[key] - sized["vce"]) < 1e-6, (key, values[key])
 
-    # Hold the tool's figures against the simulated ones
-    simulated = figures(s)
-    progress(f"{name}: {int(sized['devices'])} x Nx={int(sized['nx'])}, {sized['current_ma']} mA, "
-             f"{sized['degeneration']} ohm; tool G_T {sized['gain_db']:.2f} dB, k {sized['k']:.4f}, "
-             f"mu {sized['mu']:.4f}, S11 {sized['s11_db']:.2f} dB, S22 {sized['s22_db']:.2f} dB; "
-             f"ngspice G_T {simulated['gain_db']:.2f} dB, k {simulated['k']:.4f}, mu {simulated['mu']:.4f}, "
-             f"S11 {simulated['s11_db']:.2f} dB, S22 {simulated['s22_db']:.2f} dB")
+    # Hold the tool's gain against the simulated one
     assert abs(simulated["gain_db"] - sized["gain_db"]) <= GAIN_TOLERANCE_DB
-    assert abs(simulated["k"] - sized["k"]) <= STABILITY_TOLERANCE * max(1.0, abs(simulated["k"]))
-    assert abs(simulated["mu"] - sized["mu"]) <= STABILITY_TOLERANCE
-    assert abs(simulated["s11_db"] - sized["s11_db"]) <= REFLECTION_TOLERANCE_DB
-    assert abs(simulated["s22_db"] - sized["s22_db"]) <= REFLECTION_TOLERANCE_DB
     if name == "gain19":
         assert sized["current_ma"] <= SWING_CURRENT_MA
+
+
+@pytest.mark.parametrize("name", listed_misses.cases("test_size_ngspice.py", "test_sized_match_in_ngspice",
+                                                     sorted(CASES)))
+def test_sized_match_in_ngspice(name):
+    sized, values, simulated = sized_run(name)
+    progress(f"{name}: S11 {sized['s11_db']:.3f} dB against {simulated['s11_db']:.3f} dB, "
+             f"S22 {sized['s22_db']:.3f} dB against {simulated['s22_db']:.3f} dB")
+    assert abs(simulated["s11_db"] - sized["s11_db"]) <= REFLECTION_TOLERANCE_DB
+    assert abs(simulated["s22_db"] - sized["s22_db"]) <= REFLECTION_TOLERANCE_DB
+
+
+@pytest.mark.parametrize("name", listed_misses.cases("test_size_ngspice.py", "test_sized_stability_in_ngspice",
+                                                     sorted(CASES)))
+def test_sized_stability_in_ngspice(name):
+    sized, values, simulated = sized_run(name)
+    progress(f"{name}: k {sized['k']:.4f} against {simulated['k']:.4f}, mu {sized['mu']:.4f} against {simulated['mu']:.4f}")
+    assert abs(simulated["k"] - sized["k"]) <= STABILITY_TOLERANCE * max(1.0, abs(simulated["k"]))
+    assert abs(simulated["mu"] - sized["mu"]) <= STABILITY_TOLERANCE

@@ -271,10 +271,11 @@ def check_frequencies(label, found, expected):
 
 # Compare one configuration's prediction with its data
 def compare_configuration(corner, temperature_c, configuration, current_ma, prediction, data, isothermal,
-                          expected_hz=None, label=""):
+                          isothermal_prediction, expected_hz=None, label=""):
     frequencies = sorted(prediction)
     if expected_hz is not None:
         check_frequencies(f"{label}the prediction of {configuration}", frequencies, expected_hz)
+    check_frequencies(f"{label}the isothermal prediction of {configuration}", sorted(isothermal_prediction), frequencies)
     check_frequencies(f"{label}{configuration}.s2p against the prediction,", data["frequency_hz"], frequencies)
     check_frequencies(f"{label}{configuration}_isothermal.s2p against the prediction,",
                       isothermal["frequency_hz"], frequencies)
@@ -282,6 +283,7 @@ def compare_configuration(corner, temperature_c, configuration, current_ma, pred
     points = []
     for frequency_hz in frequencies:
         tool = prediction[frequency_hz]
+        isothermal_tool = isothermal_prediction[frequency_hz]
         index = int(np.flatnonzero(data["frequency_hz"] == frequency_hz)[0])
         iso = int(np.flatnonzero(isothermal["frequency_hz"] == frequency_hz)[0])
         points.append(Point(
@@ -291,37 +293,42 @@ def compare_configuration(corner, temperature_c, configuration, current_ma, pred
             data_gain_db=float(data["gain_db"][index]),
             data_figure=str(data["figure"][index]),
             data_k=float(data["k"][index]),
-            isothermal_error_db=larger_error(tool.msg_db - float(isothermal["msg_db"][iso]),
-                                             tool.gain_db - float(isothermal["gain_db"][iso])),
+            isothermal_error_db=larger_error(isothermal_tool.msg_db - float(isothermal["msg_db"][iso]),
+                                             isothermal_tool.gain_db - float(isothermal["gain_db"][iso])),
         ))
     return points
 
 
 # Compare one extraction folder
+# prediction.txt carries the thermal branch with the simulator's sign, to
+# hold against the self-heated .sp data, and prediction_isothermal.txt
+# carries none, to hold against the isothermal data.
 def compare_folder(folder, corner, temperature_c, current_ma, expected_hz=FREQUENCIES_HZ):
     folder = Path(folder)
     prediction = read_prediction(folder / "prediction.txt")
+    isothermal_prediction = read_prediction(folder / "prediction_isothermal.txt")
     points = []
     for configuration in CONFIGURATIONS:
         data = reduce_network(read_touchstone(folder / f"{configuration}.s2p"))
         isothermal = reduce_network(read_touchstone(folder / f"{configuration}_isothermal.s2p"))
         points += compare_configuration(corner, temperature_c, configuration, current_ma, prediction[configuration],
-                                        data, isothermal, expected_hz, label=f"{shown(folder)}: ")
+                                        data, isothermal, isothermal_prediction[configuration], expected_hz,
+                                        label=f"{shown(folder)}: ")
     return points
 
 
 # Read the proof's rows of signoff/pending
-def read_pending(text):
+def read_pending(text, prefix=ROW_PREFIX, pattern=ROW_KEY):
     rows = {}
     failures = []
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith(ROW_PREFIX):
+        if not line.startswith(prefix):
             continue
         words = line.split(None, 1)
         key = words[0]
         reason = words[1].strip() if len(words) > 1 else ""
-        if not ROW_KEY.fullmatch(key):
-            failures.append(f"pending line {number}: '{key}' is not brief:proof:CORNER_TC_CONFIGURATION_ImA_FGHz")
+        if not pattern.fullmatch(key):
+            failures.append(f"pending line {number}: '{key}' is not {prefix}CORNER_TC_CONFIGURATION_ImA_FGHz")
         elif not REASON_FIGURE.search(reason):
             failures.append(f"pending line {number}: {key} has no reason that states the error in dB")
         elif key in rows:
@@ -336,7 +343,7 @@ def stated_error_db(reason):
 
 
 # Judge every point against the listed rows
-def judge(points, rows, known_keys=None):
+def judge(points, rows, known_keys=None, limit_db=LIMIT_DB):
     # Leave alone rows of points that the plan holds and this run did not reach
     run_keys = {point.key for point in points}
     known_keys = run_keys if known_keys is None else set(known_keys) | run_keys
@@ -355,7 +362,7 @@ def judge(points, rows, known_keys=None):
             failures.append(f"{point.key} misses by {point.error_db:+.2f} dB and is not listed in signoff/pending")
         elif listed:
             verdicts[point.key] = "STALE listed"
-            failures.append(f"{point.key} is listed in signoff/pending but lies within {LIMIT_DB:g} dB "
+            failures.append(f"{point.key} is listed in signoff/pending but lies within {limit_db:g} dB "
                             f"({point.error_db:+.2f} dB), so its row is stale")
         else:
             verdicts[point.key] = "ok"
@@ -394,9 +401,9 @@ def count(number, noun, plural=None):
     return f"{number} {noun if number == 1 else plural or noun + 's'}"
 
 
-def summary(points, verdicts, failures, scope=""):
+def summary(points, verdicts, failures, scope="", report=None):
     listed = sum(1 for verdict in verdicts.values() if verdict == "MISS listed")
-    progress(f"{count(len(points), 'point')}{scope}, {count(listed, 'listed miss', 'listed misses')}, "
+    (report or progress)(f"{count(len(points), 'point')}{scope}, {count(listed, 'listed miss', 'listed misses')}, "
              f"{count(len(failures), 'failure')}")
 
 
@@ -445,18 +452,22 @@ def main(arguments=None):
                     progress(f"FAIL {error}")
                     failures.append(str(error))
 
-    # Judge and print every point
-    verdicts, judged_failures, unjudged = judge(points, rows, plan_keys())
-    failures += judged_failures
+    return judge_and_print(points, rows, plan_keys(), LIMIT_DB, failures, scope, progress)
+
+
+# Judge and print every point, then the failures and the count
+def judge_and_print(points, rows, known_keys, limit_db, failures, scope, report):
+    verdicts, judged_failures, unjudged = judge(points, rows, known_keys, limit_db)
+    failures = failures + judged_failures
     print(flush=True)
     print_table(points, verdicts)
     print(flush=True)
     for failure in failures:
-        progress(f"FAIL {failure}")
+        report(f"FAIL {failure}")
     if unjudged:
-        progress(f"{count(len(unjudged), 'row')} of points not compared in this run left unjudged: "
-                 f"{', '.join(unjudged)}")
-    summary(points, verdicts, failures, scope)
+        report(f"{count(len(unjudged), 'row')} of points not compared in this run left unjudged: "
+               f"{', '.join(unjudged)}")
+    summary(points, verdicts, failures, scope, report)
     return EXIT_FAIL if failures else EXIT_PASS
 
 
