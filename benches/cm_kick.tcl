@@ -188,23 +188,12 @@ proc ::cm_kick::check_leaks {text} {
 
 # Read a two-column sweep that wrdata wrote
 proc ::cm_kick::read_pairs {path what} {
-    if {[catch {open $path} handle]} {
+    if {![file isfile $path]} {
         error "cm_kick: can't read the $what $path"
     }
-    set text [read $handle]
-    close $handle
     set frequencies {}
     set values {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 2 || ![ngspice::finite [lindex $words 0]] || ![ngspice::finite [lindex $words 1]]} {
-            error "cm_kick: $path line $number is not a frequency and a finite value: '[string trim $line]'"
-        }
+    foreach {number words} [ngspice::read_table $path 2 cm_kick "a frequency with its value"] {
         lappend frequencies [lindex $words 0]
         lappend values [lindex $words 1]
     }
@@ -320,27 +309,10 @@ proc ::cm_kick::read_wave {path} {
     if {![file isfile $path]} {
         error "cm_kick: no waveform $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set times {}
     set outputs {}
     set rails {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 3} {
-            error "cm_kick: $path line $number has [llength $words] numbers, and a point has 3: '[string trim $line]'"
-        }
-        foreach word $words {
-            if {![ngspice::finite $word]} {
-                error "cm_kick: $path line $number has '$word', which is not a finite number"
-            }
-        }
+    foreach {number words} [ngspice::read_table $path 3 cm_kick "a point"] {
         lassign $words time output rail
         if {[llength $times] > 0 && !($time > [lindex $times end])} {
             error "cm_kick: $path line $number does not rise in time"

@@ -171,35 +171,12 @@ proc ::lsig::tones_deck {header netlist supply code biases} {
 
 # Read a waveform that wrdata wrote: time and three voltages a row
 proc ::lsig::read_wave {path} {
-    if {[catch {open $path} handle]} {
+    if {![file isfile $path]} {
         error "lsig: no waveform $path, so ngspice wrote none"
     }
-    set rows {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {$number == 1 && ![string is double -strict [lindex $words 0]]} {
-            continue
-        }
-        if {[llength $words] != 4} {
-            close $handle
-            error "lsig: [file tail $path] line $number has [llength $words] numbers, and a row holds 4"
-        }
-        foreach word $words {
-            if {![ngspice::finite $word]} {
-                close $handle
-                error "lsig: [file tail $path] line $number has '$word', which is not a finite number"
-            }
-        }
-        lappend rows $words
-    }
-    close $handle
+    set rows [dict values [ngspice::read_table $path 4 lsig "a row"]]
     if {[llength $rows] < 2} {
-        error "lsig: [file tail $path] holds no waveform"
+        error "lsig: $path holds no waveform"
     }
     return $rows
 }

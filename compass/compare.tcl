@@ -244,15 +244,22 @@ proc ::drive_compass::compare::report {ce_point cb_point rows found title} {
 
 # Print the crossings of the three thermal modes
 # The device's sign is the one that the answer uses, the simulator's is
-# where ngspice's .sp data put the crossing.
-proc ::drive_compass::compare::report_thermal_crossings {ce_point cb_point grid} {
+# where ngspice's .sp data put the crossing. The mode of the table above
+# takes its crossings as found, the other two are swept again.
+proc ::drive_compass::compare::report_thermal_crossings {ce_point cb_point grid table_found} {
     if {![bias_point::has_thermal $ce_point]} {
         puts "thermal branch: this element set has none, so every crossing above is the isothermal one"
         return
     }
+    set table_mode [dict get [bias_point::get $ce_point] thermal]
     foreach mode {off device simulator} label {"without the thermal branch" "with the thermal branch, device sign" \
         "with the thermal branch, simulator sign"} {
-        lassign [run [bias_point::with_thermal $ce_point $mode] [bias_point::with_thermal $cb_point $mode] $grid] rows found
+        if {$mode eq $table_mode} {
+            set found $table_found
+        } else {
+            lassign [run [bias_point::with_thermal $ce_point $mode] [bias_point::with_thermal $cb_point $mode] $grid] \
+                rows found
+        }
         set words {}
         foreach result $found {
             if {[dict get $result kind] eq "crossing"} {
@@ -262,7 +269,7 @@ proc ::drive_compass::compare::report_thermal_crossings {ce_point cb_point grid}
         }
         puts [format "crossing %s: %s" $label [expr {[llength $words] ? [join $words ", "] : "none on this grid"}]]
     }
-    puts "thermal branch: the table above and the answer below use mode [dict get [bias_point::get $ce_point] thermal]"
+    puts "thermal branch: the table above and the answer below use mode $table_mode"
 }
 
 # Print a gain in dB or a dash

@@ -213,34 +213,12 @@ proc ::drive_compass::multiport::sweep_vectors {count} {
 # With wr_singlescale each line holds the frequency once, then the real and
 # imaginary parts of S_1_1, S_1_2 ... in the order of sweep_vectors.
 proc ::drive_compass::multiport::read_sweep {path count} {
-    if {[catch {open $path} handle]} {
+    if {![file isfile $path]} {
         error "multiport: can't read the sweep $path"
     }
-    set text [read $handle]
-    close $handle
-
     set width [expr {1 + 2 * $count * $count}]
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-
-        # Skip the header line of names
-        if {$number == 1 && ![string is double -strict [lindex $words 0]]} {
-            continue
-        }
-        if {[llength $words] != $width} {
-            error "multiport: $path line $number has [llength $words] numbers, and a row of [expr {$count * $count}] S-parameters has $width"
-        }
-        foreach word $words {
-            if {![ngspice::finite $word]} {
-                error "multiport: $path line $number has '$word', which is not a finite number"
-            }
-        }
+    foreach {number words} [ngspice::read_table $path $width multiport "a row of [expr {$count * $count}] S-parameters"] {
         set s {}
         for {set row 0} {$row < $count} {incr row} {
             set entries {}

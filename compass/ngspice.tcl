@@ -101,6 +101,43 @@ proc ::drive_compass::ngspice::finite {value} {
         && abs($value) <= 1.7976931348623157e308}]
 }
 
+# Read the rows of a table that wrdata wrote
+# Each row must hold width finite numbers, and row names what a row is in
+# messages. A first line in which no word is a number, nan included, is
+# the header of wr_vecnames and is skipped. The result is a list of line
+# numbers and rows.
+proc ::drive_compass::ngspice::read_table {path width who row} {
+    if {[catch {open $path} handle]} {
+        error "$who: can't read $path"
+    }
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+
+        # Skip the header of names
+        if {$number == 1 && [lsearch -exact [lmap word $words {string is double -strict $word}] 1] < 0} {
+            continue
+        }
+        if {[llength $words] != $width} {
+            error "$who: $path line $number has [llength $words] numbers, and $row has $width"
+        }
+        foreach word $words {
+            if {![finite $word]} {
+                error "$who: $path line $number has '$word', which is not a finite number"
+            }
+        }
+        lappend rows $number $words
+    }
+    return $rows
+}
+
 # Read named values printed as "name = number" from a log
 # ngspice puts the plot's name before a vector of an older plot, as in
 # op6.ic, so that prefix is dropped.

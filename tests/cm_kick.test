@@ -275,7 +275,7 @@ test cm-kick-wave-garbled {a letter in a number, a short line, a time that falls
         lappend messages [string map [list $work/ {}] [error_of {cm_kick::read_wave [write_text $name $text]}]]
     }
     set messages
-} -result {{cm_kick: letter.data line 2 has '0.25O', which is not a finite number} {cm_kick: short.data line 2 has 2 numbers, and a point has 3: '1.0e-12 0.25'} {cm_kick: falling.data line 3 does not rise in time} {cm_kick: empty.data holds no waveform}}
+} -result {{cm_kick: letter.data line 2 has '0.25O', which is not a finite number} {cm_kick: short.data line 2 has 2 numbers, and a point has 3} {cm_kick: falling.data line 3 does not rise in time} {cm_kick: empty.data holds no waveform}}
 
 test cm-kick-wave-nan {a nan in the rail fails} -body {
     string map [list $work/ {}] [error_of {cm_kick::read_wave [write_text nan.data "0.0 0.25 0.0\n1e-12 0.25 nan\n"]}]
@@ -353,7 +353,7 @@ test cm-kick-mode-files {a missing sweep, a garbled impedance line and a zero im
         [string map [list $work/ {}] [error_of {cm_kick::read_modes $sweep [write_text garbled_supply.data "1e9 1.0\n2e9 l.0\n3e9 1.0\n"]}]] \
         [error_of {cm_kick::read_modes $sweep [write_text zero_supply.data "1e9 1.0\n2e9 0.0\n3e9 1.0\n"]}]
 } -result [list "multiport: can't read the sweep [file join $work no_sweep.data]" \
-    {cm_kick: garbled_supply.data line 2 is not a frequency and a finite value: '2e9 l.0'} \
+    {cm_kick: garbled_supply.data line 2 has 'l.0', which is not a finite number} \
     {cm_kick: the supply impedance is zero at 2 GHz, so it has no level in dB}]
 
 puts "cm_kick.test: the decks"

@@ -24,7 +24,8 @@ def tcl_counts(path):
 def python_counts(path):
     # Sum the test suites of pytest's JUnit report
     # A listed miss is a strict xfail that tests/listed_misses.py set from
-    # tests/python_misses, and JUnit books it as skipped.
+    # tests/python_misses, and JUnit books it as skipped. An xfail marked
+    # any other way stays a skip, which fails the run.
     suites = ElementTree.parse(path).getroot().iter("testsuite")
     counts = dict(total=0, failed=0, errors=0, skipped=0, misses=0)
     found = False
@@ -34,7 +35,8 @@ def python_counts(path):
         counts["failed"] += int(suite.get("failures"))
         counts["errors"] += int(suite.get("errors"))
         counts["skipped"] += int(suite.get("skipped"))
-        counts["misses"] += sum(1 for skipped in suite.iter("skipped") if skipped.get("type") == "pytest.xfail")
+        counts["misses"] += sum(1 for skipped in suite.iter("skipped") if skipped.get("type") == "pytest.xfail"
+                                and skipped.get("message", "").startswith("listed miss: "))
     if not found:
         raise ValueError(f"{path} holds no test suite")
     counts["skipped"] -= counts["misses"]

@@ -158,12 +158,12 @@ test lsig-wave-broken {a missing, garbled, short-rowed or nan waveform fails} -b
         set handle [open $path w]
         puts -nonewline $handle $text
         close $handle
-        lappend broken [error_of {lsig::read_wave $path}]
+        lappend broken [string map [list $run_folder/ {}] [error_of {lsig::read_wave $path}]]
     }
     lappend broken [string match "lsig: no waveform *" [error_of {lsig::read_wave [file join $run_folder no_such.data]}]]
     join $broken \n
 } -result {lsig: garbled.data line 2 has '1,7', which is not a finite number
-lsig: short.data line 2 has 3 numbers, and a row holds 4
+lsig: short.data line 2 has 3 numbers, and a row has 4
 lsig: nan.data line 2 has 'nan', which is not a finite number
 lsig: empty.data holds no waveform
 1}

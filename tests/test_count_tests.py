@@ -35,6 +35,12 @@ def test_counts_python_listed_miss():
     assert line.endswith("and 7 Python tests (6 passed, 0 failed, 1 listed misses, 0 errors, 0 skipped)")
 
 
+def test_unlisted_xfail_fails():
+    status, line = count("tcl_with_miss.out", "pytest_with_unlisted_xfail.xml")
+    assert status == 1
+    assert line.endswith("and 7 Python tests (6 passed, 0 failed, 0 listed misses, 0 errors, 1 skipped)")
+
+
 def test_plain_skip_fails():
     status, line = count("tcl_with_miss.out", "pytest_with_skip.xml")
     assert status == 1

@@ -69,6 +69,10 @@ class Point:
     data_k: float
     isothermal_error_db: float
 
+    # Row prefix and limit of this proof, which a subclass may change
+    prefix = ROW_PREFIX
+    limit_db = LIMIT_DB
+
     @property
     def msg_error_db(self):
         return self.tool.msg_db - self.data_msg_db
@@ -83,11 +87,12 @@ class Point:
 
     @property
     def is_miss(self):
-        return is_miss(self.msg_error_db) or is_miss(self.gain_error_db)
+        return is_miss(self.msg_error_db, self.limit_db) or is_miss(self.gain_error_db, self.limit_db)
 
     @property
     def key(self):
-        return point_key(self.corner, self.temperature_c, self.configuration, self.current_ma, self.frequency_hz)
+        return point_key(self.corner, self.temperature_c, self.configuration, self.current_ma, self.frequency_hz,
+                         self.prefix)
 
 
 def progress(message):
@@ -99,8 +104,8 @@ def number_text(value):
     return f"{value:g}"
 
 
-def point_key(corner, temperature_c, configuration, current_ma, frequency_hz):
-    return (f"{ROW_PREFIX}{corner}_{temperature_c}C_{configuration}_{number_text(current_ma)}mA_"
+def point_key(corner, temperature_c, configuration, current_ma, frequency_hz, prefix=ROW_PREFIX):
+    return (f"{prefix}{corner}_{temperature_c}C_{configuration}_{number_text(current_ma)}mA_"
             f"{number_text(frequency_hz / 1e9)}GHz")
 
 
@@ -114,8 +119,8 @@ def larger_error(first, second):
     return first if abs(first) >= abs(second) else second
 
 
-def is_miss(error_db):
-    return abs(error_db) > LIMIT_DB
+def is_miss(error_db, limit_db=LIMIT_DB):
+    return abs(error_db) > limit_db
 
 
 def db(ratio):

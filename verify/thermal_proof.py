@@ -36,15 +36,8 @@ VBE_COMMENT = re.compile(r"^# corner .*, VBE ([0-9.]+) V,", re.MULTILINE)
 
 class ThermalPoint(proof.Point):
     # A point of this proof, with its own row name and limit
-
-    @property
-    def is_miss(self):
-        return abs(self.msg_error_db) > LIMIT_DB or abs(self.gain_error_db) > LIMIT_DB
-
-    @property
-    def key(self):
-        return ROW_PREFIX + proof.point_key(self.corner, self.temperature_c, self.configuration, self.current_ma,
-                                            self.frequency_hz)[len(proof.ROW_PREFIX):]
+    prefix = ROW_PREFIX
+    limit_db = LIMIT_DB
 
 
 def progress(message):
@@ -52,7 +45,7 @@ def progress(message):
 
 
 def plan_keys(frequencies_hz=FREQUENCIES_HZ):
-    return {ROW_PREFIX + proof.point_key(corner, temperature, configuration, current, frequency)[len(proof.ROW_PREFIX):]
+    return {proof.point_key(corner, temperature, configuration, current, frequency, ROW_PREFIX)
             for corner, temperature, current in BIASES for configuration in CONFIGURATIONS
             for frequency in frequencies_hz}
 

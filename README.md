@@ -628,7 +628,7 @@ Every target that runs a tool first checks the kit. When `PDK_ROOT` is unset or 
 
 `make test` ends its test part with one line, starting `tests:`, that counts the Tcl tests with their passes, failures, listed misses and skips, and the Python tests with theirs. The step fails the run when a Tcl test fails that is not a listed miss, or when a Python test fails, errs or is skipped.
 
-A Python test case that fails for a known reason is listed in `tests/python_misses`, one line with the file, the test with its case in brackets and the reason. `tests/listed_misses.py` marks such a case as a strict xfail, so pytest counts it as a listed miss and fails the run once it passes. A line that names a case the test does not hold stops the collection.
+A Python test case that fails for a known reason is listed in `tests/python_misses`, one line with the file, the test with its case in brackets and the reason. `tests/listed_misses.py` marks such a case as a strict xfail, so the count takes it as a listed miss and pytest fails the run once it passes. An xfail marked any other way counts as a skip and fails the run. A line that names a case the test does not hold stops the collection.
 
 A test that fails for a known reason stays in the suite and is listed in `tests/misses`. Each line gives the file, the test, how it fails and the reason, as in `extract.test extract-ft result f_T of the .sp data ...`. How it fails is always `result`, which means that the test fails by its own result check. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails the run on a failing test that is not listed, and on a listed test that no longer fails. It also fails the run on a listed test that fails any other way, such as an error in its body, a wrong return code, a failed setup or cleanup, or wrong output, and the file's FAIL line then names the test and the first line of the error. A new bug in a listed test therefore can't hide behind its old reason.
 
