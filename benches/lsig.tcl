@@ -174,7 +174,7 @@ proc ::lsig::read_wave {path} {
     if {![file isfile $path]} {
         error "lsig: no waveform $path, so ngspice wrote none"
     }
-    set rows [dict values [ngspice::read_table $path 4 lsig "a row"]]
+    set rows [dict values [ngspice::read_table $path 4 lsig "a row" 1]]
     if {[llength $rows] < 2} {
         error "lsig: $path holds no waveform"
     }

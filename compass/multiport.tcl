@@ -218,7 +218,7 @@ proc ::drive_compass::multiport::read_sweep {path count} {
     }
     set width [expr {1 + 2 * $count * $count}]
     set rows {}
-    foreach {number words} [ngspice::read_table $path $width multiport "a row of [expr {$count * $count}] S-parameters"] {
+    foreach {number words} [ngspice::read_table $path $width multiport "a row of [expr {$count * $count}] S-parameters" 1] {
         set s {}
         for {set row 0} {$row < $count} {incr row} {
             set entries {}

@@ -103,10 +103,10 @@ proc ::drive_compass::ngspice::finite {value} {
 
 # Read the rows of a table that wrdata wrote
 # Each row must hold width finite numbers, and row names what a row is in
-# messages. A first line in which no word is a number, nan included, is
-# the header of wr_vecnames and is skipped. The result is a list of line
-# numbers and rows.
-proc ::drive_compass::ngspice::read_table {path width who row} {
+# messages. With header set, a first line that starts with a word that is
+# no number is a line of names and is skipped. The result is a list of
+# line numbers and rows.
+proc ::drive_compass::ngspice::read_table {path width who row {header 0}} {
     if {[catch {open $path} handle]} {
         error "$who: can't read $path"
     }
@@ -121,8 +121,8 @@ proc ::drive_compass::ngspice::read_table {path width who row} {
             continue
         }
 
-        # Skip the header of names
-        if {$number == 1 && [lsearch -exact [lmap word $words {string is double -strict $word}] 1] < 0} {
+        # Skip a line of names
+        if {$header && $number == 1 && ![string is double -strict [lindex $words 0]]} {
             continue
         }
         if {[llength $words] != $width} {

@@ -239,15 +239,16 @@ proc table_file {name text} {
     return $path
 }
 
-test read-table-header {a first line of names is skipped and the rows keep their line numbers} -body {
-    ngspice::read_table [table_file header.data "time v(out)\n0 1.5\n\n1e-12 1.6\n"] 2 bench "a row"
+test read-table-header {with header set a first line of names is skipped, and the rows keep their line numbers} -body {
+    ngspice::read_table [table_file header.data "time v(out)\n0 1.5\n\n1e-12 1.6\n"] 2 bench "a row" 1
 } -result {2 {0 1.5} 4 {1e-12 1.6}}
 
-test read-table-refused {a nan first line, a garbled number, a short row and a missing file fail} -body {
-    lmap {name text} {nan.data "nan nan\n0 1.5\n" garbled.data "0 1.5\n1e-12 1,6\n" short.data "0 1.5\n1e-12\n"} {
+test read-table-refused {a line of names without header set, a nan, a garbled number and a short row fail} -body {
+    lmap {name text} {names.data "time v(out)\n0 1.5\n" nan.data "nan nan\n0 1.5\n" garbled.data "0 1.5\n1e-12 1,6\n" \
+            short.data "0 1.5\n1e-12\n"} {
         string map [list $::runs/ {}] [error_of {ngspice::read_table [table_file $name $text] 2 bench "a row"}]
     }
-} -result {{bench: nan.data line 1 has 'nan', which is not a finite number} {bench: garbled.data line 2 has '1,6', which is not a finite number} {bench: short.data line 2 has 1 numbers, and a row has 2}}
+} -result {{bench: names.data line 1 has 'time', which is not a finite number} {bench: nan.data line 1 has 'nan', which is not a finite number} {bench: garbled.data line 2 has '1,6', which is not a finite number} {bench: short.data line 2 has 1 numbers, and a row has 2}}
 
 test read-table-missing {a missing table fails with its path} -body {
     string map [list $::runs/ {}] [error_of {ngspice::read_table [file join $::runs no_such.data] 2 bench "a row"}]
