@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 
 PAIR_RUN := $(BUILD)/run/pair_table
 
-.PHONY: run pair-op study-pair study-trim mc crossings test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof proof-thermal proof-thermal-2g4 count-tests signoff pending clean
+.PHONY: run pair-op study-pair study-trim study-output mc crossings test gnuplot setup kit netlist layout check-layout check-buses study-vcb study-supply study-saturation test-tcl test-python proof proof-thermal proof-thermal-2g4 count-tests signoff pending clean
 
 # Remove a target whose recipe failed, so that a broken netlist or GDS
 # never looks up to date on the next run
@@ -43,6 +43,11 @@ study-pair: netlist layout
 # Tabulate the untrimmed gain and the held-code drift over the corners
 study-trim: netlist | kit
 	tclsh benches/trim_table.tcl $(BUILD)/netlist/driver_2g4.spice $(BUILD)/run/trim_table
+
+# Tabulate OP1dB against supply current for the class-A and pull-down stages
+JOBS ?= 4
+study-output: netlist | kit
+	tclsh benches/output_study.tcl $(BUILD)/run/output_study $(JOBS)
 
 # Run N mismatch samples at tt, 27 C, each at its own trim code, and tabulate them
 N ?= 200

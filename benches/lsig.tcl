@@ -10,9 +10,17 @@ namespace eval ::lsig {
     variable cell driver_2g4
     variable ports {vcc vss inp inn outp outn trim0 trim1 trim2 trim3}
 
+    # Block's instance and the nets on its ports
+    variable instance x1
+    variable nets {vcc 0 inp inn outp outn trim0 trim1 trim2 trim3}
+
     # Source and load, 50 ohm a side and 100 ohm across the outputs
+    # The load floats, so that no DC block of the bench has to settle. A
+    # load that replaces these lines must still present load_ohm across
+    # the outputs, since the output power reads into it.
     variable source_ohm 50
     variable load_ohm 100
+    variable load_lines [list "Rload outp outn $load_ohm"]
 
     # Carrier and the two tones
     variable carrier_hz 2.4e9
@@ -40,6 +48,22 @@ namespace eval ::lsig {
 
     # Periods before the first step and before the tones' window
     variable lead_periods 48
+
+    # Largest mean current of a signal-path capacitor, against its peak
+    # A mean current over whole periods means the capacitor is still
+    # charging, so the run has not reached its steady state.
+    variable capacitor_ratio 0.01
+
+    # Kit capacitor of the block's signal path
+    # The kit's cap_cmim holds R1 from PLUS to node 1 and the capacitance
+    # in C1 from node 1 to MINUS, so its current reads from C1.
+    variable kit_capacitor cap_cmim
+    variable kit_element c1
+
+    # Vectors of every waveform, before those of the probes
+    # The supply column is the branch current of Vcc, negative while the
+    # source delivers current.
+    variable waveform_vectors {v(outp) v(outn) v(reference) vcc#branch}
 
     # Input power of each tone, and the tones' window
     variable tone_dbm -26
@@ -79,8 +103,121 @@ proc ::lsig::testbench {title header netlist supply code} {
         {*}[trim::sources $code $supply] \
         "" \
         "* block under test" \
-        "X1 vcc 0 inp inn outp outn trim0 trim1 trim2 trim3 $cell" \
-        "Rload outp outn $::lsig::load_ohm"]
+        "X1 [join $::lsig::nets] $cell" \
+        {*}$::lsig::load_lines]
+}
+
+# List the capacitor elements of a deck's text, outside its control block
+proc ::lsig::deck_capacitors {deck} {
+    set found {}
+    set control 0
+    foreach line [lrange [split $deck \n] 1 end] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        switch -glob -- $word {
+            .control {
+                set control 1
+            }
+            .endc {
+                set control 0
+            }
+            c* {
+                if {!$control} {
+                    lappend found $word
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# List the block's kit capacitors with a terminal on an output
+# Each comes back as its instance path and its coupled node, the other
+# terminal, which is empty where both terminals sit on the outputs or
+# the other is ground.
+proc ::lsig::block_capacitors {netlist} {
+    variable cell
+    variable nets
+    variable instance
+    variable kit_capacitor
+    set parsed [netlist::read $netlist]
+    if {![dict exists $parsed subckts $cell]} {
+        error "lsig: $netlist has no subcircuit $cell"
+    }
+
+    # Place the block on the bench's nets
+    set map [dict create]
+    foreach port [dict get $parsed subckts $cell ports] net $nets {
+        dict set map $port $net
+    }
+
+    # Keep the capacitors that touch an output
+    # netlist::devices refuses a block without the device, and a block
+    # without an output capacitor is a valid block here, so the walk is
+    # called directly.
+    set found {}
+    foreach device [netlist::walk $parsed $cell $map $instance $kit_capacitor 2 {}] {
+        lassign $device path nodes
+        set others [lmap node $nodes {expr {$node in {outp outn} ? [continue] : $node}}]
+        if {[llength $others] == [llength $nodes]} {
+            continue
+        }
+        set node [lindex $others 0]
+        lappend found [list $path [expr {$node eq "0" ? "" : $node}]]
+    }
+    return $found
+}
+
+# Give the probes of a deck: its signal-path capacitors and coupled nodes
+# Each kind is a dict of names and the ngspice vectors that read them.
+proc ::lsig::probes {netlist deck} {
+    variable kit_element
+    set capacitors [dict create]
+    foreach name [deck_capacitors $deck] {
+        dict set capacitors $name "@$name\[i\]"
+    }
+    set nodes [dict create]
+    foreach found [block_capacitors $netlist] {
+        lassign $found name node
+        dict set capacitors $name "@c.$name.$kit_element\[i\]"
+        if {$node ne ""} {
+            dict set nodes $node "v($node)"
+        }
+    }
+    return [dict create capacitors $capacitors nodes $nodes]
+}
+
+# Give the probes of a deck without any
+proc ::lsig::no_probes {} {
+    return [dict create capacitors {} nodes {}]
+}
+
+# List the vectors of a waveform with its probes, after the time
+proc ::lsig::columns {probes} {
+    variable waveform_vectors
+    return [concat $waveform_vectors [dict values [dict get $probes capacitors]] [dict values [dict get $probes nodes]]]
+}
+
+# Give the column of a probe in a row, the time being column 0
+proc ::lsig::column {probes kind name} {
+    variable waveform_vectors
+    set position [lsearch -exact [dict keys [dict get $probes $kind]] $name]
+    if {$position < 0} {
+        error "lsig: the probes hold no $name among their $kind"
+    }
+    set index [expr {1 + [llength $waveform_vectors] + $position}]
+    if {$kind eq "nodes"} {
+        incr index [dict size [dict get $probes capacitors]]
+    }
+    return $index
+}
+
+# Write the control block of a transient and its waveform
+# A save list drops every vector it leaves out, so it names each one that
+# wrdata writes.
+proc ::lsig::control_lines {probes tran data} {
+    set vectors [join [columns $probes]]
+    return [list ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=9" "save $vectors" $tran \
+        "linearize $vectors" "wrdata $data $vectors" ".endc" ".end"]
 }
 
 # Write the deck of the inputs' bias, with the inputs open as AC coupling leaves them
@@ -142,11 +279,9 @@ proc ::lsig::steps_deck {header netlist supply code biases} {
     }
     set lines [testbench "driver_2g4 large-signal steps" $header $netlist $supply $code]
     lappend lines "" "* envelope and drive" "Venvelope envelope 0 pwl([join $points { }])" \
-        {*}[drive_lines $biases "v(envelope) * sin(2 * pi * $carrier_hz * time)"] {*}[reference_lines] \
-        ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=9" \
-        [format "tran %.6e %.6e 0 %.6e" $step $stop $largest] \
-        "linearize v(outp) v(outn) v(reference)" \
-        "wrdata lsig_steps.data v(outp) v(outn) v(reference)" ".endc" ".end"
+        {*}[drive_lines $biases "v(envelope) * sin(2 * pi * $carrier_hz * time)"] {*}[reference_lines]
+    set probes [probes $netlist [join $lines \n]]
+    lappend lines {*}[control_lines $probes [format "tran %.6e %.6e 0 %.6e" $step $stop $largest] lsig_steps.data]
     return "[join $lines \n]\n"
 }
 
@@ -161,20 +296,22 @@ proc ::lsig::tones_deck {header netlist supply code biases} {
     lassign $tones_hz first second
     set drive "$volt * (sin(2 * pi * $first * time) + sin(2 * pi * $second * time))"
     set lines [testbench "driver_2g4 two tones" $header $netlist $supply $code]
-    lappend lines "" "* two tones" {*}[drive_lines $biases $drive] {*}[reference_lines] \
-        ".control" "set num_threads=1" "set wr_singlescale" "option numdgt=9" \
-        [format "tran %.6e %.6e 0 %.6e" $step [expr {$lead + $tone_window}] $largest] \
-        "linearize v(outp) v(outn) v(reference)" \
-        "wrdata lsig_tones.data v(outp) v(outn) v(reference)" ".endc" ".end"
+    lappend lines "" "* two tones" {*}[drive_lines $biases $drive] {*}[reference_lines]
+    set probes [probes $netlist [join $lines \n]]
+    lappend lines {*}[control_lines $probes [format "tran %.6e %.6e 0 %.6e" $step [expr {$lead + $tone_window}] $largest] \
+        lsig_tones.data]
     return "[join $lines \n]\n"
 }
 
-# Read a waveform that wrdata wrote: time and three voltages a row
-proc ::lsig::read_wave {path} {
+# Read a waveform that wrdata wrote: the time and a value of each column a row
+proc ::lsig::read_wave {path {probes ""}} {
+    if {$probes eq ""} {
+        set probes [no_probes]
+    }
     if {![file isfile $path]} {
         error "lsig: no waveform $path, so ngspice wrote none"
     }
-    set rows [dict values [ngspice::read_table $path 4 lsig "a row" 1]]
+    set rows [dict values [ngspice::read_table $path [expr {1 + [llength [columns $probes]]}] lsig "a row" 1]]
     if {[llength $rows] < 2} {
         error "lsig: $path holds no waveform"
     }
@@ -216,6 +353,95 @@ proc ::lsig::common_mean {rows first count} {
     return [expr {$sum / $count}]
 }
 
+# Take the samples of one column over a window, each a finite number
+proc ::lsig::samples {rows column first count name} {
+    if {$first < 0 || $first + $count > [llength $rows]} {
+        error "lsig: the waveform ends before the window of $name"
+    }
+    set values {}
+    foreach row [lrange $rows $first [expr {$first + $count - 1}]] {
+        set time [format %.4f [expr {[lindex $row 0] * 1e9}]]
+        if {$column >= [llength $row]} {
+            error "lsig: the waveform holds no column for $name at $time ns"
+        }
+        set value [lindex $row $column]
+        if {![ngspice::finite $value]} {
+            error "lsig: $name reads '$value' at $time ns, which is not a finite number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Take the mean of a list of numbers
+proc ::lsig::mean {values} {
+    return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
+}
+
+# Check that no signal-path capacitor carries a mean current over a window
+# The window holds whole periods, where a settled capacitor carries no
+# mean current. The worst capacitor by its ratio of mean to peak is
+# named, and comes back as its name, mean and peak in A and the ratio.
+proc ::lsig::check_capacitors {rows probes first count where} {
+    variable capacitor_ratio
+    set worst {}
+    foreach name [dict keys [dict get $probes capacitors]] {
+        set values [samples $rows [column $probes capacitors $name] $first $count "the current of $name"]
+        set mean [mean $values]
+        set peak [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+        set ratio [expr {$peak > 0.0 ? abs($mean) / $peak : 0.0}]
+        if {$worst eq "" || $ratio > [lindex $worst 3]} {
+            set worst [list $name $mean $peak $ratio]
+        }
+    }
+    if {$worst eq ""} {
+        return {}
+    }
+    lassign $worst name mean peak ratio
+    if {!($ratio <= $capacitor_ratio)} {
+        error [format "lsig: %s the capacitor %s carries a mean current of %.4f mA against a peak of %.4f mA,\
+            a ratio of %.4f over the limit of %.4g, so it has not settled" \
+            $where $name [expr {$mean * 1e3}] [expr {$peak * 1e3}] $ratio $capacitor_ratio]
+    }
+    return $worst
+}
+
+# Check that each coupled node has settled over a window
+# The means over the window's two halves must agree within settle_volt,
+# as the output common mode must.
+proc ::lsig::check_nodes {rows probes first count where} {
+    variable settle_volt
+    variable measure_periods
+    set half [expr {$count / 2}]
+    foreach name [dict keys [dict get $probes nodes]] {
+        set column [column $probes nodes $name]
+        set earlier [mean [samples $rows $column $first $half "the coupled node $name"]]
+        set later [mean [samples $rows $column [expr {$first + $half}] $half "the coupled node $name"]]
+        set drift [expr {$later - $earlier}]
+        if {!(abs($drift) <= $settle_volt)} {
+            error [format "lsig: %s the coupled node %s moves %.3f mV between the last two groups of %d periods" \
+                $where $name [expr {$drift * 1e3}] [expr {$measure_periods / 2}]]
+        }
+    }
+}
+
+# Take the supply current over a window in mA, positive into the block
+proc ::lsig::supply_current {rows first count} {
+    variable waveform_vectors
+    set column [expr {1 + [lsearch -exact $waveform_vectors vcc#branch]}]
+    return [expr {-1e3 * [mean [samples $rows $column $first $count "the supply current"]]}]
+}
+
+# Print the worst capacitor of a run
+proc ::lsig::print_worst {worst where} {
+    if {$worst eq ""} {
+        return
+    }
+    lassign $worst name mean peak ratio
+    puts [format "lsig: %s the worst capacitor is %s, %.4f mA mean against %.4f mA peak, a ratio of %.5f" \
+        $where $name [expr {$mean * 1e3}] [expr {$peak * 1e3}] $ratio]
+}
+
 # Check the reference sine over a window
 proc ::lsig::check_reference {rows first count frequency} {
     variable reference_volt
@@ -229,25 +455,38 @@ proc ::lsig::check_reference {rows first count frequency} {
 }
 
 # Reduce the stepped run to the output power of each step
-# Each step gives its available input power and its output power into
-# the 100 ohm load, from the fundamental over its last periods.
-proc ::lsig::reduce_steps {rows} {
+# Each step gives its available input power, its output power into the
+# 100 ohm load, from the fundamental over its last periods, and the
+# block's supply current in mA over the same periods.
+proc ::lsig::reduce_steps {rows {probes ""}} {
     variable carrier_hz
     variable samples_per_period
     variable settle_periods
     variable measure_periods
     variable load_ohm
     variable settle_volt
+    if {$probes eq ""} {
+        set probes [no_probes]
+    }
     set timing [timing]
     dict with timing {}
     set count [expr {$measure_periods * $samples_per_period}]
     set half [expr {$count / 2}]
     set start $lead
     set table {}
+    set worst {}
     foreach dbm [steps] {
         set first [index_at $rows [expr {$start + $settle_periods * $period}] $step]
         index_at $rows [expr {$start + $settle_periods * $period + ($count - 1) * $step}] $step
         check_reference $rows $first $count $carrier_hz
+
+        # Check the capacitors and coupled nodes
+        set where [format "at %.1f dBm" $dbm]
+        set found [check_capacitors $rows $probes $first $count $where]
+        if {$found ne "" && ($worst eq "" || [lindex $found 3] > [lindex $worst 3])} {
+            set worst [linsert $found end $where]
+        }
+        check_nodes $rows $probes $first $count $where
 
         # Check that the output common mode has settled
         set drift [expr {[common_mean $rows [expr {$first + $half}] $half] - [common_mean $rows $first $half]}]
@@ -260,8 +499,11 @@ proc ::lsig::reduce_steps {rows} {
             error [format "lsig: at %.1f dBm the output has no fundamental" $dbm]
         }
         set output_dbm [expr {10.0 * log10($volt ** 2 / (2.0 * $load_ohm) / 1e-3)}]
-        lappend table [list $dbm $output_dbm]
+        lappend table [list $dbm $output_dbm [supply_current $rows $first $count]]
         set start [expr {$start + $step_length}]
+    }
+    if {$worst ne ""} {
+        print_worst [lrange $worst 0 3] "over the steps, [lindex $worst 4],"
     }
     return $table
 }
@@ -299,21 +541,62 @@ proc ::lsig::compression {table} {
         $largest [lindex $table end 0]]
 }
 
+# Interpolate the supply current of a table of steps at an input power
+# The two steps around the power give a straight line, as they give the
+# compression point.
+proc ::lsig::supply_at {table input} {
+    set previous ""
+    foreach row $table {
+        lassign $row power output supply
+        if {![ngspice::finite $power] || ![ngspice::finite $supply]} {
+            error "lsig: the step '$row' has no input power and supply current"
+        }
+        if {$previous ne ""} {
+            lassign $previous last_power last_supply
+            if {$last_power <= $input && $input <= $power} {
+                return [expr {$last_supply + ($supply - $last_supply) * ($input - $last_power) / ($power - $last_power)}]
+            }
+        }
+        set previous [list $power $supply]
+    }
+    error [format "lsig: no two steps lie around %.2f dBm of input" $input]
+}
+
+# Take the largest output power of a table of steps
+proc ::lsig::saturation {table} {
+    if {[llength $table] == 0} {
+        error "lsig: a table without steps has no saturated power"
+    }
+    set outputs [lmap row $table {lindex $row 1}]
+    foreach output $outputs {
+        if {![ngspice::finite $output]} {
+            error "lsig: the output power '$output' is not a finite number"
+        }
+    }
+    return [tcl::mathfunc::max {*}$outputs]
+}
+
 # Reduce the two tones to the output intercept
 # OIP3 takes the mean output of the tones and the larger of the two
 # products, which gives the lower intercept.
-proc ::lsig::reduce_tones {rows} {
+# The tones' envelope beats through the window, so its halves differ by
+# design and the coupled nodes' drift is checked on the steps alone.
+proc ::lsig::reduce_tones {rows {probes ""}} {
     variable tones_hz
     variable products_hz
     variable tone_window
     variable load_ohm
     variable carrier_hz
+    if {$probes eq ""} {
+        set probes [no_probes]
+    }
     set timing [timing]
     dict with timing {}
     set first [index_at $rows $lead $step]
     set count [expr {int(round($tone_window / $step))}]
     index_at $rows [expr {$lead + ($count - 1) * $step}] $step
     set reference [check_reference $rows $first $count $carrier_hz]
+    print_worst [check_capacitors $rows $probes $first $count "in the tones' window"] "in the tones' window"
     set powers {}
     foreach frequency [concat $tones_hz $products_hz] {
         set volt [amplitude $rows differential $frequency $first $count]
@@ -327,6 +610,18 @@ proc ::lsig::reduce_tones {rows} {
     set product [expr {max($product_low, $product_high)}]
     return [dict create tone_dbm $tone product_dbm $product oip3_dbm [expr {$tone + ($tone - $product) / 2.0}] \
         reference_db $reference]
+}
+
+# Print the capacitors and coupled nodes of a run, or that it has none
+proc ::lsig::print_probes {probes} {
+    set capacitors [dict keys [dict get $probes capacitors]]
+    set nodes [dict keys [dict get $probes nodes]]
+    if {[llength $capacitors] == 0} {
+        puts "lsig: no capacitor in the signal path, so the mean-current check has nothing to read"
+        return
+    }
+    puts [format "lsig: %d capacitors in the signal path (%s), %d coupled nodes%s" [llength $capacitors] \
+        [join $capacitors {, }] [llength $nodes] [expr {[llength $nodes] > 0 ? " ([join $nodes {, }])" : ""}]]
 }
 
 # Run the bench in a folder
@@ -345,6 +640,11 @@ proc ::lsig::run {header netlist folder supply code} {
     set biases [list [dict get $values bias_p] [dict get $values bias_n]]
     puts [format "lsig: inputs at %.4f and %.4f V" {*}$biases]
 
+    # Name the capacitors and coupled nodes that the steady-state checks read
+    set deck [steps_deck $header $netlist $supply $code $biases]
+    set probes [probes $netlist $deck]
+    print_probes $probes
+
     # Run the steps
     set timing [timing]
     puts [format "lsig: %d steps from %g to %g dBm, %.1f ns" [llength [steps]] [lindex [steps] 0] [lindex [steps] end] \
@@ -352,9 +652,11 @@ proc ::lsig::run {header netlist folder supply code} {
     set started [clock milliseconds]
     set data [file join $folder lsig_steps.data]
     file delete $data
-    ngspice::run [ngspice::write_deck $folder lsig_steps.sp [steps_deck $header $netlist $supply $code $biases]]
-    set table [reduce_steps [read_wave $data]]
+    ngspice::run [ngspice::write_deck $folder lsig_steps.sp $deck]
+    set table [reduce_steps [read_wave $data $probes] $probes]
     set point [compression $table]
+    dict set point idd_p1db_ma [supply_at $table [dict get $point ip1db_dbm]]
+    dict set point psat_dbm [saturation $table]
     puts [format "lsig: steps ran in %.1f s, small-signal gain %.3f dB, input P1dB %.2f dBm" \
         [expr {([clock milliseconds] - $started) / 1e3}] [dict get $point gain_db] [dict get $point ip1db_dbm]]
 
@@ -362,8 +664,10 @@ proc ::lsig::run {header netlist folder supply code} {
     set started [clock milliseconds]
     set data [file join $folder lsig_tones.data]
     file delete $data
-    ngspice::run [ngspice::write_deck $folder lsig_tones.sp [tones_deck $header $netlist $supply $code $biases]]
-    set tones [reduce_tones [read_wave $data]]
+    set deck [tones_deck $header $netlist $supply $code $biases]
+    set probes [probes $netlist $deck]
+    ngspice::run [ngspice::write_deck $folder lsig_tones.sp $deck]
+    set tones [reduce_tones [read_wave $data $probes] $probes]
     puts [format "lsig: tones ran in %.1f s, %.2f dBm a tone out, products at %.2f dBm, reference sine read %+.4f dB off" \
         [expr {([clock milliseconds] - $started) / 1e3}] [dict get $tones tone_dbm] [dict get $tones product_dbm] \
         [dict get $tones reference_db]]
@@ -374,10 +678,11 @@ proc ::lsig::run {header netlist folder supply code} {
 proc ::lsig::report {result} {
     set lines {}
     foreach row [dict get $result table] {
-        lassign $row input output
-        lappend lines [format "lsig: step %.1f dBm in, %.3f dBm out, gain %.3f dB" $input $output [expr {$output - $input}]]
+        lassign $row input output supply
+        lappend lines [format "lsig: step %.1f dBm in, %.3f dBm out, gain %.3f dB, supply %.3f mA" \
+            $input $output [expr {$output - $input}] $supply]
     }
-    foreach name {op1db_dbm oip3_dbm} {
+    foreach name {op1db_dbm idd_p1db_ma psat_dbm oip3_dbm} {
         set value [dict get $result $name]
         if {![ngspice::finite $value]} {
             error "lsig: $name is '$value', not a finite number"

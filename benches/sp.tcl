@@ -32,7 +32,7 @@ namespace eval ::sp {
     variable gain_hz 2.4e9
 
     # Figures, in the order printed
-    variable names {gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min nf_db idd_ma vce_max_v vout_offset_mv trim_code trim_margin_codes}
+    variable names {gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min zout_real_min_ohm nf_db idd_ma vce_max_v vout_offset_mv trim_code trim_margin_codes}
 
     # Temperature of the source in the noise figure
     variable noise_kelvin 290.0
@@ -251,6 +251,15 @@ proc ::sp::mu {mode s} {
     return [invariants::mu s [$mode $s]]
 }
 
+# Give the real part of the differential output impedance of one S matrix
+# The differential reference is twice the port's.
+proc ::sp::zout_real {s} {
+    variable reference_ohm
+    set s22 [lindex [sdd $s] 3]
+    set z [complex::div [complex::add [complex::make 1.0] $s22] [complex::sub [complex::make 1.0] $s22] "1 - Sdd22"]
+    return [expr {2.0 * $reference_ohm * [complex::re $z]}]
+}
+
 # Reduce the sweep to the bench's S-parameter figures
 proc ::sp::figures {rows} {
     variable start_hz
@@ -284,10 +293,10 @@ proc ::sp::figures {rows} {
     dict set result s11_max_hz $frequency
 
     # Take the least k and mu of each mode over the whole sweep
-    foreach {name command} {k_min {k sdd} mu_min {mu sdd} cm_k_min {k scc} cm_mu_min {mu scc}} {
+    foreach {name command} {k_min {k sdd} mu_min {mu sdd} cm_k_min {k scc} cm_mu_min {mu scc} zout_real_min_ohm zout_real} {
         lassign [extreme $rows least $command] value frequency
         dict set result $name $value
-        dict set result [string map {_min _hz} $name] $frequency
+        dict set result [string map {_min_ohm _hz _min _hz} $name] $frequency
     }
     return $result
 }
@@ -304,7 +313,8 @@ proc ::sp::report {result {names ""}} {
     lappend lines [format "sp: largest VCE %.4f V in %s, collector %s at %.4f V, base %s at %.4f V, emitter %s at %.4f V" \
         [dict get $result vce_max_v] $device [lindex $nodes 0] $collector [lindex $nodes 1] $base [lindex $nodes 2] $emitter]
     lappend lines [format "sp: largest Sdd11 at %.1f GHz" [expr {[dict get $result s11_max_hz] / 1e9}]]
-    foreach {name label} {k_hz "least k" mu_hz "least mu" cm_k_hz "least common-mode k" cm_mu_hz "least common-mode mu"} {
+    foreach {name label} {k_hz "least k" mu_hz "least mu" cm_k_hz "least common-mode k" cm_mu_hz "least common-mode mu"
+            zout_real_hz "least real part of the differential output impedance"} {
         lappend lines [format "sp: %s at %.1f GHz" $label [expr {[dict get $result $name] / 1e9}]]
     }
     foreach name $names {

@@ -286,23 +286,31 @@ comes from ``design/driver_2g4/sizes.tcl``.
      - divider RIB1 and RIB2 with the cmim CIB of 2 pF
      - 1.35 V
    * - degeneration
-     - RE, rppd 20 x 1.685 um, between EP and EN
-     - 25.4 ohm
+     - RE, rppd 20 x 2 um, between EP and EN
+     - 29.5 ohm
    * - tails
      - per side a fixed sg13_hv_nmos of 24 units and bits of 1, 2, 4 and 8
        units, each bit behind a switch on TRIM0 to TRIM3
      - (24 + code) units of about 0.1 mA
    * - loads
-     - RLP and RLN, rppd 4 x 2.66 um
-     - 190 ohm
+     - RLP and RLN, rppd 4 x 2.5 um
+     - 180 ohm
    * - CB bases
      - divider RVB1 and RVB2 into vcb_filter with the cmim CVB of 2 pF,
        and the damping rppd RVD from vcb_filter to the bases
      - 2.38 V, 500 ohm of damping
    * - followers
      - QFP and QFN, npn13G2 of Nx = 4, collectors through RDP and RDN,
-       sinks MFP and MFN of 41 units
-     - 4.44 mA each, 70 ohm drop resistors
+       DC sinks MFP and MFN of 13 units
+     - 1.4 mA in each sink, 70 ohm drop resistors
+   * - output pull-downs
+     - MPDP on OUTP and MPDN on OUTN, sg13_hv_nmos of 200/0.45 um in 20
+       fingers. The cmim CPDP of 22 x 22 um couples OUTN to the gate of
+       MPDP, and CPDN couples OUTP to the gate of MPDN. RPDP and RPDN,
+       rppd 2 x 2 um, bias the gates from pd_bias, the diode-connected
+       replica MPDB of 36/0.45 um. MP8 and MP9 feed the replica four times
+       the follower mirror's unit current
+     - see section The output pull-down
    * - PTAT reference
      - QREF and 8 units QPTAT1 to QPTAT8 over RPTAT, pmos mirror MP1 and
        MP2, RC2 in the collector of the 8 units
@@ -337,115 +345,131 @@ left the tails 0.36 V of headroom at code 15.
 
 The flat reference takes about the share of each current that cancels
 their slopes at 27 C. Its current rises by 5.6 percent from 0 to 85 C,
-and the follower sinks carry 4.37, 4.44 and 4.57 mA at
-tt and 0, 27 and 85 C, while the tails' reference carries 95, 105 and 126
-uA. Both follow the resistor corner, so the fast corner raises them by
-about a tenth. These figures come from ``.op`` runs of the schematic
-netlist at code 8, the same runs that ``tests/test_driver_idd.py``
-makes.
+while the tails' reference carries 95, 105 and 126 uA at tt and 0, 27
+and 85 C. Both follow the resistor corner, so the fast corner raises them
+by about a tenth. These figures come from ``.op`` runs of the schematic
+netlist at code 8 before the output pull-down, which takes its replica's
+feed from the same flat reference.
 
 Figures of the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table comes from ``signoff sim signoff/driver_2g4.toml sp --schematic
---samples 0`` from before the calibration, when the bench held code 8 of
-``sizes.tcl``, the code nearest 16.0 dB at tt, 27 C, at every corner.
-``--at code=8`` holds that code now, and ``make study-trim`` on this
-commit gives the same gains at code 8. Section Trim calibration and
-common-mode kick gives the gains at the calibrated codes.
+The table comes from ``signoff run signoff/driver_2g4.toml --only spec``
+on the schematic with the output pull-down, each corner at the code of
+its calibration at 27 C held at 0 and 85 C.
 
-.. list-table:: driver_2g4 schematic at code 8
+.. list-table:: driver_2g4 schematic at the code of the calibration at 27 C
    :header-rows: 1
 
    * - corner, temperature
+     - code
      - gain_db
      - s11_max_db
      - k_min
      - mu_min
      - cm_mu_min
+     - zout_real_min_ohm
      - idd_ma
      - vce_max_v
    * - tt, 0 C
-     - 16.06
-     - -23.69
-     - 121.9
-     - 1.85
-     - 1.83
-     - 15.68
+     - 8
+     - 16.11
+     - -24.12
+     - 270.5
+     - 1.68
+     - 1.66
+     - 26.0
+     - 16.02
      - 1.355
    * - tt, 27 C
+     - 8
      - 16.00
-     - -23.62
-     - 116.1
-     - 1.89
-     - 1.86
-     - 16.45
+     - -24.05
+     - 261.9
+     - 1.68
+     - 1.69
+     - 26.0
+     - 16.65
      - 1.249
    * - tt, 85 C
-     - 15.88
-     - -23.45
-     - 104.9
-     - 1.99
-     - 1.96
-     - 18.08
-     - 1.258
+     - 8
+     - 15.75
+     - -23.88
+     - 245.1
+     - 1.68
+     - 1.78
+     - 26.0
+     - 18.04
+     - 1.231
    * - slow, 0 C
-     - 15.95
-     - -21.34
-     - 105.1
-     - 2.10
-     - 2.05
-     - 14.40
+     - 8
+     - 16.14
+     - -21.64
+     - 246.2
+     - 1.65
+     - 1.80
+     - 25.3
+     - 14.67
      - 1.339
    * - slow, 27 C
-     - 15.89
-     - -21.30
-     - 100.4
-     - 2.15
-     - 2.10
-     - 15.10
-     - 1.231
-   * - slow, 85 C
-     - 15.74
-     - -21.15
-     - 91.5
-     - 2.28
-     - 2.21
-     - 16.56
-     - 1.272
-   * - fast, 0 C
-     - 16.10
-     - -22.98
-     - 153.8
+     - 8
+     - 16.01
+     - -21.60
+     - 238.4
      - 1.65
-     - 1.64
-     - 17.21
+     - 1.85
+     - 25.3
+     - 15.26
+     - 1.236
+   * - slow, 85 C
+     - 8
+     - 15.73
+     - -21.45
+     - 224.3
+     - 1.65
+     - 1.96
+     - 25.3
+     - 16.51
+     - 1.244
+   * - fast, 0 C
+     - 9
+     - 16.10
+     - -23.27
+     - 308.7
+     - 1.67
+     - 1.53
+     - 25.2
+     - 17.79
      - 1.409
    * - fast, 27 C
-     - 16.05
-     - -22.91
-     - 146.7
-     - 1.68
-     - 1.67
-     - 18.06
+     - 9
+     - 15.99
+     - -23.21
+     - 299.7
+     - 1.71
+     - 1.56
+     - 26.4
+     - 18.51
      - 1.302
    * - fast, 85 C
-     - 15.93
-     - -22.82
-     - 132.2
-     - 1.76
-     - 1.74
-     - 19.86
-     - 1.240
+     - 9
+     - 15.76
+     - -23.12
+     - 280.6
+     - 1.70
+     - 1.64
+     - 26.5
+     - 20.09
+     - 1.235
 
 Every row of the specification that the ``sp`` bench measures holds on
-the schematic at every corner and temperature at code 8. The gain spans
-15.74 to 16.10 dB untrimmed, and it falls by 0.12 to 0.21 dB from 0 to
-85 C at the held code. The largest VCE, 1.409 V at fast, 0 C, is one of
-the 8 PTAT units. ``signoff sim signoff/driver_2g4.toml sp --corner tt
---schematic --samples 0`` with ``--at code=0`` and ``--at code=15`` gives
-14.98 and 16.62 dB at 27 C, so the DAC spans 1.64 dB at about 0.11 dB a
-code.
+the schematic at every corner and temperature. The gain lies from 15.73
+to 16.14 dB and falls by 0.33 to 0.41 dB from 0 to 85 C at the held
+code. The largest VCE, 1.409 V at fast, 0 C, is one of the 8 PTAT units.
+The least real part of the differential output impedance, 25.2 ohm at
+fast, 0 C, shows that the pull-downs' cross-coupled drive leaves the
+output a positive resistance up to 30 GHz. The supply current reaches
+20.09 mA at fast, 85 C, within the budget's 20.5 mA.
 
 Supply impedance
 ~~~~~~~~~~~~~~~~
@@ -511,9 +535,9 @@ the ringing in a transient.
      - 45.5 pF of the decoupling sits behind a 12 ohm rppd, beside 11.4 pF
        direct.
      - ``make study-supply``: a peak of 12.25 ohm at 0.827 GHz with a Q of
-       0.80. The ``cm_kick`` bench, whose test fits a Q of 1.16 to the
-       block's rail against 10.44 for a copy with a plain cmim (section
-       Trim calibration and common-mode kick).
+       0.80. The ``cm_kick`` bench, whose test finds no ringing to fit on
+       the block's rail and a Q of 5.60 for a copy with a plain cmim
+       (section Trim calibration and common-mode kick).
    * - R18
      - The model's own vbe and vbc read a device at 1.55 V as 1.39 V.
      - high
@@ -533,9 +557,10 @@ runs the sp bench at 27 C for the corner or mismatch sample, bisects
 over the 16 codes towards 16.0 dB and ends on the nearest code, and the
 sp, startup and cm_kick benches hold that code at 0, 27 and 85 C.
 
-The first table comes from ``make study-trim`` on this commit's schematic.
-Each code moves the gain by 0.109 to 0.110 dB, under the budget's 0.2 dB
-step, and the 15 codes span 1.63 to 1.65 dB.
+The first table comes from ``make study-trim`` on the schematic with the
+output pull-down, RE of 29.5 ohm and RL of 180 ohm. Each code moves the
+gain by 0.101 to 0.102 dB, under the budget's 0.2 dB step, and the 15
+codes span 1.51 to 1.53 dB.
 
 .. list-table:: Untrimmed gain in dB at 2.4 GHz
    :header-rows: 1
@@ -548,69 +573,73 @@ step, and the 15 codes span 1.63 to 1.65 dB.
      - code 15
    * - tt
      - 0 C
-     - 15.032
-     - 15.946
-     - 16.058
-     - 16.677
+     - 15.167
+     - 16.009
+     - 16.114
+     - 16.685
    * - tt
      - 27 C
-     - 14.980
-     - 15.893
+     - 15.055
+     - 15.896
+     - 16.001
+     - 16.571
+   * - tt
+     - 85 C
+     - 14.805
+     - 15.644
+     - 15.749
+     - 16.317
+   * - slow
+     - 0 C
+     - 15.194
+     - 16.032
+     - 16.137
+     - 16.707
+   * - slow
+     - 27 C
+     - 15.068
+     - 15.905
+     - 16.010
+     - 16.581
+   * - slow
+     - 85 C
+     - 14.781
+     - 15.620
+     - 15.726
+     - 16.304
+   * - fast
+     - 0 C
+     - 15.048
+     - 15.899
      - 16.005
-     - 16.623
-   * - tt
-     - 85 C
-     - 14.857
-     - 15.767
-     - 15.878
-     - 16.491
-   * - slow
-     - 0 C
-     - 14.928
-     - 15.838
-     - 15.950
-     - 16.569
-   * - slow
-     - 27 C
-     - 14.869
-     - 15.778
-     - 15.890
-     - 16.509
-   * - slow
-     - 85 C
-     - 14.721
-     - 15.629
-     - 15.742
-     - 16.362
-   * - fast
-     - 0 C
-     - 15.070
-     - 15.990
-     - 16.103
-     - 16.724
+     - 16.578
    * - fast
      - 27 C
-     - 15.017
-     - 15.936
-     - 16.048
-     - 16.668
+     - 14.947
+     - 15.795
+     - 15.901
+     - 16.473
    * - fast
      - 85 C
-     - 14.899
-     - 15.813
-     - 15.925
-     - 16.537
+     - 14.723
+     - 15.566
+     - 15.671
+     - 16.239
 
 Both rails keep a margin. The search ends on code 8 or 9 at every corner,
-6 or 7 codes from the nearer rail, and on codes 4 to 11 for the 20
-mismatch samples. At 27 C code 15 lies 0.51 dB above 16.0 dB at the slow
-corner and code 0 lies 1.03 dB below it at the fast corner, so the trim
-still reaches 16.0 dB with an extraction loss of up to 0.51 dB at the
-corners. At the crossing of res bcs and hbt wcs it reaches only 15.74 dB
-on code 15 (section Crossings).
+6 or 7 codes from the nearer rail, and on codes 5 to 11 for the 20
+mismatch samples. At 27 C code 15 lies 0.47 dB above 16.0 dB at the fast
+corner and code 0 lies at least 0.93 dB below it, so the trim
+still reaches 16.0 dB with an extraction loss of up to 0.47 dB at the
+corners. Section Crossings gives the resistor and transistor crossings.
 
-The second table comes from the same run. The drift at the held code lies
-within the budget's 0.25 dB at every corner, largest at slow, 85 C.
+The second table comes from the same run. The drift at the held code
+from 27 C to 85 C reaches -0.284 dB at slow, 85 C and -0.252 dB at tt,
+past the budget's 0.25 dB. Before the pull-down it was -0.148 dB at
+most. The pull-down's current is flat, and its transconductance falls
+with the mobility as the temperature rises, so the cross-coupled gain
+boost falls too. The gain window still holds, at 15.726 dB, and the
+excess stays open as ``brief:budget:gain_drift``.
 
 .. list-table:: Gain at the code held from 27 C
    :header-rows: 1
@@ -624,25 +653,25 @@ within the budget's 0.25 dB at every corner, largest at slow, 85 C.
      - drift to 85 C
    * - tt
      - 8
-     - 16.058 dB
-     - 16.005 dB
-     - 15.878 dB
-     - +0.053 dB
-     - -0.127 dB
+     - 16.114 dB
+     - 16.001 dB
+     - 15.749 dB
+     - +0.113 dB
+     - -0.252 dB
    * - slow
-     - 9
-     - 16.051 dB
-     - 15.991 dB
-     - 15.843 dB
-     - +0.060 dB
-     - -0.148 dB
-   * - fast
      - 8
-     - 16.103 dB
-     - 16.048 dB
-     - 15.925 dB
-     - +0.054 dB
-     - -0.123 dB
+     - 16.137 dB
+     - 16.010 dB
+     - 15.726 dB
+     - +0.127 dB
+     - -0.284 dB
+   * - fast
+     - 9
+     - 16.098 dB
+     - 15.994 dB
+     - 15.765 dB
+     - +0.104 dB
+     - -0.230 dB
 
 ``signoff run`` on the schematic gives the same codes and gains through
 the sp bench, and the 20 mismatch samples at tt, 27 C lie from 15.95 to
@@ -658,106 +687,903 @@ is the peak of the supply impedance. The table comes from the same
    :header-rows: 1
 
    * - corner
-     - slowest mode
+     - slowest mode at 27 C
      - cm_decay_ratio at 0 C
      - at 27 C
      - at 85 C
    * - tt
-     - 0.820 GHz
-     - 0.000718
-     - 0.000713
-     - 0.000722
+     - 0.809 GHz
+     - 0.000785
+     - 0.000780
+     - 0.000795
    * - slow
-     - 0.839 GHz
-     - 0.000804
-     - 0.000797
-     - 0.000804
+     - 0.836 GHz
+     - 0.000913
+     - 0.000902
+     - 0.000912
    * - fast
-     - 0.774 GHz
-     - 0.000569
-     - 0.000561
-     - 0.000571
+     - 0.749 GHz
+     - 0.000568
+     - 0.000567
+     - 0.000593
 
 The row's 0.1 holds by three orders of magnitude, but the figure does not
 tell the block from a copy whose decoupling is a plain cmim. In
 ``tests/cm_kick.test`` at tt, 27 C the copy's rail rings at 0.47 GHz with
-a fitted Q of 10.44, against 1.16 for the block, yet the copy reads
-0.000099 against the block's 0.000713. The common-mode output moves by
-about 0.05 mV with the supply ringing against 6.7 mV from the kick, and its
+a fitted Q of 5.60, while the block's rail shows no ringing to fit, yet
+the copy reads 0.000093 against the block's 0.000780. The common-mode
+output moves by 5.6 mV from the kick, and its
 envelope in the last period is the tail mirror's gate settling with a
 time constant of about 8 ns, which the copy's longer window lets settle
 further. The test that expects the copy to read higher is a listed miss,
 and ``brief:bench:cm_kick_figure`` keeps it open. The plain copy's Q of
-about 10 also stands far from the Q of 58 of finding R16, because the
+5.60 also stands far from the Q of 58 of finding R16, because the
 block's own devices and the ports load the rails.
 
 Large signal and noise
 ----------------------
 
-The table comes from ``signoff sim signoff/driver_2g4.toml lsig
---schematic`` and ``signoff sim signoff/driver_2g4.toml sp --schematic
---samples 0`` on this commit's schematic, each bench at the code of its
-calibration at 27 C. The specification asks OP1dB at 0 and 85 C only.
+The table comes from ``signoff run signoff/driver_2g4.toml --only spec``
+on the schematic with the output pull-down, each bench at the code of
+its calibration at 27 C. The specification asks OP1dB at 0 and 85 C
+only, so the lsig bench runs at those two.
 
-.. list-table:: OP1dB, OIP3 and NF of the schematic
+.. list-table:: OP1dB, supply current, OIP3 and NF of the schematic
    :header-rows: 1
 
    * - corner
      - temperature
      - op1db_dbm
+     - psat_dbm
+     - idd_ma at rest
+     - idd_p1db_ma
      - oip3_dbm
      - nf_db
    * - tt
      - 0 C
-     - -0.65
-     - 11.25
-     - 6.33
+     - +4.67
+     - +6.11
+     - 16.02
+     - 17.68
+     - 15.96
+     - 6.62
    * - tt
      - 27 C
      -
      -
-     - 6.65
+     - 16.65
+     -
+     -
+     - 6.96
    * - tt
      - 85 C
-     - -0.21
-     - 11.80
-     - 7.27
+     - +4.75
+     - +6.01
+     - 18.04
+     - 19.27
+     - 16.46
+     - 7.59
    * - slow
      - 0 C
-     - -1.34
-     - 10.45
-     - 6.36
+     - +4.00
+     - +5.45
+     - 14.67
+     - 16.15
+     - 15.26
+     - 6.67
    * - slow
      - 27 C
      -
      -
-     - 6.68
+     - 15.26
+     -
+     -
+     - 7.00
    * - slow
      - 85 C
-     - -0.94
-     - 10.94
-     - 7.30
+     - +3.74
+     - +5.27
+     - 16.51
+     - 17.53
+     - 15.45
+     - 7.63
    * - fast
      - 0 C
-     - 0.15
-     - 12.12
-     - 6.32
+     - +5.40
+     - +6.73
+     - 17.79
+     - 19.62
+     - 16.77
+     - 6.60
    * - fast
      - 27 C
      -
      -
-     - 6.64
+     - 18.51
+     -
+     -
+     - 6.93
    * - fast
      - 85 C
-     - 0.53
-     - 12.75
-     - 7.27
+     - +5.77
+     - +6.73
+     - 20.09
+     - 21.50
+     - 17.50
+     - 7.57
 
-OP1dB misses 0 dBm in 4 of the 6 runs, as finding R28 expects of class-A
-followers with 4.44 mA sinks. The row stays open as
-``driver_2g4:spec:op1db_dbm/schematic`` until the output pull-down is
-built. The noise figure holds the stretch row's 8 dB everywhere, and it
-rises by about 0.95 dB from 0 to 85 C at each corner.
+OP1dB holds the budget's +3 dBm at every corner and temperature, least
+at slow, 85 C, and the row ``op1db_dbm`` on the schematic left
+``signoff/pending``. At the compression point the class-AB pull-downs
+draw 1.02 to 1.82 mA more than at rest, 21.50 mA at fast, 85 C, which
+the idd_ma row, judged at rest, does not see. The noise figure holds the
+stretch row's 8 dB everywhere, at most 7.63 dB at slow, 85 C, where the
+class-A block gave 7.30 dB.
+
+The output pull-down
+--------------------
+
+Findings R28 to R33 asked for an active pull-down on each output, sized
+from a study of OP1dB against supply current before any layout of the
+block. ``design/driver_2g4/driver_2g4.sch`` draws it from kit
+primitives, and ``sizes.tcl`` holds its sizes.
+
+Each output keeps a DC sink, cut from 41 to 13 units, and gains a
+pull-down, MPDP on OUTP and MPDN on OUTN, an sg13_hv_nmos of 200/0.45 um
+in 20 fingers. The cmim CPDP couples OUTN to the gate of MPDP, and CPDN
+couples OUTP to the gate of MPDN, so each pull-down pulls hardest while
+its own output falls. RPDP and RPDN, rppd of 294 ohm, bias the gates
+from pd_bias, where the replica MPDB of 36/0.45 um is diode-connected.
+MP8 and MP9 feed the replica four times the follower mirror's unit
+current, taken from the same flat reference as the DC sinks, so the
+pull-down's rest current follows the replica and the flat reference and
+not a fixed gate voltage.
+
+The rest current follows the mirror. The follower mirror's unit carries
+0.108 mA at tt, 27 C (the study's DC sink of 13 units reads 1.409 mA), so
+the replica gets 0.434 mA and the mirror ratio of 200/36 gives 2.41 mA in
+each pull-down by hand. The study's ``.op`` reads 2.92 mA. The
+pull-down's drain sits at the output's DC level, well above the
+replica's, so channel-length modulation is the likely cause.
+A side thus draws 4.33 mA at rest, against 4.44 mA in the class-A sink.
+
+The gate's bias settles through RPDP into pd_bias, which the two gates
+share. For the common mode, which a rectified drive moves, each gate sees
+its 294 ohm in series with twice the replica's 1 / gm, into the cmim and
+the gate's own capacitance. At tt, 27 C the study's ``.op`` gives 2.81 mS,
+0.730 pF and 0.226 pF, so the time constant is 0.96 ns by hand against
+1.26 ns from the small-signal run. The hand figure leaves out the
+capacitance of pd_bias itself, and ``output-study-common-against-hand``
+holds the simulated figure at 1.0 to 1.6 times it. A replica fed with one
+unit, as first sized, left the common-mode time constant several times
+2 ns, so the feed is four units and the bias resistor small. The
+differential-mode time constant, in which pd_bias stays still, is 0.26
+ns.
+
+Sizing
+~~~~~~
+
+``make study-output`` (``benches/output_study.tcl``) runs each stage at
+code 8 at slow and fast at 0 and 85 C, at tt, 27 C and at the resistor
+crossing of finding R32 (res bcs, hbt wcs, mos ff, cap typ, 85 C) at code
+15. The class-A stage is the block before this change, and its figures
+reproduce finding R28 within 0.05 dB. The table below comes from one run
+of ``make study-output JOBS=4`` on this commit's schematic, whose runs
+took 850 s.
+
+.. list-table:: Output stages at code 8, large signal and current
+   :header-rows: 1
+
+   * - stage
+     - condition
+     - op1db_dbm
+     - psat_dbm
+     - idd_ma at rest
+     - idd_p1db_ma
+     - sink mA
+     - pull-down mA
+   * - class_a
+     - slow, 0 C
+     - -1.35
+     - +0.67
+     - 14.4
+     - 14.42
+     - 4.012
+     -
+   * - class_a
+     - slow, 85 C
+     - -0.95
+     - +1.35
+     - 16.56
+     - 16.59
+     - 4.2
+     -
+   * - class_a
+     - tt, 27 C
+     - -0.52
+     - +1.57
+     - 16.45
+     - 16.48
+     - 4.437
+     -
+   * - class_a
+     - fast, 0 C
+     - +0.15
+     - +2.05
+     - 17.21
+     - 17.24
+     - 4.815
+     -
+   * - class_a
+     - fast, 85 C
+     - +0.53
+     - +2.7
+     - 19.86
+     - 19.89
+     - 5.022
+     -
+   * - class_a
+     - crossing, 85 C, code 15
+     - +0.8
+     - +2.94
+     - 21.9
+     - 21.93
+     - 5.11
+     -
+   * - class_a_large
+     - slow, 0 C
+     - +0.09
+     - +1.77
+     - 16.15
+     - 16.19
+     - 4.89
+     -
+   * - class_a_large
+     - slow, 85 C
+     - +0.55
+     - +2.43
+     - 18.4
+     - 18.44
+     - 5.118
+     -
+   * - class_a_large
+     - tt, 27 C
+     - +0.92
+     - +2.63
+     - 18.39
+     - 18.43
+     - 5.408
+     -
+   * - class_a_large
+     - fast, 0 C
+     - +1.46
+     - +3.11
+     - 19.32
+     - 19.37
+     - 5.869
+     -
+   * - class_a_large
+     - fast, 85 C
+     - +2.03
+     - +3.79
+     - 22.06
+     - 22.11
+     - 6.121
+     -
+   * - class_a_large
+     - crossing, 85 C, code 15
+     - +2.24
+     - +3.99
+     - 24.13
+     - 24.19
+     - 6.227
+     -
+   * - pulldown_150
+     - slow, 0 C
+     - +3.73
+     - +5.27
+     - 14.37
+     - 15.58
+     - 1.274
+     - 2.534
+   * - pulldown_150
+     - slow, 85 C
+     - +3.35
+     - +5.13
+     - 16.27
+     - 17.09
+     - 1.334
+     - 2.52
+   * - pulldown_150
+     - tt, 27 C
+     - +4.68
+     - +6.2
+     - 16.34
+     - 17.68
+     - 1.409
+     - 2.767
+   * - pulldown_150
+     - fast, 0 C
+     - +5.05
+     - +6.85
+     - 17.24
+     - 18.78
+     - 1.529
+     - 3.076
+   * - pulldown_150
+     - fast, 85 C
+     - +5.38
+     - +6.88
+     - 19.56
+     - 20.74
+     - 1.595
+     - 3.04
+   * - pulldown_150
+     - crossing, 85 C, code 15
+     - +5.91
+     - +7.31
+     - 21.51
+     - 22.93
+     - 1.624
+     - 3.05
+   * - pulldown_200
+     - slow, 0 C
+     - +4.0
+     - +5.48
+     - 14.67
+     - 16.15
+     - 1.274
+     - 2.689
+   * - pulldown_200
+     - slow, 85 C
+     - +3.74
+     - +5.42
+     - 16.51
+     - 17.53
+     - 1.334
+     - 2.64
+   * - pulldown_200
+     - tt, 27 C
+     - +4.91
+     - +6.38
+     - 16.65
+     - 18.24
+     - 1.409
+     - 2.923
+   * - pulldown_200
+     - fast, 0 C
+     - +5.18
+     - +6.91
+     - 17.61
+     - 19.35
+     - 1.529
+     - 3.261
+   * - pulldown_200
+     - fast, 85 C
+     - +5.66
+     - +7.09
+     - 19.84
+     - 21.23
+     - 1.595
+     - 3.182
+   * - pulldown_200
+     - crossing, 85 C, code 15
+     - +6.19
+     - +7.56
+     - 21.78
+     - 23.48
+     - 1.624
+     - 3.184
+   * - pulldown_250
+     - slow, 0 C
+     - +3.92
+     - +5.4
+     - 14.95
+     - 16.49
+     - 1.274
+     - 2.825
+   * - pulldown_250
+     - slow, 85 C
+     - +3.68
+     - +5.39
+     - 16.72
+     - 17.8
+     - 1.334
+     - 2.747
+   * - pulldown_250
+     - tt, 27 C
+     - +4.81
+     - +6.28
+     - 16.93
+     - 18.54
+     - 1.409
+     - 3.059
+   * - pulldown_250
+     - fast, 0 C
+     - +5.15
+     - +6.79
+     - 17.93
+     - 19.7
+     - 1.529
+     - 3.423
+   * - pulldown_250
+     - fast, 85 C
+     - +5.53
+     - +7.0
+     - 20.09
+     - 21.48
+     - 1.595
+     - 3.308
+   * - pulldown_250
+     - crossing, 85 C, code 15
+     - +6.06
+     - +7.48
+     - 22.01
+     - 23.74
+     - 1.624
+     - 3.303
+
+.. list-table:: Output stages at code 8, small signal
+   :header-rows: 1
+
+   * - stage
+     - condition
+     - gain_db
+     - s11_max_db
+     - nf_db
+     - k_min
+     - cm_mu_min
+     - zout_real_min_ohm
+     - vce_max_v
+   * - class_a
+     - slow, 0 C
+     - 15.92
+     - -21.34
+     - 6.37
+     - 105.126
+     - 2.054
+     - 35.4
+     - 1.339
+   * - class_a
+     - slow, 85 C
+     - 15.72
+     - -21.15
+     - 7.31
+     - 91.463
+     - 2.207
+     - 38.9
+     - 1.272
+   * - class_a
+     - tt, 27 C
+     - 15.98
+     - -23.62
+     - 6.65
+     - 116.131
+     - 1.863
+     - 30.8
+     - 1.249
+   * - class_a
+     - fast, 0 C
+     - 16.08
+     - -22.97
+     - 6.32
+     - 153.777
+     - 1.636
+     - 24.6
+     - 1.409
+   * - class_a
+     - fast, 85 C
+     - 15.91
+     - -22.82
+     - 7.27
+     - 132.154
+     - 1.743
+     - 27.6
+     - 1.24
+   * - class_a
+     - crossing, 85 C, code 15
+     - 15.62
+     - -21.14
+     - 7.55
+     - 81.11
+     - 2.075
+     - 35.7
+     - 1.43
+   * - class_a_large
+     - slow, 0 C
+     - 16.02
+     - -21.34
+     - 6.37
+     - 105.281
+     - 1.922
+     - 32.9
+     - 1.339
+   * - class_a_large
+     - slow, 85 C
+     - 15.84
+     - -21.15
+     - 7.31
+     - 91.222
+     - 1.955
+     - 35.9
+     - 1.219
+   * - class_a_large
+     - tt, 27 C
+     - 16.09
+     - -23.62
+     - 6.65
+     - 115.205
+     - 1.768
+     - 28.4
+     - 1.249
+   * - class_a_large
+     - fast, 0 C
+     - 16.18
+     - -22.97
+     - 6.32
+     - 151.222
+     - 1.567
+     - 22.5
+     - 1.409
+   * - class_a_large
+     - fast, 85 C
+     - 16.04
+     - -22.82
+     - 7.27
+     - 129.241
+     - 1.65
+     - 25.0
+     - 1.182
+   * - class_a_large
+     - crossing, 85 C, code 15
+     - 15.71
+     - -21.14
+     - 7.55
+     - 80.638
+     - 1.886
+     - 33.2
+     - 1.375
+   * - pulldown_150
+     - slow, 0 C
+     - 15.98
+     - -21.64
+     - 6.67
+     - 225.652
+     - 1.839
+     - 26.9
+     - 1.339
+   * - pulldown_150
+     - slow, 85 C
+     - 15.59
+     - -21.45
+     - 7.63
+     - 205.276
+     - 1.999
+     - 26.8
+     - 1.251
+   * - pulldown_150
+     - tt, 27 C
+     - 15.87
+     - -24.05
+     - 6.95
+     - 241.586
+     - 1.722
+     - 27.7
+     - 1.249
+   * - pulldown_150
+     - fast, 0 C
+     - 15.89
+     - -23.24
+     - 6.61
+     - 297.122
+     - 1.547
+     - 25.6
+     - 1.409
+   * - pulldown_150
+     - fast, 85 C
+     - 15.57
+     - -23.1
+     - 7.58
+     - 269.564
+     - 1.657
+     - 28.4
+     - 1.221
+   * - pulldown_150
+     - crossing, 85 C, code 15
+     - 15.53
+     - -21.49
+     - 7.84
+     - 175.209
+     - 1.875
+     - 26.9
+     - 1.403
+   * - pulldown_200
+     - slow, 0 C
+     - 16.13
+     - -21.64
+     - 6.67
+     - 246.222
+     - 1.801
+     - 25.3
+     - 1.339
+   * - pulldown_200
+     - slow, 85 C
+     - 15.72
+     - -21.45
+     - 7.63
+     - 224.263
+     - 1.956
+     - 25.3
+     - 1.244
+   * - pulldown_200
+     - tt, 27 C
+     - 15.99
+     - -24.05
+     - 6.96
+     - 261.916
+     - 1.693
+     - 26.0
+     - 1.249
+   * - pulldown_200
+     - fast, 0 C
+     - 16.0
+     - -23.24
+     - 6.61
+     - 319.134
+     - 1.527
+     - 25.2
+     - 1.409
+   * - pulldown_200
+     - fast, 85 C
+     - 15.67
+     - -23.1
+     - 7.58
+     - 289.927
+     - 1.634
+     - 26.6
+     - 1.213
+   * - pulldown_200
+     - crossing, 85 C, code 15
+     - 15.64
+     - -21.49
+     - 7.85
+     - 190.05
+     - 1.842
+     - 25.3
+     - 1.396
+   * - pulldown_250
+     - slow, 0 C
+     - 16.21
+     - -21.64
+     - 6.68
+     - 261.005
+     - 1.773
+     - 24.2
+     - 1.339
+   * - pulldown_250
+     - slow, 85 C
+     - 15.78
+     - -21.45
+     - 7.63
+     - 237.833
+     - 1.923
+     - 24.2
+     - 1.238
+   * - pulldown_250
+     - tt, 27 C
+     - 16.06
+     - -24.05
+     - 6.96
+     - 276.441
+     - 1.671
+     - 24.8
+     - 1.249
+   * - pulldown_250
+     - fast, 0 C
+     - 16.05
+     - -23.24
+     - 6.61
+     - 334.839
+     - 1.511
+     - 24.8
+     - 1.409
+   * - pulldown_250
+     - fast, 85 C
+     - 15.71
+     - -23.1
+     - 7.58
+     - 304.346
+     - 1.616
+     - 25.3
+     - 1.207
+   * - pulldown_250
+     - crossing, 85 C, code 15
+     - 15.69
+     - -21.49
+     - 7.85
+     - 200.609
+     - 1.816
+     - 24.2
+     - 1.39
+
+.. list-table:: Time constants of the pull-down's gate, ns
+   :header-rows: 1
+
+   * - stage
+     - condition
+     - common mode
+     - common mode by hand
+     - differential mode
+   * - pulldown_150
+     - slow, 0 C
+     - 1.45
+     - 1.1
+     - 0.28
+   * - pulldown_150
+     - slow, 85 C
+     - 1.57
+     - 1.21
+     - 0.28
+   * - pulldown_150
+     - tt, 27 C
+     - 1.26
+     - 0.99
+     - 0.24
+   * - pulldown_150
+     - fast, 0 C
+     - 1.04
+     - 0.85
+     - 0.21
+   * - pulldown_150
+     - fast, 85 C
+     - 1.14
+     - 0.93
+     - 0.21
+   * - pulldown_150
+     - crossing, 85 C, code 15
+     - 1.27
+     - 1.01
+     - 0.22
+   * - pulldown_200
+     - slow, 0 C
+     - 1.44
+     - 1.06
+     - 0.3
+   * - pulldown_200
+     - slow, 85 C
+     - 1.56
+     - 1.15
+     - 0.3
+   * - pulldown_200
+     - tt, 27 C
+     - 1.26
+     - 0.96
+     - 0.26
+   * - pulldown_200
+     - fast, 0 C
+     - 1.04
+     - 0.83
+     - 0.23
+   * - pulldown_200
+     - fast, 85 C
+     - 1.14
+     - 0.91
+     - 0.23
+   * - pulldown_200
+     - crossing, 85 C, code 15
+     - 1.26
+     - 0.97
+     - 0.24
+   * - pulldown_250
+     - slow, 0 C
+     - 1.46
+     - 1.04
+     - 0.31
+   * - pulldown_250
+     - slow, 85 C
+     - 1.57
+     - 1.13
+     - 0.32
+   * - pulldown_250
+     - tt, 27 C
+     - 1.28
+     - 0.95
+     - 0.28
+   * - pulldown_250
+     - fast, 0 C
+     - 1.06
+     - 0.82
+     - 0.24
+   * - pulldown_250
+     - fast, 85 C
+     - 1.16
+     - 0.9
+     - 0.25
+   * - pulldown_250
+     - crossing, 85 C, code 15
+     - 1.28
+     - 0.96
+     - 0.25
+
+The class-A rows give OP1dB of -0.52 dBm at tt, 27 C, -1.35 and -0.95
+dBm at slow, 0 and 85 C, and +0.15 and +0.53 dBm at fast, 0 and 85 C,
+where finding R28 gave -0.5, -1.3, -1.0, +0.15 and +0.5 dBm. Their
+saturated output at tt, 27 C is +1.57 dBm, against +1.75 dBm in the
+finding, and the square wave of the 4.437 mA sink through 100 ohm gives
++2.03 dBm by hand, 0.46 dB above the bench. The hand figure holds within
+0.5 dB at five of the six conditions. At fast, 0 C the bench reads 0.69
+dB under it, which the study lists as a miss, because the hand figure
+takes the sink alone as the limit of the swing and the pair's own limit
+there was not worked out. The class-A block draws 21.90 mA at the
+crossing at code 15, as finding R32 gave.
+
+Class A with 50-unit sinks reaches +0.09 dBm at slow, 0 C and draws
+22.06 mA at fast, 85 C, past the specification's 22 mA, so a larger
+class-A sink can't meet both rows.
+
+The three pull-down stages hold +3 dBm at every condition. The 200 um
+device gives the highest OP1dB at slow, 0 and 85 C, +4.00 and +3.74 dBm.
+The 250 um device gives less there and draws 22.01 mA at the crossing,
+past 22 mA, and the 150 um device gives 0.4 dB less at slow, 85 C. The
+block therefore keeps 200 um. Its supply current at fast, 85 C is 19.84
+mA at code 8 and 21.78 mA at the crossing at code 15, each within the
+22 mA of idd_ma, and 20.09 mA at the code held from 27 C in ``signoff
+run``, within the budget's 20.5 mA.
+
+Findings R28 to R33
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - finding
+     - what the block does
+     - covered by
+   * - R28
+     - Each output has a pull-down driven from the opposite output, and
+       a side draws 4.33 mA at rest at tt, 27 C.
+     - op1db_dbm of the lsig bench at every corner, 0 and 85 C, at least
+       +3.74 dBm on the schematic in ``signoff run``, and the study's
+       table.
+   * - R29
+     - The lsig bench fails a run where a capacitor of its deck, or a
+       cmim of the block on an output, carries a mean current over the
+       measured periods above 1 percent of its peak.
+     - ``lsig-capacitor-just-past``, ``lsig-capacitor-just-inside`` and
+       ``lsig-capacitor-worst`` in ``tests/lsig.test``, and
+       ``lsig-dc-block-grounded-fails``, in which 1 uF blocks each behind
+       50 ohm to ground fail the check at 0.43 mA mean against 7.54 mA
+       peak, and ``lsig-dc-block-class-a``, in which the class-A block
+       reads 1.43 mA mean against 7.17 mA peak, where the finding gave
+       1.39 against 7.15 mA. The same blocks ahead of their 50 ohm stop
+       ngspice with "Timestep too small" (the listed miss
+       ``lsig-dc-block-fails``).
+       The study holds the class-A saturated output against the square
+       wave of its sink current within 0.5 dB.
+   * - R30
+     - The gate is driven from the opposite output. RE went from 25.4 to
+       29.5 ohm and RL from 190 to 180 ohm to take back the gain that the
+       cross-coupled drive adds.
+     - gain_window at every corner and temperature, 15.73 to 16.14 dB,
+       k_min and cm_mu_min from 0.1 to 30 GHz, and the sp bench's
+       ``zout_real_min_ohm``, at least 25.2 ohm. The held-code drift of
+       0.284 dB at slow, 85 C passes the budget's 0.25 dB and stays open
+       as ``brief:budget:gain_drift``.
+   * - R31
+     - The pull-down is an sg13_hv_nmos.
+     - vce_max_v, at most 1.409 V, in one of the PTAT units.
+   * - R32
+     - The gate is biased from a diode-connected replica fed by a share
+       of the flat reference, and the share comes out of the DC sinks.
+     - idd_ma, at most 20.09 mA at fast, 85 C, the study's crossing at
+       code 15, and the lsig bench's ``idd_p1db_ma``.
+   * - R33
+     - The gates' common-mode time constant is at most 1.56 ns, at
+       slow, 85 C.
+     - ``lsig-node-just-past`` and ``lsig-node-just-inside``, the study's
+       time constants, ``output-study-common-against-hand``, and the lsig
+       bench's time in ``make signoff``.
 
 Mismatch
 --------
@@ -795,9 +1621,9 @@ draw for the pair's 4 devices of 6 stripes a side.
 Crossings
 ---------
 
-The table comes from ``make crossings`` on this commit's schematic, which
-ran for 556 s. Each bench searches its code at 27 C on the crossing's
-header and holds it at the crossing's temperature.
+The table comes from ``make crossings`` on the schematic with the output
+pull-down, which ran for 573 s. Each bench searches its code at 27 C on
+the crossing's header and holds it at the crossing's temperature.
 
 .. list-table:: The sp and lsig benches at the crossings
    :header-rows: 1
@@ -810,83 +1636,96 @@ header and holds it at the crossing's temperature.
      - res wcs, hbt bcs, 0 C
      - res wcs, hbt bcs, 85 C
    * - gain_db
-     - 16.051
-     - 15.925
-     - 15.784
-     - 15.616
-     - 16.080
-     - 15.874
+     - 16.137
+     - 15.764
+     - 15.967
+     - 15.597
+     - 16.169
+     - 15.808
    * - s11_max_db
-     - -21.35
-     - -22.82
-     - -21.43
-     - -21.14
-     - -22.87
-     - -22.65
+     - -21.64
+     - -23.12
+     - -21.78
+     - -21.49
+     - -23.13
+     - -22.91
    * - k_min
-     - 101.7
-     - 132.2
-     - 96.4
-     - 82.6
-     - 163.9
-     - 143.1
+     - 246.2
+     - 280.6
+     - 213.1
+     - 191.8
+     - 347.4
+     - 320.5
    * - cm_mu_min
-     - 2.05
-     - 1.74
-     - 1.95
-     - 2.08
-     - 1.72
+     - 1.80
+     - 1.64
+     - 1.73
      - 1.85
+     - 1.59
+     - 1.72
    * - nf_db
-     - 6.36
-     - 7.27
-     - 6.60
-     - 7.54
-     - 6.15
-     - 7.09
+     - 6.67
+     - 7.57
+     - 6.89
+     - 7.84
+     - 6.43
+     - 7.40
    * - idd_ma
-     - 14.56
-     - 19.86
-     - 18.82
-     - 21.80
-     - 13.27
-     - 15.15
+     - 14.67
+     - 20.09
+     - 19.05
+     - 21.63
+     - 13.84
+     - 15.42
    * - vce_max_v
      - 1.339
-     - 1.240
+     - 1.235
      - 1.327
-     - 1.426
-     - 1.386
-     - 1.107
+     - 1.394
+     - 1.385
+     - 1.117
    * - trim_code, margin
-     - 9, 6
      - 8, 7
+     - 9, 6
      - 15, 0
      - 15, 0
-     - 2, 2
-     - 2, 2
+     - 3, 3
+     - 3, 3
+   * - zout_real_min_ohm
+     - 25.3
+     - 26.5
+     - 25.3
+     - 25.2
+     - 26.7
+     - 26.6
    * - op1db_dbm
-     - -1.34
-     - 0.53
-     - 0.33
-     - 0.76
-     - -1.64
-     - -1.15
+     - 4.00
+     - 5.77
+     - 6.17
+     - 5.94
+     - 3.22
+     - 3.51
+   * - idd_p1db_ma
+     - 16.15
+     - 21.50
+     - 21.29
+     - 23.16
+     - 15.06
+     - 16.38
    * - oip3_dbm
-     - 10.45
-     - 12.75
-     - 13.08
-     - 13.40
-     - 9.44
-     - 10.19
+     - 15.26
+     - 17.50
+     - 17.99
+     - 17.97
+     - 14.09
+     - 14.86
 
-Every binding row but op1db_dbm holds. OP1dB misses 0 dBm at slow, 0 C
-and at both temperatures of res wcs with hbt bcs, with the class-A
-followers, which ``brief:crossing:op1db_dbm`` records. At res bcs with hbt
-wcs the search ends on code 15 at 15.74 dB at 27 C, as finding R2 foresaw,
-so no trim is left on that side. The held gain there stays in the window
-by 0.12 dB at 85 C, where idd_ma comes within 0.2 mA of its 22 mA limit.
-``brief:crossing:trim_rail`` records it.
+Every binding row holds at every crossing, and OP1dB is at least +3.22
+dBm, at res wcs with hbt bcs, 0 C. At res bcs with hbt wcs the search
+ends on code 15 at 15.85 dB at 27 C, as finding R2 foresaw, so no trim is
+left on that side. The held gain there stays in the window by 0.10 dB at
+85 C, where idd_ma reads 21.63 mA at rest and the pull-downs draw 23.16
+mA at the compression point. ``brief:crossing:trim_rail`` records it.
 
 Findings of the design review
 -----------------------------

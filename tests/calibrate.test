@@ -195,7 +195,7 @@ test calibrate-bench-prints-once {runs ngspice: the sp bench at 0 C prints each 
     puts "calibrate.test: held code $code, [llength $trials] trial runs, figures [join $names {, }]"
     list $status [llength $names] [llength [lsort -unique $names]] [lsearch -all -inline $names gain_db] \
         [expr {[llength $trials] >= 4}] [file isfile [file join $folder calibration code_$code report.txt]]
-} -result {0 12 12 gain_db 1 1}
+} -result {0 13 13 gain_db 1 1}
 
 test calibrate-command {runs ngspice: drive-compass calibrate prints the code, its gain and its margin, and refuses an unknown corner} -body {
     lassign [run_command $tclsh $tool calibrate --corner tt --folder [file join $run_folder command]] status output

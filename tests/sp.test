@@ -377,6 +377,21 @@ test sp-figures-least-cm-mu {the least common-mode mu wins in both orders, at ei
         [figure_of cm_mu_min [list 0.1 cc [with_mu 0.5 0.05 1.5] 30.0 cc [with_mu 0.5 0.05 1.2]]]
 } -result {1.2000 1.2000}
 
+test sp-figures-zout-hand {an Sdd22 of -1/3 reads 50 ohm of real output impedance by hand, and 0.05 reads 110.5263 ohm} -body {
+    list [figure_of zout_real_min_ohm [list 2.4 dd [two_port 0.05 0.001 6.31 [expr {-1.0 / 3.0}]]]] \
+        [figure_of zout_real_min_ohm {}]
+} -result {50.0000 110.5263}
+
+test sp-figures-least-zout {the least real output impedance wins in both orders} -body {
+    list [figure_of zout_real_min_ohm [list 5.0 dd [two_port 0.05 0.001 6.31 -0.2] 20.0 dd [two_port 0.05 0.001 6.31 -0.5]]] \
+        [figure_of zout_real_min_ohm [list 5.0 dd [two_port 0.05 0.001 6.31 -0.5] 20.0 dd [two_port 0.05 0.001 6.31 -0.2]]]
+} -result {33.3333 33.3333}
+
+test sp-figures-zout-negative {a negative real output impedance reads below zero, never clipped} -body {
+    set value [figure_of zout_real_min_ohm [list 10.0 dd [two_port 0.05 0.001 6.31 1.01]]]
+    list $value [expr {$value < 0.0}]
+} -result {-20100.0000 1}
+
 test sp-figures-greatest-s11 {the greater Sdd11 wins whether at 1.5 or at 3.5 GHz} -body {
     set first [sp::figures [synthetic_sweep [list 1.5 dd [with_s11 -12.0] 3.5 dd [with_s11 -15.0]]]]
     set second [sp::figures [synthetic_sweep [list 1.5 dd [with_s11 -15.0] 3.5 dd [with_s11 -12.0]]]]
@@ -479,7 +494,7 @@ test sp-report-once {each figure is printed once as name = number, in order, and
         }
     }
     list $figures [expr {$others >= 2}]
-} -result {{gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min nf_db idd_ma vce_max_v vout_offset_mv trim_code trim_margin_codes} 1}
+} -result {{gain_db s11_max_db k_min mu_min cm_k_min cm_mu_min zout_real_min_ohm nf_db idd_ma vce_max_v vout_offset_mv trim_code trim_margin_codes} 1}
 
 test sp-report-not-finite {a figure that is nan is refused, never printed} -body {
     set result [dict merge [sp::figures [synthetic_sweep]] [sp::dc_figures [point 0.0164 {2.6 2.3 1.3}]]]

@@ -19,9 +19,9 @@ CORNERS = {
              ("cornerHBT.lib", "hbt_bcs")],
 }
 
-# Branch classes by instance name in driver_2g4
+# Branch classes by instance name in driver_2g4, the pull-downs with the followers
 TAILS = re.compile(r"^XM(TP|TN|SWP|SWN)")
-FOLLOWERS = re.compile(r"^XMF[PN]$")
+FOLLOWERS = re.compile(r"^XM(F|PD)[PN]$")
 
 
 def progress(message):

@@ -644,3 +644,95 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1450 -30 0 1 {name=l201 sig_type=std_logic lab=decouple}
 C {devices/lab_pin.sym} 1450 30 0 1 {name=l202 sig_type=std_logic lab=VSS}
+T {output pull-downs, coupled from the opposite output} 1000 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 400 0 0 {name=MPDP
+l="tcleval($::sizes::pulldown_l)"
+w="tcleval($::sizes::pulldown_w)"
+ng="tcleval($::sizes::pulldown_fingers)"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1070 370 0 1 {name=lMPDPd sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1030 400 0 0 {name=lMPDPg sig_type=std_logic lab=pd_gate_p}
+C {devices/lab_pin.sym} 1070 430 0 1 {name=lMPDPs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1070 400 0 1 {name=lMPDPb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MPDN
+l="tcleval($::sizes::pulldown_l)"
+w="tcleval($::sizes::pulldown_w)"
+ng="tcleval($::sizes::pulldown_fingers)"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=lMPDNd sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lMPDNg sig_type=std_logic lab=pd_gate_n}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=lMPDNs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=lMPDNb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=CPDP
+model=cap_cmim
+w="tcleval($::sizes::pulldown_coupling_side)"
+l="tcleval($::sizes::pulldown_coupling_side)"
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1350 370 0 1 {name=lCPDPa sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1350 430 0 1 {name=lCPDPb sig_type=std_logic lab=pd_gate_p}
+C {sg13g2_pr/cap_cmim.sym} 1450 400 0 0 {name=CPDN
+model=cap_cmim
+w="tcleval($::sizes::pulldown_coupling_side)"
+l="tcleval($::sizes::pulldown_coupling_side)"
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1450 370 0 1 {name=lCPDNa sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1450 430 0 1 {name=lCPDNb sig_type=std_logic lab=pd_gate_n}
+C {sg13g2_pr/rppd.sym} 1550 400 0 0 {name=RPDP
+w="tcleval($::sizes::pulldown_bias_w)"
+l="tcleval($::sizes::pulldown_bias_l)"
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1550 370 0 1 {name=lRPDPa sig_type=std_logic lab=pd_bias}
+C {devices/lab_pin.sym} 1550 430 0 1 {name=lRPDPb sig_type=std_logic lab=pd_gate_p}
+C {sg13g2_pr/rppd.sym} 1650 400 0 0 {name=RPDN
+w="tcleval($::sizes::pulldown_bias_w)"
+l="tcleval($::sizes::pulldown_bias_l)"
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1650 370 0 1 {name=lRPDNa sig_type=std_logic lab=pd_bias}
+C {devices/lab_pin.sym} 1650 430 0 1 {name=lRPDNb sig_type=std_logic lab=pd_gate_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MPDB
+l="tcleval($::sizes::pulldown_l)"
+w="tcleval($::sizes::pulldown_replica_w)"
+ng="tcleval(1)"
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=lMPDBd sig_type=std_logic lab=pd_bias}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=lMPDBg sig_type=std_logic lab=pd_bias}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=lMPDBs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=lMPDBb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 1100 0 0 {name=MP8
+l="tcleval($::sizes::mirror_pmos_l)"
+w="tcleval([::sizes::units_w $::sizes::follower_ctat_w $::sizes::pulldown_feed_units])"
+ng="tcleval($::sizes::pulldown_feed_units)"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1070 1130 0 1 {name=lMP8d sig_type=std_logic lab=pd_bias}
+C {devices/lab_pin.sym} 1030 1100 0 0 {name=lMP8g sig_type=std_logic lab=ctat_gate}
+C {devices/lab_pin.sym} 1070 1070 0 1 {name=lMP8s sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1070 1100 0 1 {name=lMP8b sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=MP9
+l="tcleval($::sizes::mirror_pmos_l)"
+w="tcleval([::sizes::units_w $::sizes::follower_ptat_w $::sizes::pulldown_feed_units])"
+ng="tcleval($::sizes::pulldown_feed_units)"
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1130 0 1 {name=lMP9d sig_type=std_logic lab=pd_bias}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=lMP9g sig_type=std_logic lab=ptat_gate}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=lMP9s sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1220 1100 0 1 {name=lMP9b sig_type=std_logic lab=VCC}

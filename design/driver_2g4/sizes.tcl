@@ -30,13 +30,13 @@ namespace eval ::sizes {
     variable input_bias_bottom_l 26.4e-6
     variable input_bias_cap_side 36.5e-6
 
-    # Degeneration RE between EP and EN, 25.4 ohm
+    # Degeneration RE between EP and EN, 29.5 ohm
     variable degeneration_w 20e-6
-    variable degeneration_l 1.685e-6
+    variable degeneration_l 2e-6
 
-    # Loads RL, 190 ohm
+    # Loads RL, 180 ohm
     variable load_w 4e-6
-    variable load_l 2.66e-6
+    variable load_l 2.5e-6
 
     # CB base divider, 2.42 V unloaded, its damping resistor and decoupling
     variable cascode_top_w 1e-6
@@ -61,7 +61,22 @@ namespace eval ::sizes {
     variable switch_l 0.45e-6
 
     # Follower sinks in units of the tail's nmos
-    variable follower_sink_units 41
+    variable follower_sink_units 13
+
+    # Output pull-downs, an hv nmos a side whose gate is coupled through
+    # cmim from the opposite output and biased through rppd from a
+    # diode-connected replica
+    variable pulldown_w 200e-6
+    variable pulldown_l 0.45e-6
+    variable pulldown_fingers 20
+    variable pulldown_replica_w 36e-6
+    variable pulldown_coupling_side 22e-6
+    variable pulldown_bias_w 2e-6
+    variable pulldown_bias_l 2e-6
+
+    # Replica feed in units of the follower sink's current, from pmos
+    # pairs like those of the follower sinks
+    variable pulldown_feed_units 4
 
     # Trim code nearest 16.0 dB at tt, 27 C
     variable trim_code 8

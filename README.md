@@ -392,17 +392,18 @@ The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating w
 | stage | what it does |
 | --- | --- |
 | input terminations | two 50 ohm rppd from INP and INN to an input bias node of about 1.35 V, decoupled by a cmim |
-| cascode pair | the `cascode_pair` cell, with a 25.4 ohm rppd RE between the CE emitters |
+| cascode pair | the `cascode_pair` cell, with a 29.5 ohm rppd RE between the CE emitters |
 | tails | two sinks of sg13_hv_nmos, each a fixed 24 units and a 4-bit binary-weighted DAC of 1, 2, 4 and 8 units switched by TRIM0 to TRIM3, about 0.1 mA a unit at 27 C |
 | CB bases | a divider of about 2.38 V into a cmim, and a 500 ohm rppd from there to the bases, which damps the node's common mode |
-| loads | 190 ohm rppd |
-| followers | npn13G2 of Nx = 4, collectors through 70 ohm rppd, sinks of 41 units carrying about 4.4 mA each |
+| loads | 180 ohm rppd |
+| followers | npn13G2 of Nx = 4, collectors through 70 ohm rppd, DC sinks of 13 units carrying about 1.4 mA each |
+| pull-downs | on each output an sg13_hv_nmos of 200/0.45 um, its gate coupled through a 0.73 pF cmim from the opposite output and biased through 294 ohm of rppd from a diode-connected replica of 36/0.45 um, about 2.9 mA each at rest |
 | PTAT reference | 1 against 8 npn13G2 over an rppd, with an sg13_hv_pmos mirror, into the tails' nmos mirror |
-| flat reference | one Vbe held across an rppd, 60 percent of its current added to 40 percent of the PTAT current, into the followers' nmos mirror |
+| flat reference | one Vbe held across an rppd, 60 percent of its current added to 40 percent of the PTAT current, into the followers' nmos mirror, and four times that current into the pull-downs' replica |
 | start-up | pulls the PTAT mirror's gate low until the tails' mirror carries current |
 | supply decoupling | 11.4 pF of cmim from VCC to VSS, and 45.5 pF more behind 12 ohm of rppd |
 
-Only the tails are PTAT, so re = VT / I tracks the rppd degeneration over temperature and resistor corner, while the followers and the bias stay nearly flat. The trim code moves only the tails. The benches take the code from the calibration at 27 C below. Code 8, the code nearest 16.0 dB at tt, 27 C, stays as `trim_code` in `sizes.tcl` for the studies. `doc/design_review.rst`, section The driver_2g4 schematic, gives the sizes, the reasons behind them and the figures at every corner and temperature.
+Only the tails are PTAT, so re = VT / I tracks the rppd degeneration over temperature and resistor corner, while the followers, the pull-downs and the bias stay nearly flat. A side of the output stage draws about 4.3 mA at rest in its DC sink and its pull-down. On the falling swing the opposite output lifts the pull-down's gate, so the sink current rises with the drive (class AB), and OP1dB holds at +3.74 dBm or more. The block before this stage, with class-A sinks of 4.44 mA, compressed at -1.35 dBm at slow, 0 C (finding R28). Each pull-down's gate is driven from the opposite output and not from the opposite collector, which would load the collector and cost 0.84 dB of gain (finding R30). The cross-coupled drive is a negative conductance that raised the gain by about 1 dB, which the larger RE and the smaller RL took back. The real part of the differential output impedance stays at 25.2 ohm or more up to 30 GHz. The trim code moves only the tails. The benches take the code from the calibration at 27 C below. Code 8, the code nearest 16.0 dB at tt, 27 C, stays as `trim_code` in `sizes.tcl` for the studies. `doc/design_review.rst`, section The driver_2g4 schematic, gives the sizes, the reasons behind them and the figures at every corner and temperature.
 
 ### The trim calibration
 
@@ -422,11 +423,11 @@ Under signoff, the sp and startup benches run the same search in `calibration/` 
 
 | corner | code | gain at 0 C | gain at 27 C | gain at 85 C |
 | --- | --- | --- | --- | --- |
-| tt | 8 | 16.058 dB | 16.005 dB | 15.878 dB |
-| slow | 9 | 16.051 dB | 15.991 dB | 15.843 dB |
-| fast | 8 | 16.103 dB | 16.048 dB | 15.925 dB |
+| tt | 8 | 16.114 dB | 16.001 dB | 15.749 dB |
+| slow | 8 | 16.137 dB | 16.010 dB | 15.726 dB |
+| fast | 9 | 16.098 dB | 15.994 dB | 15.764 dB |
 
-The 20 mismatch samples at tt, 27 C take codes from 4 to 11 and lie from 15.95 to 16.05 dB. `make study-trim` prints the untrimmed gain at codes 0, 7, 8 and 15 at every corner and temperature, the span and step of the trim, and the drift at the held code. `doc/design_review.rst`, section Trim calibration, holds its tables.
+The 20 mismatch samples at tt, 27 C take codes from 5 to 11 and lie from 15.95 to 16.05 dB. `make study-trim` prints the untrimmed gain at codes 0, 7, 8 and 15 at every corner and temperature, the span and step of the trim, and the drift at the held code. `doc/design_review.rst`, section Trim calibration, holds its tables.
 
 ### The sp bench
 
@@ -438,6 +439,7 @@ The 20 mismatch samples at tt, 27 C take codes from 4 to 11 and lie from 15.95 t
 | `s11_max_db` | largest Sdd11 from 1.5 to 3.5 GHz | s11_db |
 | `k_min`, `mu_min` | least Rollett k and Edwards-Sinsky mu of the differential two-port from 0.1 to 30 GHz | k_min, mu_min |
 | `cm_k_min`, `cm_mu_min` | the same of the common-mode two-port | cm_mu_min, at least 1 (own row) |
+| `zout_real_min_ohm` | least real part of the differential output impedance from 0.1 to 30 GHz, 100 (1 + Sdd22) / (1 - Sdd22) | none |
 | `nf_db` | noise figure at 2.4 GHz between the same ports, from a separate `.noise` run | nf_db (stretch) |
 | `idd_ma` | current drawn from VCC at the operating point, positive | idd_ma |
 | `vce_max_v` | largest VCE of any npn13G2 of the block, from its terminal node voltages | vce_max_v |
@@ -447,7 +449,7 @@ The 20 mismatch samples at tt, 27 C take codes from 4 to 11 and lie from 15.95 t
 
 The code comes from `--at code=N` of signoff, else from `--code N`, else from the calibration at 27 C. The bench finds every npn13G2 through the subcircuit hierarchy and names the device with the largest VCE on a progress line. To see its figures while you work, run `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples 0`. Without `--samples 0`, signoff also runs the 20 mismatch samples of gain_window_mc.
 
-The noise run drives INP from a source and INN from its inverse, each through 50 ohm, and loads each output with 50 ohm, all behind the sp bench's DC blocks. ngspice gives the output noise density of every element. The noise figure counts all of it but the loads', and takes the source's share at 290 K from its value at the circuit's temperature. ngspice linearizes VBIC's self-heating with the wrong sign in `.noise` as in `.sp` (finding R21), which at the block's current per stripe moves the figure little. On the schematic `nf_db` lies from 6.32 dB at fast, 0 C to 7.30 dB at slow, 85 C, from `signoff sim signoff/driver_2g4.toml sp --schematic --samples 0`. At tt, 27 C the bench prints that the source gives 22 percent of the output noise power. `sp-second-noise-hand` holds the reduction against a stand-in of 50 ohm terminations, 25.4 ohm of degeneration and a noiseless amplifier, whose figure from a hand calculation is 4.8946 dB.
+The noise run drives INP from a source and INN from its inverse, each through 50 ohm, and loads each output with 50 ohm, all behind the sp bench's DC blocks. ngspice gives the output noise density of every element. The noise figure counts all of it but the loads', and takes the source's share at 290 K from its value at the circuit's temperature. ngspice linearizes VBIC's self-heating with the wrong sign in `.noise` as in `.sp` (finding R21), which at the block's current per stripe moves the figure little. On the schematic `nf_db` lies from 6.60 dB at fast, 0 C to 7.63 dB at slow, 85 C in `signoff run signoff/driver_2g4.toml --only spec`. `sp-second-noise-hand` holds the reduction against a stand-in of 50 ohm terminations, 25.4 ohm of degeneration and a noiseless amplifier, whose figure from a hand calculation is 4.8946 dB.
 
 ### The lsig bench
 
@@ -460,20 +462,30 @@ The noise run drives INP from a source and INN from its inverse, each through 50
 
 Each step's output fundamental comes from a DFT over its last 8 periods, and the output common mode must move less than 1 mV between their two halves. The small-signal gain is the first step's. The compression point lies where the gain has first fallen 1 dB below it, on a straight line between two steps. A sweep whose gain never falls 1 dB fails the bench. OIP3 takes the mean of the two tones and the larger of the products at 2.39 and 2.42 GHz. A 0.1 V reference sine in the testbench passes the same DFT and must read back within 0.01 dB, which is why ngspice steps at 96 points a period.
 
+Two more checks hold each run to its steady state (findings R29 and R33). The bench finds every capacitor of its own deck and every cap_cmim of the block with a terminal on OUTP or OUTN, through nested subcircuits, and saves the current of each. A run fails where any of them carries a mean current over a step's 8 measured periods, or over the tones' window, above 1 percent of its peak there. The far terminal of each such cmim, a pull-down's gate, is a coupled node, and a run fails where its mean moves more than 1 mV between the two halves of a step's 8 periods. The bench prints the worst capacitor of the run on a progress line.
+
 | figure | meaning | row |
 | --- | --- | --- |
 | `op1db_dbm` | output power into 100 ohm at 1 dB compression | op1db_dbm, at least 0 dBm, at 0 and 85 C |
 | `oip3_dbm` | output third-order intercept | oip3_dbm (stretch) |
+| `psat_dbm` | the largest output power of the steps | none |
+| `idd_p1db_ma` | supply current at the compression point, from the mean of each step's, on a straight line between two steps | none |
 
-On the schematic, `signoff sim signoff/driver_2g4.toml lsig --schematic` gives these figures. OP1dB misses 0 dBm in 4 of the 6 runs, because the followers are class A with 4.44 mA sinks (finding R28), and the row stays on `signoff/pending` until the output pull-down is built.
+`signoff run signoff/driver_2g4.toml --only spec` gives these figures on the schematic, each at the code of the calibration at 27 C.
 
-| corner | OP1dB at 0 C | at 85 C | OIP3 at 0 C | at 85 C |
-| --- | --- | --- | --- | --- |
-| tt | -0.65 dBm | -0.21 dBm | 11.25 dBm | 11.80 dBm |
-| slow | -1.34 dBm | -0.94 dBm | 10.45 dBm | 10.94 dBm |
-| fast | +0.15 dBm | +0.53 dBm | 12.12 dBm | 12.75 dBm |
+| corner | OP1dB at 0 C | at 85 C | supply current at the P1dB point, 0 C | at 85 C | OIP3 at 0 C | at 85 C |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | +4.67 dBm | +4.75 dBm | 17.68 mA | 19.27 mA | 15.96 dBm | 16.46 dBm |
+| slow | +4.00 dBm | +3.74 dBm | 16.15 mA | 17.53 mA | 15.26 dBm | 15.45 dBm |
+| fast | +5.40 dBm | +5.77 dBm | 19.62 mA | 21.50 mA | 16.77 dBm | 17.50 dBm |
 
-A run takes about 90 s. The tests hold the gain of the lowest step within 0.2 dB of the sp bench's gain_db at the same code, 15.98 against 16.00 dB at tt, 27 C and code 8.
+The class-AB pull-downs draw more current under drive, so the supply current at the P1dB point lies above the sp bench's `idd_ma` at rest. The specification's idd_ma row judges the current at rest.
+
+The tests hold the gain of the lowest step within 0.2 dB of the sp bench's gain_db at the same code. They run the block with 1 uF DC blocks into 50 ohm to ground in place of the floating load, which must fail the capacitor check. With the resistor next to the output it fails as it should, the block reading 0.43 mA mean against 7.54 mA peak at -7 dBm of drive, and the class-A block before the pull-down 1.43 mA against 7.17 mA (`lsig-dc-block-class-a`). With the capacitor next to the output, ngspice stops at 1.3 ps with "Timestep too small", so that case is a listed miss.
+
+### The output study
+
+`make study-output` tabulates the output stage at code 8 for five stages and six conditions. The stages are class A as it was drawn before the pull-down (41-unit sinks, RE of 25.4 ohm, RL of 190 ohm), class A with 50-unit sinks, and the drawn pull-down stage at widths of 150, 200 and 250 um with the replica scaled alongside. The conditions are slow and fast at 0 and 85 C, tt at 27 C, and the resistor crossing (res bcs, hbt wcs, mos ff, cap typ) at 85 C and code 15. Each run gives the sp and lsig figures, the sink and pull-down currents from an `.op`, and the common- and differential-mode time constants of the pull-down's gate from a small-signal run. A time constant is 1 / (2 pi f) where the gate's impedance has turned through -45 degrees. The study drives five steps past the lsig bench's last, up to +3 dBm, so that the class-A output saturates. It checks the saturated output of the class-A stage as drawn against a square wave of its sink current through 100 ohm, and fails beyond 0.5 dB. At fast, 0 C that check is a listed miss, which the study prints with its reason. Set the count of parallel runs with `JOBS`, 4 unless you give another. `make test` does not run it. `doc/design_review.rst`, section The output pull-down, holds the table.
 
 ### The Monte Carlo run
 
@@ -537,9 +549,9 @@ The slowest mode is the lowest-frequency peak of Scc21, Scc11 or the supply impe
 | --- | --- | --- |
 | `cm_decay_ratio` | largest move of the common-mode output over the last period, over its largest move after the kick | cm_decay_ratio, at most 0.1 (own row) |
 
-The bench fails when no mode is found, when the kick leaves the output still, when the output drifts before the kick and when the waveform ends early. It also prints the Q of the ringing of the rail voltage. On the schematic, `signoff run` gives 0.00056 to 0.00080 at every corner and temperature, with the slowest mode, the supply's, at 0.77 to 0.84 GHz.
+The bench fails when no mode is found, when the kick leaves the output still, when the output drifts before the kick and when the waveform ends early. It also prints the Q of the ringing of the rail voltage. On the schematic, `signoff run` gives 0.00057 to 0.00091 at every corner and temperature, with the slowest mode, the supply's, at 0.75 to 0.84 GHz.
 
-The figure does not tell the block from a copy whose decoupling is all plain cmim. `tests/cm_kick.test` runs both at tt, 27 C. The copy's rail rings at 0.47 GHz with a Q of 10.44, against 1.16 for the block, yet the copy reads a smaller ratio, because the common-mode output barely sees the supply and its last-period envelope is the tail mirror's gate settling. The fitted Q tells them apart, and the ratio's weakness stays on `signoff/pending`.
+The figure does not tell the block from a copy whose decoupling is all plain cmim. `tests/cm_kick.test` runs both at tt, 27 C. The copy's rail rings at 0.47 GHz with a Q of 5.60, while the block's rail shows no ringing to fit, yet the copy reads a smaller ratio, because the common-mode output barely sees the supply and its last-period envelope is the tail mirror's gate settling. The fitted Q tells them apart, and the ratio's weakness stays on `signoff/pending`.
 
 ### The supply impedance
 
@@ -569,6 +581,7 @@ The figure does not tell the block from a copy whose decoupling is all plain cmi
 | `benches/crossings.tcl` | the crossings run that `make crossings` prints |
 | `benches/bench_times.tcl` | the time of each command bench of a `signoff run`, which `make signoff` prints |
 | `benches/trim_table.tcl` | the untrimmed gain and the held-code drift that `make study-trim` prints |
+| `benches/output_study.tcl` | the output stage study that `make study-output` prints |
 | `benches/supply_impedance.tcl` | the supply impedance study that `make study-supply` prints |
 | `benches/pair_table.tcl` | the table of schematic against extracted figures that `make study-pair` prints |
 | `benches/vcb_common_mode.tcl` | the common-mode impedance study of the CB base node |
@@ -611,6 +624,7 @@ To change a size, edit `sizes.tcl` and run `make test`. The netlist and the layo
 | `make mc N=200` | runs the sp bench on N mismatch samples at tt, 27 C, each trimmed with its own draw, and prints the mean, sigma and worst sample of the gain and the offset |
 | `make crossings` | runs the sp and lsig benches at the six resistor and transistor crossings and prints every figure against its row |
 | `make study-trim` | prints the untrimmed gain at codes 0, 7, 8 and 15, the trim span and step, and the drift at the held code, at every corner and at 0, 27 and 85 C |
+| `make study-output` | prints OP1dB, saturated output, gain, S11, NF, k, cm_mu, supply current and the pull-down gate's time constants of the class-A and pull-down output stages |
 | `make study-vcb` | prints the common-mode impedance into the CB base node at tt, 27 C |
 | `make study-saturation` | prints where one npn13G2 enters quasi-saturation, at each corner and at 0, 27 and 85 C |
 | `make proof` | runs the proof at the three corners and three temperatures and prints its table |
