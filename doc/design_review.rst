@@ -501,9 +501,10 @@ the ringing in a transient.
      - Only the tails are PTAT. The follower sinks take the flat
        reference, and the bias branches stay small.
      - ``tests/test_driver_idd.py``. From tt, 27 C to fast, 85 C at code
-       8 the tails rise by a factor of 1.316, the followers by 1.132 (the
-       fast corner's resistors) and the bias by 1.176. idd_ma is 19.86 mA
-       there, and 21.63 mA at code 15 from ``signoff sim
+       8 the tails rise by a factor of 1.316, the followers with their
+       pull-downs by 1.103 (the fast corner's resistors) and the bias by
+       1.165. idd_ma is 19.84 mA there, and 21.54 mA at code 15 from
+       ``signoff sim
        signoff/driver_2g4.toml sp --corner fast --schematic --samples 0
        --at temp=85 --at code=15``.
    * - R14
@@ -526,7 +527,7 @@ the ringing in a transient.
        the working point.
      - The ``startup`` bench in ``signoff run``. On the schematic every
        deck gives the working point's current at every corner and
-       temperature, 16.450 mA at tt, 27 C. The fault ``no_startup`` is
+       temperature, 16.655 mA at tt, 27 C. The fault ``no_startup`` is
        planted and not caught, as case 2 below says.
    * - R16
      - A plain cmim of 15 pF with 1 nH in each rail rings at 0.92 GHz with
@@ -1530,6 +1531,11 @@ mA at code 8 and 21.78 mA at the crossing at code 15, each within the
 22 mA of idd_ma, and 20.09 mA at the code held from 27 C in ``signoff
 run``, within the budget's 20.5 mA.
 
+The cross-coupled drive raised the gain at code 8 by about 1 dB. In
+sizing runs whose stages the study no longer holds, lowering RL alone
+cost OP1dB at slow, 0 C, and raising RE alone cost NF at slow, 85 C, so
+RE and RL share the change.
+
 Findings R28 to R33
 ~~~~~~~~~~~~~~~~~~~
 
@@ -1588,9 +1594,9 @@ Findings R28 to R33
 Mismatch
 --------
 
-The table comes from ``make mc N=200`` on this commit's schematic, 200
-samples at tt, 27 C with seeds 1 to 200, each trimmed at 27 C with its own
-draw.
+The table comes from ``make mc N=200`` on this commit's schematic, with
+the output pull-down, 200 samples at tt, 27 C with seeds 1 to 200, each
+trimmed at 27 C with its own draw.
 
 .. list-table:: 200 mismatch samples at tt, 27 C
    :header-rows: 1
@@ -1601,18 +1607,18 @@ draw.
      - least
      - greatest
    * - gain_db
-     - 16.0008 dB
-     - 0.0323 dB
-     - 15.8869 dB, sample 105
-     - 16.0547 dB, sample 193
+     - 15.9997 dB
+     - 0.0286 dB
+     - 15.9320 dB, sample 105
+     - 16.0541 dB, sample 44
    * - vout_offset_mv
-     - 1.33 mV
-     - 20.03 mV
-     - -60.90 mV, sample 178
-     - 59.45 mV, sample 92
+     - 1.19 mV
+     - 17.82 mV
+     - -54.60 mV, sample 178
+     - 51.62 mV, sample 92
 
 Every sample lies inside the gain window. The codes run from 2 to 15.
-Samples 105 and 168 end on code 15 below 16.0 dB, so the top of the trim
+Sample 105 ends on code 15 below 16.0 dB, so the top of the trim
 range is the first limit that mismatch reaches, well before the window.
 The kit draws the area factor of each npn13G2 instance with a sigma of 10
 percent whatever its Nx (finding R19), so these figures rest on that
@@ -1763,11 +1769,12 @@ Findings of the design review
        does with 24 stripes per side (section Cascode pair sizing). The trim
        span is set from the untrimmed-gain table.
      - The tables of section Trim calibration and common-mode kick from
-       ``make study-trim``, a step of 0.11 dB and a drift at the held code
-       of 0.15 dB at most, and the stretch row trim_margin, 6 or 7 at every
-       corner in ``signoff run``. ``make crossings`` (section Crossings)
-       finds code 15 at 15.74 dB at res bcs with hbt wcs, which stays open
-       as ``brief:crossing:trim_rail``.
+       ``make study-trim``, a step of 0.10 dB and a drift at the held code
+       of 0.28 dB at most with the output pull-down (open as
+       ``brief:budget:gain_drift``), and the stretch row trim_margin, 6 or
+       7 at every corner in ``signoff run``. ``make crossings`` (section
+       Crossings) finds code 15 at 15.85 dB at res bcs with hbt wcs, which
+       stays open as ``brief:crossing:trim_rail``.
    * - R3
      - Flipping the sign of the Cmu term in h_re moves MSG_e by 4 to 11
        dB, but the proof only lists misses and the low-frequency claim is
@@ -1798,9 +1805,9 @@ Findings of the design review
      - The sp bench prints Idd as a positive current drawn from VCC, held
        against a hand sum of the branch currents.
      - ``tests/test_driver_idd.py`` holds idd_ma of the sp bench against
-       the sum of the block's branch currents into VSS at code 8: 16.450
-       against 16.450 mA at tt, 27 C and 19.860 against 19.861 mA at fast,
-       85 C. The tcltest ``sp-dc-supply-sign`` refuses a supply current of
+       the sum of the block's branch currents into VSS, both at code 8:
+       16.655 against 16.655 mA at tt, 27 C and 19.842 against 19.842 mA
+       at fast, 85 C. The tcltest ``sp-dc-supply-sign`` refuses a supply current of
        zero or below, and ``op-supply-sign`` does the same for the pair.
    * - R6
      - The .op gives cbc = 0.369 fF, while -Im(Y12)/w is 1.808 fF, so a
@@ -1892,10 +1899,11 @@ concerns, and the last column says how far that part is built.
        meets at every corner and temperature. The fault ``no_startup``
        removes RST, MSS and MSU, and the bench does not catch it. In
        ngspice the PTAT loop leaves its zero-current state by itself as
-       VCC rises, so at four of the nine runs of ``signoff run``'s faults
-       check every deck reaches the working point, and at the other five
-       ngspice stops the slow ramp with "Timestep too small" at QCTAT
-       between 32 and 58 us. The miss stands in ``signoff/pending`` as
+       VCC rises. With the output pull-down in place, at tt, 0 C every
+       deck of ``signoff run``'s faults check reaches the working point,
+       and at the other eight runs ngspice stops a ramp with "Timestep
+       too small" at QCTAT, the slow ramp at seven and the fast ramp at
+       slow, 85 C. The miss stands in ``signoff/pending`` as
        ``driver_2g4:faults:no_startup``. The start-up circuit stays, since
        the zero-current state that the model leaves by a leakage current
        is no proof that silicon leaves it.

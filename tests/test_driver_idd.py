@@ -44,11 +44,13 @@ def held_code():
     return int(result.stdout.strip())
 
 
-def bench_idd(corner, temp):
-    # Run the sp bench through signoff and read its idd_ma
+def bench_idd(corner, temp, code):
+    # Run the sp bench through signoff at the code of the .op and read its idd_ma
+    # Without the code the bench would take its calibration's, which is 9
+    # at fast, and the sum would lag it by a code's current.
     output = run(["signoff", "sim", "signoff/driver_2g4.toml", "sp", "--corner", corner, "--schematic",
-                  "--samples", "0", "--at", f"temp={temp}"])
-    values = re.findall(r"^sp \S+ temp=\S+: .*\bidd_ma=(\S+?),", output, re.MULTILINE)
+                  "--samples", "0", "--at", f"temp={temp}", "--at", f"code={code}"])
+    values = re.findall(r"^sp \S+ code=\S+ temp=\S+: .*\bidd_ma=(\S+?),", output, re.MULTILINE)
     assert len(values) == 1, output
     return float(values[0])
 
@@ -135,8 +137,8 @@ def test_idd_against_branch_sum(corner, temp):
     # Hold the bench's idd_ma against the sum of the branches into VSS
     assert NETLIST.is_file(), "run make netlist first"
     code = held_code()
-    progress(f"running the sp bench at {corner}, {temp} C through signoff sim")
-    idd = bench_idd(corner, temp)
+    progress(f"running the sp bench at {corner}, {temp} C, code {code} through signoff sim")
+    idd = bench_idd(corner, temp, code)
     progress(f"running an .op of the metered block at {corner}, {temp} C, code {code}")
     currents, supply = branch_currents(corner, temp, code)
     sums = split(currents)

@@ -491,14 +491,14 @@ The tests hold the gain of the lowest step within 0.2 dB of the sp bench's gain_
 
 `make mc` runs the sp bench on mismatch samples at tt, 27 C, 200 unless you give another count, as in `make mc N=500`. Each sample draws the kit's MOS, resistor, capacitor and HBT mismatch with a fixed seed of its own, and searches its own trim code at 27 C with that draw, as a part trimmed at test would. `benches/monte_carlo.tcl` runs `signoff sim signoff/driver_2g4.toml sp --corner tt --schematic --samples N` and reads `gain_db`, `vout_offset_mv` and `trim_code` from each sample's log. It prints the count, mean, sigma, 3 sigma, least and greatest of the gain and the offset with the sample of each extreme. It also prints the count of gains outside 15.5 to 16.5 dB, the spread of the codes and the samples that end on a rail code. It stops on a failed run and on a sample whose log lacks a figure, garbles it or prints it twice. N must be 2 or more, because `signoff sim` takes no single sample. `make test` does not run it.
 
-`make mc N=200` on the schematic, with seeds 1 to 200, took 3 min 27 s on 8 cores and gave these figures.
+`make mc N=200` on the schematic with the output pull-down, with seeds 1 to 200, took 2 min 04 s on 8 cores and gave these figures.
 
 | figure | mean | sigma | least | greatest |
 | --- | --- | --- | --- | --- |
-| `gain_db` | 16.0008 dB | 0.0323 dB | 15.8869 dB, sample 105 | 16.0547 dB, sample 193 |
-| `vout_offset_mv` | 1.33 mV | 20.03 mV | -60.90 mV, sample 178 | 59.45 mV, sample 92 |
+| `gain_db` | 15.9997 dB | 0.0286 dB | 15.9320 dB, sample 105 | 16.0541 dB, sample 44 |
+| `vout_offset_mv` | 1.19 mV | 17.82 mV | -54.60 mV, sample 178 | 51.62 mV, sample 92 |
 
-No sample lies outside the gain window. The codes run from 2 to 15, and code 8 is the most common, with 46 samples. Samples 105 and 168 end on code 15 without reaching 16.0 dB, so the top of the trim range is the first limit that mismatch reaches.
+No sample lies outside the gain window. The codes run from 2 to 15, and code 8 is the most common, with 39 samples. Sample 105 ends on code 15 without reaching 16.0 dB, so the top of the trim range is the first limit that mismatch reaches.
 
 The kit draws the mismatch of each npn13G2 instance as its own area factor with a sigma of 10 percent, whatever its Nx, so a block of a few large devices sees more mismatch in the models than one of many devices of Nx = 1 (finding R19 of the design review). Every mismatch figure here carries that draw.
 
@@ -515,7 +515,7 @@ The kit draws the mismatch of each npn13G2 instance as its own area factor with 
 
 The run prints every figure at each crossing beside the limits of the specification's rows and the project's own, read from the sign-off files, and writes the table to `build/run/crossings/table.txt`. A value past a binding row reads FAIL, and one past a stretch row reads miss. The run fails when a binding row fails, or when a bench exits non-zero or prints a figure twice, garbled or not at all. `tclsh benches/crossings.tcl FOLDER --benches sp` runs the sp bench alone.
 
-The `make crossings` run on the schematic takes about 9 minutes. It fails op1db_dbm at slow_0C, res_wcs_hbt_bcs_0C and res_wcs_hbt_bcs_85C, from -1.64 to -1.15 dBm. With res bcs and hbt wcs the search ends on code 15 at 15.74 dB at 27 C, so no trim is left on that side, and at 85 C the gain is 15.62 dB. `doc/design_review.rst`, section Crossings, holds the whole table.
+The `make crossings` run on the schematic takes about 10 minutes and passes every binding row, with OP1dB at +3.22 dBm or more. With res bcs and hbt wcs the search ends on code 15 at 15.85 dB at 27 C, so no trim is left on that side, and at 85 C the gain is 15.60 dB. `doc/design_review.rst`, section Crossings, holds the whole table.
 
 ### The startup bench
 
@@ -530,9 +530,9 @@ The `make crossings` run on the schematic takes about 9 minutes. It fails op1db_
 
 It prints each deck's supply current as a progress line, then `startup_idd_error_pct`, the largest error of the two ramps and the zero-current start against the reference. The own row holds it at 5 percent at most at every corner and temperature. The ramps take the average current over their last 1 us, use Gear integration and stop after 20000 time points. A ramp that ends short of its stop time fails the bench, and so does a reference whose loop nets lie nearer their rails than half their working voltages.
 
-On the schematic at tt, 27 C every deck gives 16.450 mA. A whole run under `signoff sim signoff/driver_2g4.toml startup --corner tt --schematic` takes about 7 s.
+On the schematic at tt, 27 C every deck gives 16.655 mA. A whole run under `signoff sim signoff/driver_2g4.toml startup --corner tt --schematic` takes about 7 s.
 
-The bench can't tell the block without its start-up circuit from the block as drawn. In ngspice the PTAT loop leaves its zero-current state as VCC passes about 1.7 V, carried by the nA that the pmos mirror leaks, so both ramps reach the working point, and every `.op` falls back to gmin stepping and finds it too. The fault `no_startup` therefore stays on `signoff/pending` with what it gives.
+The bench can't tell the block without its start-up circuit from the block as drawn. In ngspice the PTAT loop leaves its zero-current state as VCC passes about 1.7 V, carried by the nA that the pmos mirror leaks, and every `.op` falls back to gmin stepping and finds the working point. With the output pull-down in place, only tt, 0 C reaches it on both ramps, and at the other eight runs ngspice stops a ramp with "Timestep too small" at QCTAT, which is a crash and no catch. The fault `no_startup` therefore stays on `signoff/pending` with what it gives.
 
 ### The cm_kick bench
 
