@@ -210,7 +210,7 @@ temp=27 --samples 20``.
      - 0.99 and 0.92 ohm
      - none
      - 1.72 and 0.95 ohm
-   * - emitter bus, EP and EN
+   * - emitter bus, EP and EN, the four emitters of a side tied together
      - none
      - 0.47 and 0.45 ohm
      - none
@@ -251,15 +251,24 @@ INP to 1.72 ohm and INN from 3.34 to 0.95 ohm for 9 fF more on INP.
 Signoff's extraction leaves these bus resistances out (finding R12). The
 test ``test_bus_resistance_netlist.py`` puts each lumped resistance into a
 copy of the extracted netlist, in series at its port, or between the CE
-collectors and the CB emitters for a midpoint. At tt, 27 C the pair's gain
-at 2.4 GHz falls by 0.25 dB and Sdd11 at 2.4 GHz rises by 0.15 dB. The
-hand calculation gives -0.26 dB from the 0.58 ohm of emitter bus against
-19.3 ohm of emitter impedance per side. The other resistances sit in
-series with a current source or with the small base current. The check
-takes each terminal's own metal as one node, so where the EP or EN lane
-passes through a device's emitter plate on its way to the next device,
-that plate counts as no resistance and the farther devices read a little
-low.
+collectors and the CB emitters for a midpoint. With these lumped figures
+the pair's gain at 2.4 GHz falls by 0.25 dB at tt, 27 C, and Sdd11 at 2.4
+GHz rises by 0.15 dB. The hand calculation gives -0.26 dB from the lumped
+0.58 ohm against 19.3 ohm of emitter impedance per side. The other
+resistances sit in series with a current source or with the small base
+current.
+
+The lumped emitter figure ties the four emitters of a side together, so
+it keeps only the nearest device's path and equals that device's own
+per-terminal figure. It understates the emitter buses. In the check's
+per-terminal lines the far emitters of each side read several ohm, and
+the far P column reads highest because it sits behind the Metal3 EP bus.
+The fall of 0.25 dB and the hand calculation therefore hold only for four
+emitters tied at the nearest device, and the pair as drawn loses more
+gain. The check also takes each terminal's own metal as one node, so
+where a lane passes through a device's emitter plate on its way to the
+next device, that plate adds no resistance to the farther devices'
+figures.
 
 The kit draws HBT mismatch for each instance whatever its Nx (finding
 R19), so the redraw's 22 instances spread Sdd11 and the imbalance more
@@ -1726,12 +1735,13 @@ the crossing's header and holds it at the crossing's temperature.
      - 14.09
      - 14.86
 
-Every binding row holds at every crossing, and OP1dB is at least +3.22
-dBm, at res wcs with hbt bcs, 0 C. At res bcs with hbt wcs the search
-ends on code 15 at 15.85 dB at 27 C, as finding R2 foresaw, so no trim is
-left on that side. The held gain there stays in the window by 0.10 dB at
-85 C, where idd_ma reads 21.63 mA at rest and the pull-downs draw 23.16
-mA at the compression point. ``brief:crossing:trim_rail`` records it.
+Every binding row holds at each crossing that the run takes, and OP1dB is
+at least +3.22 dBm, at res wcs with hbt bcs, 0 C. At res bcs with hbt wcs
+the search ends on code 15 at 15.85 dB at 27 C, as finding R2 foresaw, so
+no trim is left on that side. The held gain there stays in the window by
+0.10 dB at 85 C, where idd_ma reads 21.63 mA at rest and the pull-downs
+draw 23.16 mA at the compression point. ``brief:crossing:trim_rail``
+records it.
 
 Findings of the design review
 -----------------------------

@@ -97,9 +97,11 @@ def test_bus_resistance_changes_gain_and_sdd11():
     # Hold the gain change against the emitter resistance added to a side
     # The base, collector and midpoint resistances sit in series with a
     # high impedance or a current source, so the emitter sets the change.
+    # The lumped emitter figure ties a side's four emitters together, so it
+    # keeps only the nearest device's path and understates the bus.
     emitter = (resistances[("EP", "emitter")] + resistances[("EN", "emitter")]) / 2.0
     expected = 20.0 * math.log10(EMITTER_OHM / (EMITTER_OHM + emitter))
-    progress(f"hand calculation from {emitter:.3f} ohm of emitter bus: {expected:+.3f} dB")
+    progress(f"hand calculation from {emitter:.3f} ohm of lumped emitter bus: {expected:+.3f} dB")
     assert gain_change < 0.0
     assert abs(gain_change - expected) <= 0.3 * abs(expected)
     assert math.isfinite(sdd11_change)

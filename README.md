@@ -389,6 +389,8 @@ The figures come from ngspice's `.sp`, which linearizes the HBT's self-heating w
 | OUTP, OUTN | output | differential RF output from emitter followers, AC coupled by you into 100 ohm differential |
 | TRIM0 to TRIM3 | input | trim code, 0 V or 3.3 V, TRIM3 is the MSB |
 
+Terminate the common mode of the inputs or of the outputs resistively, for example with 50 ohm a side as the benches do. Behind 1 nH supply and ground bonds, with grounded centre taps on both sides, such as a 1:1 balun at each end, the block oscillates in common mode at the fast corner.
+
 | stage | what it does |
 | --- | --- |
 | input terminations | two 50 ohm rppd from INP and INN to an input bias node of about 1.35 V, decoupled by a cmim |
@@ -515,7 +517,7 @@ The kit draws the mismatch of each npn13G2 instance as its own area factor with 
 
 The run prints every figure at each crossing beside the limits of the specification's rows and the project's own, read from the sign-off files, and writes the table to `build/run/crossings/table.txt`. A value past a binding row reads FAIL, and one past a stretch row reads miss. The run fails when a binding row fails, or when a bench exits non-zero or prints a figure twice, garbled or not at all. `tclsh benches/crossings.tcl FOLDER --benches sp` runs the sp bench alone.
 
-The `make crossings` run on the schematic takes about 10 minutes and passes every binding row, with OP1dB at +3.22 dBm or more. With res bcs and hbt wcs the search ends on code 15 at 15.85 dB at 27 C, so no trim is left on that side, and at 85 C the gain is 15.60 dB. `doc/design_review.rst`, section Crossings, holds the whole table.
+The `make crossings` run on the schematic takes about 10 minutes and passes every binding row at the crossings that it runs, with OP1dB at +3.22 dBm or more. With res bcs and hbt wcs the search ends on code 15 at 15.85 dB at 27 C, so no trim is left on that side, and at 85 C the gain is 15.60 dB. With ss MOS and cap bcs as well, a crossing that the run does not take, the held gain fails the gain window at 85 C, and with the pair's emitter buses it also fails gain_db there. `doc/design_review.rst`, section Crossings, holds the whole table.
 
 ### The startup bench
 
@@ -646,4 +648,4 @@ A Python test case that fails for a known reason is listed in `tests/python_miss
 
 A test that fails for a known reason stays in the suite and is listed in `tests/misses`. Each line gives the file, the test, how it fails and the reason, as in `extract.test extract-ft result f_T of the .sp data ...`. How it fails is always `result`, which means that the test fails by its own result check. The runner prints such a test as a MISS line with its reason and does not fail on it. It fails the run on a failing test that is not listed, and on a listed test that no longer fails. It also fails the run on a listed test that fails any other way, such as an error in its body, a wrong return code, a failed setup or cleanup, or wrong output, and the file's FAIL line then names the test and the first line of the error. A new bug in a listed test therefore can't hide behind its old reason.
 
-The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants and the mixed-mode reduction against scikit-rf, and the bus resistance check against hand calculations. They hold the `sp` bench's mixed-mode k and mu against scikit-rf and its supply current against the sum of the block's branch currents, and they put the measured bus resistance into a copy of the extracted pair, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
+The pytest suites hold the CE and CB equations against nodal solutions of Fig. 1 in numpy, the invariants and the mixed-mode reduction against scikit-rf, and the bus resistance check against hand calculations. They hold the `sp` bench's mixed-mode k and mu against scikit-rf and its supply current against the sum of the block's branch currents, and they put the lumped bus resistances into a copy of the extracted pair, and test the layout check, the netlist rule of the Makefile and the Tcl runner itself. Some of these tests run make or the runner on a copy of the project in `build/tests/`, with a planted bug from `tests/faults/` or a stand-in tool from `tests/cases/`.
